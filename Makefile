@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------------------
+# Makefile    netlists, co-simulation library, checks and sign-off
+# ------------------------------------------------------------------------------
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := ldo_bias ldo_stage1 ldo_stage2 ldo_pass ldo_divider
+NETLISTS := $(CELLS:%=build/%.spice)
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists cosim bitwalk divider-check test signoff check typical clean
+
+all: netlists cosim
+
+# ---------------------------------------------------------------- netlists
+netlists: $(NETLISTS)
+
+build/%.spice: design/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build $<
+	@grep -qi '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+divider-check:
+	python3 design/gen_ldo_divider.py --check
+
+# ---------------------------------------------------------------- trim logic
+cosim: build/trim_cosim.so
+
+# vlnggen exits 0 even when Verilator fails, so the library itself is checked.
+build/trim_cosim.so: rtl/trim_cosim.v rtl/trim_search.sv
+	@mkdir -p build
+	rm -rf build/trim_cosim.so build/trim_cosim_obj_dir
+	cd build && ngspice vlnggen -- --top-module trim_cosim --build-jobs 2 ../rtl/trim_cosim.v ../rtl/trim_search.sv
+	test -f $@
+
+bitwalk: build/trim_cosim.so
+	ngspice -b benches/bitwalk.sp > build/bitwalk.log 2>&1 || { cat build/bitwalk.log; exit 1; }
+	@grep -q '^bitwalk_failures = 0$$' build/bitwalk.log || { grep -i 'bitwalk\|error' build/bitwalk.log; exit 1; }
+	@echo "bitwalk: vector order checked"
+
+# ---------------------------------------------------------------- checks
+test: all bitwalk divider-check
+	python3 -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: test signoff
+	@echo "pending items:"; cat signoff/pending
+
+typical: all
+	signoff sim signoff/mystic_rail.toml trim --corner tt
+
+clean:
+	rm -rf build spec

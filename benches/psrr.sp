@@ -1,0 +1,48 @@
+* mystic_rail psrr: supply rejection at 5 mA, gate and pull-down headroom
+.include netlist/ldo_ea.spice
+.include netlist/mystic_rail.spice
+.param iload=5m
+
+* device under test
+xdut vin 0 vout vref ibias trim4 trim3 trim2 trim1 trim0 vddd mystic_rail
+
+* supplies and reference, each through a source impedance
+vvin vin 0 dc {vdd} ac 1
+vlogic vddd 0 {vddd}
+vref_src vref_s 0 0.6
+rref vref_s vref 10k
+vbias_sup bsup 0 {vdd}
+iib bsup ibias 2u
+rib bsup ibias 20meg
+
+* trim pins at code 16
+rt4 vddd trim4 1k
+rt3 trim3 0 1k
+rt2 trim2 0 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+
+* load: 100 pF of MIM and the sink
+xcl1 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
+xcl2 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
+xcl3 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
+xcl4 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
+il vout 0 {iload}
+
+* starting guess for the gate, since the operating point can settle on a latched state
+.nodeset v(vout)=1.2 v(xdut.gate)={vdd - 0.8 - 90*iload}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vout_op = v(vout)
+let gate_v = v(xdut.gate)
+* The output cascode of the pull-down leaves saturation once its drain falls
+* below its gate less one threshold; the threshold is read off the vcasn diode,
+* which sits at Vth plus its overdrive, so the margin printed is conservative.
+let pulldown_margin_v = v(xdut.gate) - v(xdut.xea.xstage2.yd) - (v(xdut.vcasn) - v(xdut.xea.xstage2.yd) - 0.5)
+print vout_op gate_v pulldown_margin_v
+ac dec 20 100 100meg
+wrdata psrr.dat v(vout)
+.endc
+.end

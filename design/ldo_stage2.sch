@@ -1,0 +1,210 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {----------------------------------------------------------------
+ldo_stage2.sch    push-pull current-mirror second stage
+----------------------------------------------------------------} -400 -300 0 0 0.2 0.2 {}
+T {MOS junction areas are left to the kit's model, which computes them from w and ng.} -400 -220 0 0 0.15 0.15 {}
+C {devices/iopin.sym} -400 -120 0 0 {name=p1 lab=vin}
+C {devices/iopin.sym} -400 -90 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -60 0 0 {name=p3 lab=n1}
+C {devices/ipin.sym} -400 -30 0 0 {name=p4 lab=n1r}
+C {devices/opin.sym} -400 0 0 0 {name=p5 lab=gate}
+C {devices/iopin.sym} -400 30 0 0 {name=p6 lab=ncb}
+C {devices/ipin.sym} -400 60 0 0 {name=p7 lab=nbias}
+C {devices/ipin.sym} -400 90 0 0 {name=p8 lab=nadapt}
+C {devices/ipin.sym} -400 120 0 0 {name=p9 lab=vcasn}
+T {input pair and shared tail} 0 -150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MDA
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=da}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=n1}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=s2}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {pull-up side; weak inversion at no load} 60 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MDB
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=ncb}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=n1r}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=s2}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
+T {pull-down side} 360 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MT2
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 lab=s2}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=nbias}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
+T {0.5 uA at no load: outer Miller loop stays under the inner one} 660 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MT2A
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=s2}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=nadapt}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
+T {ten sense currents into the shared tail: 100 uA at 5 mA, which the pair can steer either way} 960 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MBA
+l=4u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=da}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=nbias}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=vss}
+T {0.25 uA bleed: keeps the ncb buffer pole above the inner loop at no load} 60 220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=MBB
+l=4u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l21 lab=ncb}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l22 lab=nbias}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l24 lab=vss}
+T {equal bleed on the pull-down side} 360 220 0 0 0.15 0.15 {}
+T {PMOS mirrors, ratio 2} 0 350 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MPA
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l25 lab=vin}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l26 lab=da}
+C {devices/lab_pin.sym} 20 530 0 1 {name=l27 lab=da}
+C {devices/lab_pin.sym} 20 500 0 1 {name=l28 lab=vin}
+T {pull-up diode; short L keeps its pole far above the loop} 60 520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 500 0 0 {name=MPU
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 470 0 1 {name=l29 lab=vin}
+C {devices/lab_pin.sym} 280 500 0 0 {name=l30 lab=da}
+C {devices/lab_pin.sym} 320 530 0 1 {name=l31 lab=gate}
+C {devices/lab_pin.sym} 320 500 0 1 {name=l32 lab=vin}
+T {pull-up, B = 2} 360 520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 500 0 0 {name=MPB
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 470 0 1 {name=l33 lab=vin}
+C {devices/lab_pin.sym} 580 500 0 0 {name=l34 lab=ncb}
+C {devices/lab_pin.sym} 620 530 0 1 {name=l35 lab=ncb}
+C {devices/lab_pin.sym} 620 500 0 1 {name=l36 lab=vin}
+T {ncb diode: Cc2 current buffer} 660 520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 500 0 0 {name=MPD
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 470 0 1 {name=l37 lab=vin}
+C {devices/lab_pin.sym} 880 500 0 0 {name=l38 lab=ncb}
+C {devices/lab_pin.sym} 920 530 0 1 {name=l39 lab=nd}
+C {devices/lab_pin.sym} 920 500 0 1 {name=l40 lab=vin}
+T {B = 2 into the pull-down mirror} 960 520 0 0 0.15 0.15 {}
+T {wide-swing cascode pull-down} 0 650 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNCI
+l=0.5u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l41 lab=nd}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l42 lab=vcasn}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l43 lab=xd}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l44 lab=vss}
+T {input cascode} 60 820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 800 0 0 {name=MNBI
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 770 0 1 {name=l45 lab=xd}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l46 lab=nd}
+C {devices/lab_pin.sym} 320 830 0 1 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 320 800 0 1 {name=l48 lab=vss}
+T {wide: low Vdsat up to 200 uA} 360 820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 800 0 0 {name=MNCO
+l=0.5u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 770 0 1 {name=l49 lab=gate}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l50 lab=vcasn}
+C {devices/lab_pin.sym} 620 830 0 1 {name=l51 lab=yd}
+C {devices/lab_pin.sym} 620 800 0 1 {name=l52 lab=vss}
+T {output cascode: saturated with the gate down to about 0.6 V} 660 820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 800 0 0 {name=MNBO
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 770 0 1 {name=l53 lab=yd}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l54 lab=nd}
+C {devices/lab_pin.sym} 920 830 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 920 800 0 1 {name=l56 lab=vss}
+T {as MNBI} 960 820 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 1000 0 0 {name=C_wire_gate
+m=1
+value=50f}
+C {devices/lab_pin.sym} 0 970 0 1 {name=l57 lab=gate}
+C {devices/lab_pin.sym} 0 1030 0 1 {name=l58 lab=vss}
+T {wire estimate: gate lead to the pass device, about 300 um} 40 1020 0 0 0.15 0.15 {}
