@@ -48,6 +48,7 @@ signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
+	signoff sim signoff/mystic_rail.toml divider --corner tt
 	@echo "pending items:"; cat signoff/pending
 
 typical: all
