@@ -22,6 +22,7 @@
 import numpy as np
 
 from mystic_rail import ExtractionError
+from mystic_rail.waves import sweep
 
 
 def return_ratio(v1, i1, v2, i2):
@@ -47,12 +48,7 @@ def unwrapped_phase(ratio):
 
 def crossings(frequency, ratio):
     """Every |T| = 1 crossing as (frequency, margin in degrees)."""
-    frequency = np.asarray(frequency, dtype=float)
-    ratio = np.asarray(ratio)
-    if frequency.size < 2 or frequency.size != ratio.size:
-        raise ExtractionError("loop gain needs at least two points")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise ExtractionError("frequencies must be positive and increasing")
+    frequency, ratio = sweep(frequency, ratio, "loop gain")
     magnitude_db = 20 * np.log10(np.abs(ratio))
     if not np.all(np.isfinite(magnitude_db)):
         raise ExtractionError("loop gain is zero or not finite")

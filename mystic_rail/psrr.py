@@ -5,16 +5,12 @@
 import numpy as np
 
 from mystic_rail import ExtractionError
+from mystic_rail.waves import sweep
 
 
 def psrr_db(frequency, response, at):
     """Rejection in dB at `at` Hz, for the output response to vin ac 1."""
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response)
-    if frequency.size < 2 or frequency.size != response.size:
-        raise ExtractionError("PSRR needs at least two points")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise ExtractionError("frequencies must be positive and increasing")
+    frequency, response = sweep(frequency, response, "PSRR")
     if not frequency[0] <= at <= frequency[-1]:
         raise ExtractionError(
             f"{at:g} Hz lies outside the sweep, {frequency[0]:g} to {frequency[-1]:g} Hz")

@@ -102,3 +102,14 @@ def read(path, count, kind="real", minimum=2, end=None):
         else:
             vectors.append(data[:, column].copy())
     return scale, vectors
+
+
+def sweep(frequency, values, what):
+    """Frequency and response as arrays, checked as one increasing sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values)
+    if frequency.size < 2 or frequency.size != values.size:
+        raise ExtractionError(f"{what} needs at least two points")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ExtractionError("frequencies must be positive and increasing")
+    return frequency, values
