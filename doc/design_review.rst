@@ -120,8 +120,9 @@ The second reading gave five cases. Their state is listed below.
      - The adaptive current goes into the shared stage 2 tail, so the pair
        steers all of it. The sense device is cascoded by a PMOS whose gate is
        vout, so the sense current collapses when vout nears vin.
-     - load ramp 0 to 5 mA in the design runs; the gate-at-vss recovery bench
-       is pending (``gate_recovery``).
+     - load ramp 0 to 5 mA in the design runs; the gate_recovery bench and
+       row, which release the gate from vss and vout from vin (9.5 mV from
+       1.2 V at 50 us at ss_cold).
    * - 3
      - Phase margin, 1 MHz PSRR and the load step are never judged on the
        extracted core.
