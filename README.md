@@ -92,3 +92,7 @@ The sources are laid out as follows.
 | tests/ | pytest cases; tests/cases holds small ngspice decks run by the tests |
 | signoff/ | configuration, the copy of the locked limits, pending list |
 | doc/ | design review table and design failure notes |
+
+Estimated wire loads in the schematics are plain capacitors named as wire
+estimates, each with the route length it stands for. MOS junction areas and
+perimeters are computed by the kit's model subcircuits from w and ng.
