@@ -27,11 +27,21 @@ xcl1 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
 xcl2 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
 xcl3 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
 xcl4 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
-il vout 0 {iload}
+* The sink gives way below 0.3 V, as a real one does, so the operating-point
+* search cannot drag vout below ground; at 1.2 V it is iload within 1e-9.
+bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 
 * starting guess for the gate, since the operating point can settle on a latched state
 .nodeset v(vout)=1.2 v(xdut.gate)={vdd - 0.8 - 90*iload}
+* level-shifter latches at code 16
+.nodeset v(xdut.xdivider.latch4_p)={vdd} v(xdut.xdivider.latch4_n)=0
+.nodeset v(xdut.xdivider.latch3_p)=0 v(xdut.xdivider.latch3_n)={vdd} v(xdut.xdivider.latch2_p)=0 v(xdut.xdivider.latch2_n)={vdd}
+.nodeset v(xdut.xdivider.latch1_p)=0 v(xdut.xdivider.latch1_n)={vdd} v(xdut.xdivider.latch0_p)=0 v(xdut.xdivider.latch0_n)={vdd}
 .control
+* Newton's method does not always find this operating point, and the transient
+* fallback then stops after 10 us, before the reference filter has settled.
+* It is given 100 us, over 13 time constants of the filter at ss_cold.
+optran 1 1 1 200n 100u 0
 set wr_singlescale
 set wr_vecnames
 op

@@ -1,13 +1,20 @@
-* mystic_rail trim: successive-approximation search acting on the transistor regulator
+* mystic_rail trim: search at 27 C and 3.3 V, code held, output at the corner
 .include netlist/ldo_ea.spice
 .include netlist/mystic_rail.spice
 .param vthr = {1.2 + 1.25m}
+.param vshift = {3.3 - vdd}
+.param tload = 1
+.param rdrv = 1k
+.param rhold = 1e12
+.param hold4=0 hold3=0 hold2=0 hold1=0 hold0=0
 
 * device under test
 xdut vin 0 vout vref ibias trim4 trim3 trim2 trim1 trim0 vddd mystic_rail
 
 * supplies and reference, each through a source impedance
-vvin vin 0 {vdd}
+* The search runs at 3.3 V and 27 C, as on the tester; the held code is then
+* measured at the corner's own supply and temperature.
+vvin vin 0 {vdd + vshift}
 vlogic vddd 0 {vddd}
 vref_src vref_s 0 0.6
 rref vref_s vref 10k
@@ -15,12 +22,12 @@ vbias_sup bsup 0 {vdd}
 iib bsup ibias 2u
 rib bsup ibias 20meg
 
-* load: 100 pF of MIM, sink 0 then 5 mA from 140 us
+* load: 100 pF of MIM, sink 0 then 5 mA from tload
 xcl1 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
 xcl2 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
 xcl3 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
 xcl4 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
-il vout 0 pwl(0 0 140u 0 141u 5m)
+il vout 0 pwl(0 0 {tload} 0 {tload + 1u} 5m)
 
 * tester: clock, reset, start and the compare at 1.2 V plus half a step
 * Verilator sees no edge on a reset that is low from time zero, so reset is
@@ -42,11 +49,27 @@ acmp   [%vd(vout vthr)] [d_cmp] tester_compare
 ain    [clk rst_n start] [d_clk d_rst_n d_start] to_logic
 asrch  [d_clk d_rst_n d_start d_cmp] [d_done d_code4 d_code3 d_code2 d_code1 d_code0] trim_logic
 aout   [d_code4 d_code3 d_code2 d_code1 d_code0] [drv4 drv3 drv2 drv1 drv0] to_pins
-rtrim4 drv4 trim4 1k
-rtrim3 drv3 trim3 1k
-rtrim2 drv2 trim2 1k
-rtrim1 drv1 trim1 1k
-rtrim0 drv0 trim0 1k
+rtrim4 drv4 trim4 {rdrv}
+rtrim3 drv3 trim3 {rdrv}
+rtrim2 drv2 trim2 {rdrv}
+rtrim1 drv1 trim1 {rdrv}
+rtrim0 drv0 trim0 {rdrv}
+
+* held code, connected once the search is over
+vhold4 hold4 0 {hold4*vddd}
+vhold3 hold3 0 {hold3*vddd}
+vhold2 hold2 0 {hold2*vddd}
+vhold1 hold1 0 {hold1*vddd}
+vhold0 hold0 0 {hold0*vddd}
+rhold4 hold4 trim4 {rhold}
+rhold3 hold3 trim3 {rhold}
+rhold2 hold2 trim2 {rhold}
+rhold1 hold1 trim1 {rhold}
+rhold0 hold0 trim0 {rhold}
+
+* corner temperature, read back before the search changes it
+btemp  tsense 0 v = temper
+rtemp  tsense 0 1meg
 
 .model tester_compare adc_bridge in_low=0 in_high=0 rise_delay=10n fall_delay=10n
 .model to_logic       adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p
@@ -56,19 +79,49 @@ rtrim0 drv0 trim0 1k
 
 .nodeset v(vout)=1.2
 .control
-tran 20n 170u
+op
+let corner_temp = v(tsense)
+set corner_temp = "$&corner_temp"
+
+* search on the tester
+option temp = 27
+tran 20n 120u
 meas tran v_untrimmed avg v(vout) from=50u to=60u
-meas tran v_idle avg v(vout) from=130u to=140u
-meas tran v_full avg v(vout) from=160u to=170u
-meas tran b4 find v(trim4) at=169u
-meas tran b3 find v(trim3) at=169u
-meas tran b2 find v(trim2) at=169u
-meas tran b1 find v(trim1) at=169u
-meas tran b0 find v(trim0) at=169u
-let half = 0.5
-let code = 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
+meas tran b4 find v(trim4) at=119u
+meas tran b3 find v(trim3) at=119u
+meas tran b2 find v(trim2) at=119u
+meas tran b1 find v(trim1) at=119u
+meas tran b0 find v(trim0) at=119u
+let bit4 = b4 gt 0.5
+let bit3 = b3 gt 0.5
+let bit2 = b2 gt 0.5
+let bit1 = b1 gt 0.5
+let bit0 = b0 gt 0.5
+let code = 16*bit4 + 8*bit3 + 4*bit2 + 2*bit1 + bit0
 let untrimmed_error_mv = abs(v_untrimmed - 1.2)*1000
+set bit4 = "$&bit4"
+set bit3 = "$&bit3"
+set bit2 = "$&bit2"
+set bit1 = "$&bit1"
+set bit0 = "$&bit0"
+print code untrimmed_error_mv
+
+* code held on the pins, at the corner, 0 and 5 mA
+alterparam hold4 = $bit4
+alterparam hold3 = $bit3
+alterparam hold2 = $bit2
+alterparam hold1 = $bit1
+alterparam hold0 = $bit0
+alterparam rdrv = 1e12
+alterparam rhold = 1k
+alterparam vshift = 0
+alterparam tload = 70u
+reset
+option temp = $corner_temp
+tran 20n 100u
+meas tran v_idle avg v(vout) from=60u to=70u
+meas tran v_full avg v(vout) from=90u to=100u
 let vout_error_mv = max(abs(v_idle - 1.2), abs(v_full - 1.2))*1000
-print code untrimmed_error_mv vout_error_mv
+print vout_error_mv
 .endc
 .end

@@ -102,8 +102,8 @@ C {devices/lab_pin.sym} 320 630 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l24 lab=vss}
 T {as MKA} 360 620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MKAA
-l=1u
-w=2u
+l=4u
+w=8u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -113,10 +113,10 @@ C {devices/lab_pin.sym} 620 570 0 1 {name=l25 lab=ncg}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l26 lab=nadapt}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l28 lab=vss}
-T {one sense current, twice the adaptive tail share} 660 620 0 0 0.15 0.15 {}
+T {one sense current, twice the adaptive tail share; 32 um2, because its mismatch becomes a load-dependent offset that trim cannot remove} 660 620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=MKBA
-l=1u
-w=2u
+l=4u
+w=8u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -130,7 +130,7 @@ T {as MKAA} 960 620 0 0 0.15 0.15 {}
 T {common-gate devices and mirror load} 0 750 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MCA
 l=1u
-w=4u
+w=16u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 20 900 0 1 {name=l36 lab=vss}
 T {output side; its source ncg takes Cc1, buffer zero above the outer loop} 60 920 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 900 0 0 {name=MCB
 l=1u
-w=4u
+w=16u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 320 900 0 1 {name=l40 lab=vss}
 T {mirror side} 360 920 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 900 0 0 {name=MLA
 l=4u
-w=4u
+w=16u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 620 900 0 1 {name=l44 lab=vin}
 T {long L: output resistance at n1 and low mirror offset} 660 920 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 900 0 0 {name=MLB
 l=4u
-w=4u
+w=16u
 ng=1
 m=1
 model=sg13_hv_pmos

@@ -20,8 +20,8 @@ C {devices/ipin.sym} -400 120 0 0 {name=p9 lab=vcasn}
 T {input pair and shared tail} 0 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MDA
 l=1u
-w=10u
-ng=1
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -33,8 +33,8 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {pull-up side; weak inversion at no load} 60 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MDB
 l=1u
-w=10u
-ng=1
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -96,11 +96,11 @@ C {devices/lab_pin.sym} 280 200 0 0 {name=l22 lab=nbias}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l24 lab=vss}
 T {equal bleed on the pull-down side} 360 220 0 0 0.15 0.15 {}
-T {PMOS mirrors, ratio 2} 0 350 0 0 0.3 0.3 {}
+T {PMOS mirrors, ratio 3} 0 350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MPA
 l=0.5u
-w=4u
-ng=1
+w=16u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -112,8 +112,8 @@ C {devices/lab_pin.sym} 20 500 0 1 {name=l28 lab=vin}
 T {pull-up diode; short L keeps its pole far above the loop} 60 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 500 0 0 {name=MPU
 l=0.5u
-w=8u
-ng=1
+w=48u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -122,11 +122,11 @@ C {devices/lab_pin.sym} 320 470 0 1 {name=l29 lab=vin}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l30 lab=da}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l31 lab=gate}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l32 lab=vin}
-T {pull-up, B = 2} 360 520 0 0 0.15 0.15 {}
+T {pull-up, B = 3} 360 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 500 0 0 {name=MPB
 l=0.5u
-w=4u
-ng=1
+w=16u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -138,8 +138,8 @@ C {devices/lab_pin.sym} 620 500 0 1 {name=l36 lab=vin}
 T {ncb diode: Cc2 current buffer} 660 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 500 0 0 {name=MPD
 l=0.5u
-w=8u
-ng=1
+w=48u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 920 470 0 1 {name=l37 lab=vin}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l38 lab=ncb}
 C {devices/lab_pin.sym} 920 530 0 1 {name=l39 lab=nd}
 C {devices/lab_pin.sym} 920 500 0 1 {name=l40 lab=vin}
-T {B = 2 into the pull-down mirror} 960 520 0 0 0.15 0.15 {}
+T {B = 3 into the pull-down mirror} 960 520 0 0 0.15 0.15 {}
 T {wide-swing cascode pull-down} 0 650 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNCI
 l=0.5u
