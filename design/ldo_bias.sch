@@ -181,3 +181,69 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 900 770 0 1 {name=l45 lab=vref_f}
 C {devices/lab_pin.sym} 900 830 0 1 {name=l46 lab=vss}
 T {Cf 20 pF in four 5 pF units} 940 820 0 0 0.15 0.15 {}
+T {reference filter clamp} 0 1050 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MD1
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l47 lab=vin}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l48 lab=det}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l49 lab=det}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l50 lab=vin}
+T {det sits one Vsg below vin} 60 1220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1200 0 0 {name=MD2
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1170 0 1 {name=l51 lab=det}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l52 lab=ibias}
+C {devices/lab_pin.sym} 320 1230 0 1 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 320 1200 0 1 {name=l54 lab=vss}
+T {0.5 uA through the det diode} 360 1220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1200 0 0 {name=MD3
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 1170 0 1 {name=l55 lab=clr}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l56 lab=det}
+C {devices/lab_pin.sym} 620 1230 0 1 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 620 1200 0 1 {name=l58 lab=vss}
+T {releases the clamp once vin passes Vsg plus Vth, about 1.5 V at tt} 660 1220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1200 0 0 {name=MD4
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 1170 0 1 {name=l59 lab=vin}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=l60 lab=pbias}
+C {devices/lab_pin.sym} 920 1230 0 1 {name=l61 lab=clr}
+C {devices/lab_pin.sym} 920 1200 0 1 {name=l62 lab=vin}
+T {0.5 uA pull-up of clr, easily overcome by MD3} 960 1220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MCLR
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l63 lab=vref_f}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l64 lab=clr}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l66 lab=vss}
+T {empties Cf while vin rises through 0.7 to 1.5 V, so every power-up starts its soft start from 0 V, even with vref already up} 1260 1220 0 0 0.15 0.15 {}

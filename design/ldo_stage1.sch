@@ -76,8 +76,8 @@ C {devices/lab_pin.sym} 320 300 0 1 {name=l16 lab=vin}
 T {vfb on the mirror side} 360 320 0 0 0.15 0.15 {}
 T {folding sinks} 0 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MKA
-l=4u
-w=2u
+l=16u
+w=8u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -87,10 +87,10 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l17 lab=ncg}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l20 lab=vss}
-T {1 uA, twice the tail, so a fully steered pair never starves a cascode} 60 620 0 0 0.15 0.15 {}
+T {1 uA, twice the tail, so a fully steered pair never starves a cascode; 128 um2 because its offset over gm1 changes with load, which trim cannot follow} 60 620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 0 0 {name=MKB
-l=4u
-w=2u
+l=16u
+w=8u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -102,8 +102,8 @@ C {devices/lab_pin.sym} 320 630 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l24 lab=vss}
 T {as MKA} 360 620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MKAA
-l=4u
-w=8u
+l=8u
+w=16u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -113,10 +113,10 @@ C {devices/lab_pin.sym} 620 570 0 1 {name=l25 lab=ncg}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l26 lab=nadapt}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l28 lab=vss}
-T {one sense current, twice the adaptive tail share; 32 um2, because its mismatch becomes a load-dependent offset that trim cannot remove} 660 620 0 0 0.15 0.15 {}
+T {one sense current, twice the adaptive tail share; 128 um2 for the same reason as MKA} 660 620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=MKBA
-l=4u
-w=8u
+l=8u
+w=16u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 20 870 0 1 {name=l33 lab=n1}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l34 lab=vcasn}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l35 lab=ncg}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l36 lab=vss}
-T {output side; its source ncg takes Cc1, buffer zero above the outer loop} 60 920 0 0 0.15 0.15 {}
+T {output side; its source ncg takes Cc1; 16 um wide keeps ncg near 0.4 V at 8 uA} 60 920 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 900 0 0 {name=MCB
 l=1u
 w=16u
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 620 870 0 1 {name=l41 lab=vin}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l42 lab=n1r}
 C {devices/lab_pin.sym} 620 930 0 1 {name=l43 lab=n1}
 C {devices/lab_pin.sym} 620 900 0 1 {name=l44 lab=vin}
-T {long L: output resistance at n1 and low mirror offset} 660 920 0 0 0.15 0.15 {}
+T {long L for output resistance; W/L 4 keeps Vsg near 1 V at 8 uA, so stage 2 keeps its tail headroom at 2.5 V} 660 920 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 900 0 0 {name=MLB
 l=4u
 w=16u

@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=da}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=n1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=s2}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {pull-up side; weak inversion at no load} 60 20 0 0 0.15 0.15 {}
+T {pull-up side; 20 um keeps s2 clear of the tail at ss_cold and 5 mA} 60 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MDB
 l=1u
 w=20u
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 20 470 0 1 {name=l25 lab=vin}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l26 lab=da}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l27 lab=da}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l28 lab=vin}
-T {pull-up diode; short L keeps its pole far above the loop} 60 520 0 0 0.15 0.15 {}
+T {pull-up diode; short L keeps its pole far above the loop, W/L 32 keeps Vsg near 1 V at 50 uA} 60 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 500 0 0 {name=MPU
 l=0.5u
 w=48u

@@ -32,22 +32,22 @@ The first review produced the following findings.
        impedance.
      - serious
      - MP is 400 um by 0.45 um and the pull-down is a wide-swing cascode.
-     - psrr bench (``gate_v``, ``pulldown_margin_v``) at every corner; the
-       ss_cold operating point does not converge yet (pending).
+     - psrr bench (``gate_v``, ``pulldown_margin_v``) at every corner: the
+       gate sits at 1.22 V with 0.46 V of pull-down margin at ss_cold, 5 mA.
    * - R2
      - The Cc2 current-buffer pole lies under its own Miller loop's crossover
        at 5 mA.
      - serious
      - Adaptive bias from a sense device beside MP; ten sense currents go into
        the stage 2 tail, so the ncb diode follows the load.
-     - stability bench at 5 mA (30.0 deg at tt, pending) and the load-step
+     - stability bench at 5 mA (43.2 deg at tt, pending) and the load-step
        rows.
    * - R3
      - At the divider-only load a 3 MHz unity gain is thirty times the output
        pole and the nested pair is undamped.
      - serious
      - The loop is designed at the divider-only load first. Unity gain there
-       is 0.78 MHz at tt, with 4 pF on n1 holding the outer Miller crossover
+       is 0.80 MHz at tt, with 4 pF on n1 holding the outer Miller crossover
        under the inner one, and the stage 1 tail is adaptive.
      - stability bench at 0 and 50 uA at every corner; start-up and trim
        transients at no load.
@@ -70,7 +70,7 @@ The first review produced the following findings.
        at 50 us.
      - serious
      - Rf 240 kohm with the 10 kohm source of vref, Cf 20 pF, 5 us at tt.
-     - startup_settle, 1.6 mV at ss_cold.
+     - startup_settle, 3.1 mV at ss_cold.
    * - R7
      - Equal 250 ohm units reach only +/-38.7 mV.
      - minor
@@ -111,8 +111,10 @@ The second reading gave five cases. Their state is listed below.
      - With vref up before vin, or after a vin dropout, Cf is already charged,
        and vout can pass 1.26 V while the loop wakes up.
      - serious
-     - Still open: Cf must be held at vss until stage 2 is biased.
-     - pending row ``startup_vref_first``.
+     - A clamp in ldo_bias holds vref_f at vss while vin rises through about
+       0.7 to 1.5 V, so Cf is emptied at every power-up. Without it the
+       startup_sequence bench peaked at 1.264 V after a vin dropout at tt.
+     - startup_sequence bench and its two rows: 1.200 V peak at every corner.
    * - 2
      - Adaptive current in the ncb branch alone overpowers the pull-up, and the
        gate latches at vss.
@@ -121,8 +123,9 @@ The second reading gave five cases. Their state is listed below.
        steers all of it. The sense device is cascoded by a PMOS whose gate is
        vout, so the sense current collapses when vout nears vin.
      - load ramp 0 to 5 mA in the design runs; the gate_recovery bench and
-       row, which release the gate from vss and vout from vin (9.5 mV from
-       1.2 V at 50 us at ss_cold).
+       row, which release the gate from vss and vout from vin. It recovers at
+       every corner, but at ss_cold it is still 16.7 mV away at 50 us
+       (pending), because only the divider discharges the load.
    * - 3
      - Phase margin, 1 MHz PSRR and the load step are never judged on the
        extracted core.
@@ -133,15 +136,15 @@ The second reading gave five cases. Their state is listed below.
    * - 4
      - Searching at each corner hides drift after trim.
      - serious
-     - Not built yet: search at 27 C and 3.3 V, hold the code, then measure
-       at the corner, and add a drift term to the budget.
-     - pending row ``trim_drift``.
+     - The trim bench now searches at 27 C and 3.3 V, holds the code on the
+       pins and measures both plateaus at the corner's temperature and
+       supply. The trim budget has a drift term.
+     - trim bench (vout_trimmed rows); trim budget in the trim notes.
    * - 5
      - With vddd absent the level shifters have no defined state and vfb can
        float.
      - serious
      - A vddd-absent detector enables weak pull-downs that set code 16 with
        complementary tree gates.
-     - divider design runs with vddd held at 0 during the vin ramp; a
-       start-up run with late vddd in the project's benches is pending
-       (``startup_vref_first`` covers the bench work).
+     - divider design runs with vddd held at 0 during the vin ramp; the
+       startup_sequence bench raises vddd 30 us after vin.

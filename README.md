@@ -39,23 +39,28 @@ corners. Rows marked pending are listed in `signoff/pending`.
 
 | figure | limit | tt | state |
 |---|---|---|---|
-| output error after trim, search acting, 0 and 5 mA (trim) | 10 mV | 0.041 mV, code 16 | met |
-| output error before trim, code 16 (trim) | reported | 0.031 mV | reported |
-| phase margin, gate-lead probe, 0 / 50u / 500u / 5m (stability) | 45 deg | 30.7 / 42.2 / 32.9 / 30.0 deg | pending |
-| phase margin, vfb probe, second reading (stability) | none | 33.6 / 61.0 / 67.9 / 48.7 deg | reported |
-| PSRR at 10 kHz, 5 mA (psrr) | 40 dB | 62.7 dB | met at tt, pending at ss_cold |
-| PSRR at 1 MHz, 5 mA (psrr) | 12 dB | 17.5 dB | met at tt, pending at ss_cold |
-| output noise, 10 Hz to 100 kHz, 5 mA (noise) | 60 uV, stretch | 307 uV | missed |
-| load step deviation, 0.1 to 5 mA / 5 to 0.1 mA (load_step) | 300 mV | 395 / 843 mV | pending |
+| output error after trim, code held from 27 C and 3.3 V, 0 and 5 mA (trim) | 10 mV | 0.038 mV, code 16 | met at every corner |
+| output error after trim, fixed-seed mismatch run of 16 dies (trim) | 10 mV | 10.1 mV worst, codes 12 to 19 | pending |
+| output error before trim, code 16 (trim) | reported | 0.038 mV | reported |
+| phase margin, gate-lead probe, 0 / 50u / 500u / 5m (stability) | 45 deg | 27.4 / 32.0 / 37.6 / 43.2 deg | pending |
+| phase margin, vfb probe, second reading (stability) | none | 33.2 / 63.9 / 74.2 / 60.7 deg | reported |
+| PSRR at 10 kHz, 5 mA (psrr) | 40 dB | 63.2 dB | met at every corner |
+| PSRR at 1 MHz, 5 mA (psrr) | 12 dB | 17.5 dB | pending, 9.0 dB at ss_cold |
+| output noise, 10 Hz to 100 kHz, 5 mA (noise) | 60 uV, stretch | 88 uV | missed |
+| load step deviation, 0.1 to 5 mA / 5 to 0.1 mA (load_step) | 300 mV | 262 / 273 mV | pending, 301 mV at ff_hot |
 | load step, distance from final after 10 us (load_step) | 12 mV | 0.09 / 0.09 mV | met |
-| start-up peak and error at 50 us (startup) | 1.26 V, 12 mV | 1.200 V, 0.06 mV | met |
-| quiescent current, no load (quiescent) | 80 uA | 15.3 uA | met |
+| start-up peak and error at 50 us (startup) | 1.26 V, 12 mV | 1.200 V, 0.13 mV | met |
+| start-up with vref first, late vddd and a vin dropout (startup_sequence) | 1.26 V, 12 mV | 1.200 V, 0.13 mV | met |
+| recovery from a gate held at vss, error at 50 us (gate_recovery) | 12 mV | 0.04 mV | pending, 16.6 mV at ss_cold |
+| quiescent current, no load (quiescent) | 80 uA | 18.2 uA | met |
 | output at codes 0, 16 and 31 (divider) | +/-40 mV | 1.1601 / 1.2000 / 1.2400 V | met |
 
 At tt the untrimmed output is within a tenth of a millivolt, because the
 schematic has no offset and the ladder was fitted at tt, so the search keeps
-code 16. In the fixed-seed mismatch run the untrimmed error spreads to 25 mV
-and the search ends at codes 6 to 22.
+code 16. In the fixed-seed mismatch run the untrimmed error spreads to
+10.3 mV and the search ends at codes 12 to 19. The start-up sequence and gate
+recovery rows are the project's own, added for cases found in the design
+review.
 
 ## 2 Using it
 
@@ -91,7 +96,7 @@ The sources are laid out as follows.
 | mystic_rail/ | Python extraction of phase margin, PSRR and load-step figures |
 | tests/ | pytest cases; tests/cases holds small ngspice decks run by the tests |
 | signoff/ | configuration, the copy of the locked limits, pending list |
-| doc/ | design review table and design failure notes |
+| doc/ | design review table, trim budget and design failure notes |
 
 Estimated wire loads in the schematics are plain capacitors named as wire
 estimates, each with the route length it stands for. MOS junction areas and
