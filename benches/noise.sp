@@ -41,7 +41,7 @@ bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 .nodeset v(xdut.xdivider.latch1_p)=0 v(xdut.xdivider.latch1_n)={vdd} v(xdut.xdivider.latch0_p)=0 v(xdut.xdivider.latch0_n)={vdd}
 .control
 * Newton's method does not always find this operating point, and the transient
-* fallback then stops after 10 us, before the reference filter has settled.
+* fallback by default ends before the reference filter has settled.
 * It is given 100 us, over 13 time constants of the filter at ss_cold.
 optran 1 1 1 200n 100u 0
 op

@@ -48,7 +48,7 @@ off as vout nears vin.
 
 The operating point of the psrr, noise and stability benches did not
 converge at some corners and loads. ngspice then fell back to a transient
-operating point that stops after 10 us, before the reference filter has
+operating point that by default ends before the reference filter has
 settled, so vout read 0.88 V at ss_cold and 5 mA while the trim bench
 regulated the same load. The AC benches now give the transient fallback
 100 us, their load gives way below 0.3 V so the search cannot drag vout below
