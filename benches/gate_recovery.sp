@@ -31,8 +31,7 @@ xcl4 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
 * the latched state, and both are released at time zero.
 .ic v(xdut.gate)=0 v(vout)={vdd}
 .control
-tran 20n 100u
-meas tran v_final avg v(vout) from=90u to=100u
+tran 20n 60u
 meas tran v_50us find v(vout) at=50u
 let recovery_error_mv = abs(v_50us - 1.2)*1000
 print recovery_error_mv

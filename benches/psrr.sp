@@ -48,9 +48,8 @@ op
 let vout_op = v(vout)
 let gate_v = v(xdut.gate)
 * The output cascode of the pull-down leaves saturation once its drain falls
-* below its gate less one threshold; the threshold is read off the vcasn diode,
-* which sits at Vth plus its overdrive, so the margin printed is conservative.
-let pulldown_margin_v = v(xdut.gate) - v(xdut.xea.xstage2.yd) - (v(xdut.vcasn) - v(xdut.xea.xstage2.yd) - 0.5)
+* below its gate less one threshold; a fixed 0.5 V is taken for that threshold.
+let pulldown_margin_v = v(xdut.gate) - v(xdut.vcasn) + 0.5
 print vout_op gate_v pulldown_margin_v
 ac dec 20 100 100meg
 wrdata psrr.dat v(vout)
