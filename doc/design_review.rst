@@ -9,8 +9,11 @@ The plan was reviewed before design work by reviewers who had no part in it.
 Each finding below is a case that breaks the plan, with its severity, the
 change made to the plan or circuit, and the test or run that covers it. A
 second set of cases came from a later reading of the plan and the
-specification, without simulation. Every figure quoted comes from the
-schematic runs of ``signoff run signoff/mystic_rail.toml``.
+specification, without simulation. The figures quoted come from the
+schematic runs of ``signoff run signoff/mystic_rail.toml``, except the peak
+without the clamp in case 1, which comes from a copy of the startup_sequence
+deck with the clamp transistor removed, and the divider runs of case 5, which
+were scratch decks of the divider schematic and are not kept.
 
 1.1 First review
 ----------------
