@@ -12,7 +12,7 @@ export PDK := ihp-sg13g2
 
 .PHONY: all netlists cosim bitwalk divider-check test signoff check typical clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLISTS)
@@ -41,7 +41,7 @@ bitwalk: build/trim_cosim.so
 	@echo "bitwalk: vector order checked"
 
 # ---------------------------------------------------------------- checks
-test: all bitwalk divider-check
+test: all bitwalk divider-check layout-rules
 	python3 -m pytest -q tests
 
 signoff: all
@@ -56,3 +56,25 @@ typical: all
 
 clean:
 	rm -rf build spec
+
+# ---------------------------------------------------------------- layout of ldo_ea
+KLAYOUT_TECH  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+EA_SOURCES    := build/ldo_stage1.spice build/ldo_stage2.spice netlist/ldo_ea.spice
+
+.PHONY: layout layout-rules layout-picture
+
+layout: build/layout/ldo_ea.gds build/ldo_ea.spice
+
+build/layout/ldo_ea.gds: layout/ldo_ea.py $(EA_SOURCES)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/ldo_ea.py
+
+build/ldo_ea.spice: layout/lvs_netlist.py $(EA_SOURCES)
+	python3 layout/lvs_netlist.py $@
+
+layout-rules: build/layout/ldo_ea.gds
+	$(LAYOUT_PYTHON) layout/rules.py build/layout/ldo_ea.gds
+
+layout-picture: build/layout/ldo_ea.gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd gds=build/layout/ldo_ea.gds \
+	    -rd png=doc/ldo_ea_layout.png -r layout/picture.py

@@ -23,7 +23,7 @@ C {devices/ipin.sym} -400 210 0 0 {name=p12 lab=vcasn}
 T {tail} 0 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT1
 l=4u
-w=2u
+w=0.75u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vin}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vin}
-T {0.5 uA at no load: keeps the main loop near 1 MHz with Cc1} 60 20 0 0 0.15 0.15 {}
+T {0.15 uA at no load: gm1 near 2 uS puts the lower zero near 100 kHz with Cc1} 60 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MT1A
 l=1u
 w=2u
@@ -77,7 +77,7 @@ T {vfb on the mirror side} 360 320 0 0 0.15 0.15 {}
 T {folding sinks} 0 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MKA
 l=16u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -87,10 +87,10 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l17 lab=ncg}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l20 lab=vss}
-T {1 uA, twice the tail, so a fully steered pair never starves a cascode; 128 um2 because its offset over gm1 changes with load, which trim cannot follow} 60 620 0 0 0.15 0.15 {}
+T {2 uA: the cascode buffer pole of Cc1 stays above 4 MHz at no load; 256 um2 because its offset over gm1 changes with load, which trim cannot follow} 60 620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 0 0 {name=MKB
 l=16u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -183,13 +183,13 @@ T {mirror diode} 960 920 0 0 0.15 0.15 {}
 T {node capacitance} 0 1050 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C1
 model=cap_cmim
-w=51.6e-6
-l=51.6e-6
+w=73e-6
+l=73e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l49 lab=n1}
-C {devices/lab_pin.sym} 0 1230 0 1 {name=l50 lab=vin}
-T {4 pF on n1: holds the outer Miller crossover under the inner one at no load; returned to vin so n1 follows the supply} 40 1220 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 1230 0 1 {name=l50 lab=n1r}
+T {8 pF from n1 to n1r: holds the upper zero under the no-load crossover; n1r, not vin, takes the return so the common-mode shift of n1 with load needs no charge} 40 1220 0 0 0.15 0.15 {}
 C {devices/capa.sym} 600 1200 0 0 {name=C_wire_n1r
 m=1
 value=20f}

@@ -17,7 +17,34 @@ C {devices/iopin.sym} -400 30 0 0 {name=p6 lab=ncb}
 C {devices/ipin.sym} -400 60 0 0 {name=p7 lab=nbias}
 C {devices/ipin.sym} -400 90 0 0 {name=p8 lab=nadapt}
 C {devices/ipin.sym} -400 120 0 0 {name=p9 lab=vcasn}
-T {input pair and shared tail} 0 -150 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -400 150 0 0 {name=p10 lab=pbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MDQA
+l=30u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l61 lab=da}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l62 lab=n1}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l63 lab=s2q}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l64 lab=vss}
+T {long pair: 0.8 uA at Vov 0.6 V gives 2.3 uS, which holds the upper zero under the no-load crossover} 60 -180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=MDQB
+l=30u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -230 0 1 {name=l65 lab=ncb}
+C {devices/lab_pin.sym} 280 -200 0 0 {name=l66 lab=n1r}
+C {devices/lab_pin.sym} 320 -170 0 1 {name=l67 lab=s2q}
+C {devices/lab_pin.sym} 320 -200 0 1 {name=l68 lab=vss}
+T {as MDQA} 360 -180 0 0 0.15 0.15 {}
+T {input pairs: long pair on the fixed tail, wide pair on the adaptive tail} 0 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MDA
 l=1u
 w=20u
@@ -30,7 +57,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=da}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=n1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=s2}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {pull-up side; 20 um keeps s2 clear of the tail at ss_cold and 5 mA} 60 20 0 0 0.15 0.15 {}
+T {adaptive pair; 20 um keeps s2 clear of its tail at ss_cold and 5 mA} 60 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MDB
 l=1u
 w=20u
@@ -46,21 +73,21 @@ C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
 T {pull-down side} 360 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MT2
 l=4u
-w=1u
+w=3.2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 lab=s2}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 lab=s2q}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
-T {0.5 uA at no load: outer Miller loop stays under the inner one} 660 20 0 0 0.15 0.15 {}
+T {1.6 uA fixed tail of the long pair} 660 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MT2A
 l=1u
-w=20u
-ng=2
+w=14u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -69,38 +96,12 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=s2}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=nadapt}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
-T {ten sense currents into the shared tail: 100 uA at 5 mA, which the pair can steer either way} 960 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MBA
-l=4u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=da}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=nbias}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=vss}
-T {0.25 uA bleed: keeps the ncb buffer pole above the inner loop at no load} 60 220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=MBB
-l=4u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 170 0 1 {name=l21 lab=ncb}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l22 lab=nbias}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 320 200 0 1 {name=l24 lab=vss}
-T {equal bleed on the pull-down side} 360 220 0 0 0.15 0.15 {}
-T {PMOS mirrors, ratio 3} 0 350 0 0 0.3 0.3 {}
+T {seven sense currents: 70 uA at 5 mA, which the diodes share, so the ncb buffer pole rises with the load} 960 20 0 0 0.15 0.15 {}
+T {PMOS mirrors, ratio 8} 0 350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MPA
 l=0.5u
-w=16u
-ng=2
+w=8u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -109,11 +110,11 @@ C {devices/lab_pin.sym} 20 470 0 1 {name=l25 lab=vin}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l26 lab=da}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l27 lab=da}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l28 lab=vin}
-T {pull-up diode; short L keeps its pole far above the loop, W/L 32 keeps Vsg near 1 V at 50 uA} 60 520 0 0 0.15 0.15 {}
+T {pull-up diode; short L keeps its pole far above the loop, Vsg near 1 V at 40 uA} 60 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 500 0 0 {name=MPU
 l=0.5u
-w=48u
-ng=6
+w=64u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -122,11 +123,11 @@ C {devices/lab_pin.sym} 320 470 0 1 {name=l29 lab=vin}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l30 lab=da}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l31 lab=gate}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l32 lab=vin}
-T {pull-up, B = 3} 360 520 0 0 0.15 0.15 {}
+T {pull-up, B = 8: 6.4 uA at no load sets the gate pole above the lower zero} 360 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 500 0 0 {name=MPB
 l=0.5u
-w=16u
-ng=2
+w=8u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -138,8 +139,8 @@ C {devices/lab_pin.sym} 620 500 0 1 {name=l36 lab=vin}
 T {ncb diode: Cc2 current buffer} 660 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 500 0 0 {name=MPD
 l=0.5u
-w=48u
-ng=6
+w=64u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -148,7 +149,7 @@ C {devices/lab_pin.sym} 920 470 0 1 {name=l37 lab=vin}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l38 lab=ncb}
 C {devices/lab_pin.sym} 920 530 0 1 {name=l39 lab=nd}
 C {devices/lab_pin.sym} 920 500 0 1 {name=l40 lab=vin}
-T {B = 3 into the pull-down mirror} 960 520 0 0 0.15 0.15 {}
+T {B = 8 into the pull-down mirror} 960 520 0 0 0.15 0.15 {}
 T {wide-swing cascode pull-down} 0 650 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNCI
 l=0.5u
@@ -202,6 +203,19 @@ C {devices/lab_pin.sym} 880 800 0 0 {name=l54 lab=nd}
 C {devices/lab_pin.sym} 920 830 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 920 800 0 1 {name=l56 lab=vss}
 T {as MNBI} 960 820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1000 0 0 {name=MGU
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 970 0 1 {name=l71 lab=vin}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l72 lab=pbias}
+C {devices/lab_pin.sym} 320 1030 0 1 {name=l73 lab=gate}
+C {devices/lab_pin.sym} 320 1000 0 1 {name=l74 lab=vin}
+T {gate pull-up: fully on while pbias is still at vss during a vin ramp, so the pass device stays off until the stages are biased; 0.5 uA from the pbias mirror once biased} 360 1020 0 0 0.15 0.15 {}
 C {devices/capa.sym} 0 1000 0 0 {name=C_wire_gate
 m=1
 value=50f}
