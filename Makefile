@@ -51,8 +51,18 @@ check: test signoff
 	signoff sim signoff/mystic_rail.toml divider --corner tt
 	@echo "pending items:"; cat signoff/pending
 
+# ---------------------------------------------------------------- typical run
+# Longest benches first. slow_ramp takes two minutes alone, so it stays out.
+TYPICAL_BENCHES := startup_sequence stability trim startup load_step noise psrr \
+                   gate_recovery divider quiescent
+TYPICAL_JOBS    ?= 4
+
 typical: all
-	signoff sim signoff/mystic_rail.toml trim --corner tt
+	rm -rf build/typical && mkdir -p build/typical
+	@printf '%s\n' $(TYPICAL_BENCHES) | xargs -P $(TYPICAL_JOBS) -I BENCH sh -c \
+	    'signoff sim -j 1 --out build/typical/BENCH signoff/mystic_rail.toml BENCH --corner tt --samples 0 \
+	    > build/typical/BENCH.log 2>&1; echo $$? > build/typical/BENCH.status'
+	python3 benches/typical.py build/typical $(TYPICAL_BENCHES)
 
 clean:
 	rm -rf build spec

@@ -1,6 +1,7 @@
 * mystic_rail startup_sequence: vref up first, vddd late, and a vin dropout
-.include netlist/ldo_ea.spice
-.include netlist/mystic_rail.spice
+.include benches/blocks.spice
+.include benches/environment.spice
+.param vin_own=1 vddd_own=1
 
 * device under test
 xdut vin 0 vout vref ibias trim4 trim3 trim2 trim1 trim0 vddd mystic_rail
@@ -9,24 +10,6 @@ xdut vin 0 vout vref ibias trim4 trim3 trim2 trim1 trim0 vddd mystic_rail
 vvin vin 0 pwl(0 0 50u 0 60u {3.3 + 0} 150u {3.3 + 0} 151u 0 171u 0 181u {3.3 + 0})
 * logic supply rises 30 us after the input
 vlogic vddd 0 pwl(0 0 80u 0 81u {vddd})
-vref_src vref_s 0 0.6
-rref vref_s vref 10k
-vbias_sup bsup 0 {vdd}
-iib bsup ibias 2u
-rib bsup ibias 20meg
-
-* trim pins at code 16, driven from the logic supply
-rt4 vddd trim4 1k
-rt3 trim3 0 1k
-rt2 trim2 0 1k
-rt1 trim1 0 1k
-rt0 trim0 0 1k
-
-* load: 100 pF of MIM, no sink
-xcl1 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
-xcl2 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
-xcl3 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
-xcl4 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
 
 * The operating point has vin at 0 and the reference up, so Cf starts charged.
 .control

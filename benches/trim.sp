@@ -1,32 +1,21 @@
 * mystic_rail trim: search at 27 C and 3.3 V, code held, output at the corner
-.include netlist/ldo_ea.spice
-.include netlist/mystic_rail.spice
+.include benches/blocks.spice
+.include benches/environment.spice
 .param vthr = {1.2 + 1.25m}
-.param vshift = {3.3 - vdd}
+.param vin_offset = {3.3 - vdd}
 .param tload = 1
 .param rdrv = 1k
-.param rhold = 1e12
-.param hold4=0 hold3=0 hold2=0 hold1=0 hold0=0
+.param trim_code = 0
+.param trim_r = 1e12
 
 * device under test
 xdut vin 0 vout vref ibias trim4 trim3 trim2 trim1 trim0 vddd mystic_rail
 
-* supplies and reference, each through a source impedance
 * The search runs at 3.3 V and 27 C, as on the tester; the held code is then
-* measured at the corner's own supply and temperature.
-vvin vin 0 {vdd + vshift}
-vlogic vddd 0 {vddd}
-vref_src vref_s 0 0.6
-rref vref_s vref 10k
-vbias_sup bsup 0 {vdd}
-iib bsup ibias 2u
-rib bsup ibias 20meg
+* measured at the corner's own supply and temperature. The environment's trim
+* pins hold the code, and stay open (trim_r) while the search drives the pins.
 
-* load: 100 pF of MIM, sink 0 then 5 mA from tload
-xcl1 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
-xcl2 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
-xcl3 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
-xcl4 vout 0 cap_cmim w=129e-6 l=129e-6 m=1
+* load sink, 0 then 5 mA from tload
 il vout 0 pwl(0 0 {tload} 0 {tload + 1u} 5m)
 
 * tester: clock, reset, start and the compare at 1.2 V plus half a step
@@ -54,18 +43,6 @@ rtrim3 drv3 trim3 {rdrv}
 rtrim2 drv2 trim2 {rdrv}
 rtrim1 drv1 trim1 {rdrv}
 rtrim0 drv0 trim0 {rdrv}
-
-* held code, connected once the search is over
-vhold4 hold4 0 {hold4*vddd}
-vhold3 hold3 0 {hold3*vddd}
-vhold2 hold2 0 {hold2*vddd}
-vhold1 hold1 0 {hold1*vddd}
-vhold0 hold0 0 {hold0*vddd}
-rhold4 hold4 trim4 {rhold}
-rhold3 hold3 trim3 {rhold}
-rhold2 hold2 trim2 {rhold}
-rhold1 hold1 trim1 {rhold}
-rhold0 hold0 trim0 {rhold}
 
 * corner temperature, read back before the search changes it
 btemp  tsense 0 v = temper
@@ -99,22 +76,14 @@ let bit1 = b1 gt 0.5
 let bit0 = b0 gt 0.5
 let code = 16*bit4 + 8*bit3 + 4*bit2 + 2*bit1 + bit0
 let untrimmed_error_mv = abs(v_untrimmed - 1.2)*1000
-set bit4 = "$&bit4"
-set bit3 = "$&bit3"
-set bit2 = "$&bit2"
-set bit1 = "$&bit1"
-set bit0 = "$&bit0"
+set code = "$&code"
 print code untrimmed_error_mv
 
 * code held on the pins, at the corner, 0 and 5 mA
-alterparam hold4 = $bit4
-alterparam hold3 = $bit3
-alterparam hold2 = $bit2
-alterparam hold1 = $bit1
-alterparam hold0 = $bit0
+alterparam trim_code = $code
 alterparam rdrv = 1e12
-alterparam rhold = 1k
-alterparam vshift = 0
+alterparam trim_r = 1k
+alterparam vin_offset = 0
 alterparam tload = 70u
 reset
 option temp = $corner_temp

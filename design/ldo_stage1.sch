@@ -190,9 +190,3 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l49 lab=n1}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l50 lab=n1r}
 T {8 pF from n1 to n1r: holds the upper zero under the no-load crossover; n1r, not vin, takes the return so the common-mode shift of n1 with load needs no charge} 40 1220 0 0 0.15 0.15 {}
-C {devices/capa.sym} 600 1200 0 0 {name=C_wire_n1r
-m=1
-value=20f}
-C {devices/lab_pin.sym} 600 1170 0 1 {name=l51 lab=n1r}
-C {devices/lab_pin.sym} 600 1230 0 1 {name=l52 lab=vss}
-T {wire estimate: n1r to stage 2, about 100 um} 640 1220 0 0 0.15 0.15 {}

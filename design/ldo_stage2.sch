@@ -216,9 +216,3 @@ C {devices/lab_pin.sym} 280 1000 0 0 {name=l72 lab=pbias}
 C {devices/lab_pin.sym} 320 1030 0 1 {name=l73 lab=gate}
 C {devices/lab_pin.sym} 320 1000 0 1 {name=l74 lab=vin}
 T {gate pull-up: fully on while pbias is still at vss during a vin ramp, so the pass device stays off until the stages are biased; 0.5 uA from the pbias mirror once biased} 360 1020 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 1000 0 0 {name=C_wire_gate
-m=1
-value=50f}
-C {devices/lab_pin.sym} 0 970 0 1 {name=l57 lab=gate}
-C {devices/lab_pin.sym} 0 1030 0 1 {name=l58 lab=vss}
-T {wire estimate: gate lead to the pass device, about 300 um} 40 1020 0 0 0.15 0.15 {}

@@ -74,3 +74,19 @@ def phase_margin(frequency, ratio):
     """Worst margin over all crossings, and the frequency where it falls."""
     unity, margin = min(crossings(frequency, ratio), key=lambda item: item[1])
     return margin, unity
+
+
+def lowest_phase(frequency, ratio):
+    """Lowest unwrapped phase in degrees where |T| > 1, and its frequency.
+
+    The phase at each |T| = 1 crossing counts as well, so a loop whose phase
+    falls steadily gives its margin less 180 degrees.
+    """
+    found = crossings(frequency, ratio)
+    frequency, ratio = sweep(frequency, ratio, "loop gain")
+    phase = unwrapped_phase(ratio)
+    above = np.abs(ratio) > 1
+    candidates = [(float(f), float(p)) for f, p in zip(frequency[above], phase[above])]
+    candidates += [(unity, margin - 180.0) for unity, margin in found]
+    at, lowest = min(candidates, key=lambda item: item[1])
+    return lowest, at

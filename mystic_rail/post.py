@@ -12,6 +12,7 @@ from mystic_rail import ExtractionError, loop, psrr, step, waves
 
 AC_POINTS = 10
 TRANSIENT_POINTS = 20
+HIGH_BAND = (1e6, 100e6)
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?s?", re.IGNORECASE)
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -36,18 +37,22 @@ def stability(folder, options):
         if name == "tian_vfb.dat" and not path.exists():
             continue
         frequency, (v1, i1, v2, i2) = waves.read(path, 4, "complex", minimum=AC_POINTS)
-        margin, unity = loop.phase_margin(frequency, loop.return_ratio(v1, i1, v2, i2))
+        ratio = loop.return_ratio(v1, i1, v2, i2)
+        margin, unity = loop.phase_margin(frequency, ratio)
         figures[figure] = margin
         if figure == "phase_margin_deg":
             figures["unity_gain_hz"] = unity
+            figures["lowest_phase_deg"], _ = loop.lowest_phase(frequency, ratio)
     return figures
 
 
 def supply_rejection(folder, options):
     frequency, (response,) = waves.read(folder / "psrr.dat", 1, "complex", minimum=AC_POINTS)
+    worst, _ = psrr.worst_psrr_db(frequency, response, *HIGH_BAND)
     return {
         "psrr_10k_db": psrr.psrr_db(frequency, response, 10e3),
         "psrr_1m_db": psrr.psrr_db(frequency, response, 1e6),
+        "psrr_worst_hf_db": worst,
     }
 
 

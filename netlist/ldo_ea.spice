@@ -16,8 +16,4 @@ xcc1 vout ncg cap_cmim w=31.6e-6 l=31.6e-6 m=1
 * loop); B Cc2 of 1.2 pF sets the no-load crossover near 0.5 MHz
 xcc2 vout ncb cap_cmim w=10e-6 l=10e-6 m=1
 
-* wire estimates, Cc returns about 150 um each
-cw_ncg ncg vss 15f
-cw_ncb ncb vss 15f
-
 .ends ldo_ea

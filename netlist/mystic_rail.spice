@@ -13,5 +13,7 @@ xdivider vout vfb vin vss vddd trim4 trim3 trim2 trim1 trim0 ldo_divider
 * vout runs about 400 um from the pass device to the divider and pin
 cw_vout vout vss 80f
 cw_vref_f vref_f vss 10f
+* gate lead from ldo_ea to the pass device, about 300 um
+cw_gate gate vss 50f
 
 .ends mystic_rail

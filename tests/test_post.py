@@ -68,8 +68,9 @@ def test_stability_case():
     margin, unity = two_pole_margin(100 * 20 / 70, first, second)
     margin_vfb, _ = two_pole_margin(100 * 5 / 70, first, second)
     values = figures(post("stability", case("stability")))
-    assert list(values) == ["phase_margin_deg", "unity_gain_hz", "phase_margin_vfb_deg"]
+    assert list(values) == ["phase_margin_deg", "unity_gain_hz", "lowest_phase_deg", "phase_margin_vfb_deg"]
     assert values["phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert values["lowest_phase_deg"] == pytest.approx(margin - 180, abs=0.5)
     assert values["unity_gain_hz"] == pytest.approx(unity, rel=0.01)
     assert values["phase_margin_vfb_deg"] == pytest.approx(margin_vfb, abs=0.5)
 
@@ -77,7 +78,7 @@ def test_stability_case():
 def test_stability_without_vfb(tmp_path):
     folder = copy_case("stability", tmp_path)
     (folder / "tian_vfb.dat").unlink()
-    assert list(figures(post("stability", folder))) == ["phase_margin_deg", "unity_gain_hz"]
+    assert list(figures(post("stability", folder))) == ["phase_margin_deg", "unity_gain_hz", "lowest_phase_deg"]
 
 
 def test_psrr_case():
@@ -87,6 +88,8 @@ def test_psrr_case():
     values = figures(post("psrr", case("psrr")))
     assert values["psrr_10k_db"] == pytest.approx(rejection(1e4), abs=0.1)
     assert values["psrr_1m_db"] == pytest.approx(rejection(1e6), abs=0.1)
+    assert values["psrr_worst_hf_db"] == pytest.approx(rejection(1e8), abs=0.1)
+    assert rejection(1e8) < rejection(3e7) < rejection(1e6)
 
 
 def test_load_step_case():
@@ -133,6 +136,7 @@ def test_garbled_file(name, file, options, tmp_path):
 @pytest.mark.parametrize("name, file, keep, options", [
     ("stability", "tian.dat", 61, []),
     ("psrr", "psrr.dat", 31, []),
+    ("psrr", "psrr.dat", 58, []),
     ("load_step", "load_step.dat", 400, STEP_TIMES),
 ])
 def test_truncated_file(name, file, keep, options, tmp_path):
