@@ -88,3 +88,12 @@ layout-rules: build/layout/ldo_ea.gds
 layout-picture: build/layout/ldo_ea.gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd gds=build/layout/ldo_ea.gds \
 	    -rd png=doc/ldo_ea_layout.png -r layout/picture.py
+
+# ---------------------------------------------------------------- corner crossings
+# Run by hand, never by CI, which takes only signoff/*.toml.
+CROSSINGS_JOBS ?= 4
+
+.PHONY: crossings
+
+crossings: all
+	signoff run -j $(CROSSINGS_JOBS) -v signoff/crossings/mystic_rail.toml

@@ -8,17 +8,16 @@ T {----------------------------------------------------------------
 ldo_bias.sch    bias mirrors, adaptive mirror, reference filter
 ----------------------------------------------------------------} -400 -300 0 0 0.2 0.2 {}
 T {MOS junction areas are left to the kit's model, which computes them from w and ng.} -400 -220 0 0 0.15 0.15 {}
-C {devices/iopin.sym} -400 -120 0 0 {name=p1 lab=vin}
-C {devices/iopin.sym} -400 -90 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -60 0 0 {name=p3 lab=ibias}
-C {devices/ipin.sym} -400 -30 0 0 {name=p4 lab=vref}
-C {devices/opin.sym} -400 0 0 0 {name=p5 lab=vref_f}
-C {devices/iopin.sym} -400 30 0 0 {name=p6 lab=sense}
-C {devices/opin.sym} -400 60 0 0 {name=p7 lab=pbias}
-C {devices/opin.sym} -400 90 0 0 {name=p8 lab=vcasn}
-C {devices/opin.sym} -400 120 0 0 {name=p9 lab=padapt}
-T {bias mirrors} 0 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0
+C {devices/iopin.sym} -80 -120 0 1 {name=p1 lab=vin}
+C {devices/iopin.sym} -80 460 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} 100 -60 0 0 {name=p3 lab=ibias}
+C {devices/ipin.sym} 3240 -40 0 0 {name=p4 lab=vref}
+C {devices/opin.sym} 4240 160 0 0 {name=p5 lab=vref_f}
+C {devices/iopin.sym} 1500 -60 0 0 {name=p6 lab=sense}
+C {devices/opin.sym} 520 150 0 0 {name=p7 lab=pbias}
+C {devices/opin.sym} 1000 160 0 0 {name=p8 lab=vcasn}
+C {devices/opin.sym} 2000 0 0 0 {name=p9 lab=padapt}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 320 0 1 {name=MB0
 l=4u
 w=4u
 ng=1
@@ -26,12 +25,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {2 uA diode, long L for matching} 60 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MB1
+T {2 uA diode, long L for matching} 10 295 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 320 0 0 {name=MB1
 l=4u
 w=4u
 ng=1
@@ -39,12 +34,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=pbias}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=ibias}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-T {2 uA into the pbias diode} 360 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MB2
+T {2 uA into the pbias diode} 490 295 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 1 {name=MB2
 l=4u
 w=8u
 ng=1
@@ -52,12 +43,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 lab=vin}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=pbias}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l11 lab=pbias}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=vin}
-T {pbias diode, 2 uA; unit for the PMOS sources} 660 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MB3
+T {pbias diode, 2 uA.
+unit for the PMOS sources} 310 -25 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 0 0 0 {name=MB3
 l=4u
 w=8u
 ng=1
@@ -65,12 +53,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=vin}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=pbias}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l15 lab=vcasn}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=vin}
-T {2 uA into the vcasn diode} 960 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MB4
+T {2 uA into the vcasn diode} 790 -25 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 320 0 0 {name=MB4
 l=8u
 w=1u
 ng=1
@@ -78,13 +62,54 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vcasn}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=vcasn}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 lab=vss}
-T {W/L 1/8: vcasn near 1.2 V, so the wide-swing cascodes keep 0.4 V on their lower devices} 1260 20 0 0 0.15 0.15 {}
-T {adaptive mirror} 0 250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MS0
+T {W/L 1/8 puts vcasn near 1.2 V, so the
+wide-swing cascodes keep 0.4 V on
+their lower devices} 790 295 0 0 0.15 0.15 {}
+N 100 350 100 460 {lab=vss}
+N 100 320 70 320 {lab=vss}
+N 70 320 70 460 {lab=vss}
+N 400 350 400 460 {lab=vss}
+N 400 320 430 320 {lab=vss}
+N 430 320 430 460 {lab=vss}
+N 400 -30 400 -120 {lab=vin}
+N 400 0 370 0 {lab=vin}
+N 370 0 370 -120 {lab=vin}
+N 700 -30 700 -120 {lab=vin}
+N 700 0 730 0 {lab=vin}
+N 730 0 730 -120 {lab=vin}
+N 700 350 700 460 {lab=vss}
+N 700 320 730 320 {lab=vss}
+N 730 320 730 460 {lab=vss}
+N 100 -60 100 260 {lab=ibias}
+N 100 260 100 290 {lab=ibias}
+N 140 320 180 320 {lab=ibias}
+N 180 320 360 320 {lab=ibias}
+N 180 320 180 260 {lab=ibias}
+N 180 260 100 260 {lab=ibias}
+N 400 30 400 60 {lab=pbias}
+N 400 60 400 290 {lab=pbias}
+N 440 0 480 0 {lab=pbias}
+N 480 0 520 0 {lab=pbias}
+N 520 0 570 0 {lab=pbias}
+N 570 0 660 0 {lab=pbias}
+N 480 0 480 60 {lab=pbias}
+N 480 60 400 60 {lab=pbias}
+N 520 0 520 150 {lab=pbias}
+C {devices/capa.sym} 570 -60 2 0 {name=C_wire_pbias
+m=1
+value=30f}
+N 570 -90 570 -120 {lab=vin}
+N 570 -30 570 0 {lab=pbias}
+T {wire estimate: pbias to
+both stages, about 200 um} 450 -105 0 0 0.15 0.15 {}
+N 700 30 700 160 {lab=vcasn}
+N 700 160 700 260 {lab=vcasn}
+N 700 260 700 290 {lab=vcasn}
+N 660 320 620 320 {lab=vcasn}
+N 620 320 620 260 {lab=vcasn}
+N 620 260 700 260 {lab=vcasn}
+N 700 160 1000 160 {lab=vcasn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 320 0 1 {name=MS0
 l=1u
 w=2u
 ng=1
@@ -92,12 +117,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 370 0 1 {name=l21 lab=sense}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l22 lab=sense}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l24 lab=vss}
-T {sense diode, 10 uA at 5 mA; unit for the adaptive NMOS} 60 420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=MA1
+T {sense diode, 10 uA at 5 mA.
+unit for the adaptive NMOS} 1410 295 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 320 0 0 {name=MA1
 l=1u
 w=2u
 ng=1
@@ -105,12 +127,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 370 0 1 {name=l25 lab=padapt}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l26 lab=sense}
-C {devices/lab_pin.sym} 320 430 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 320 400 0 1 {name=l28 lab=vss}
-T {copies the sense current to padapt} 360 420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=MA2
+T {copies the sense
+current to padapt} 1890 295 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 0 0 1 {name=MA2
 l=1u
 w=4u
 ng=1
@@ -118,25 +137,126 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 370 0 1 {name=l29 lab=vin}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l30 lab=padapt}
-C {devices/lab_pin.sym} 620 430 0 1 {name=l31 lab=padapt}
-C {devices/lab_pin.sym} 620 400 0 1 {name=l32 lab=vin}
-T {padapt diode; unit for the adaptive PMOS} 660 420 0 0 0.15 0.15 {}
-C {devices/capa.sym} 900 400 0 0 {name=C_wire_sense
+T {padapt diode.
+unit for the adaptive PMOS} 1710 -25 0 1 0.15 0.15 {}
+N 1500 350 1500 460 {lab=vss}
+N 1500 320 1470 320 {lab=vss}
+N 1470 320 1470 460 {lab=vss}
+N 1800 350 1800 460 {lab=vss}
+N 1800 320 1830 320 {lab=vss}
+N 1830 320 1830 460 {lab=vss}
+N 1800 -30 1800 -120 {lab=vin}
+N 1800 0 1770 0 {lab=vin}
+N 1770 0 1770 -120 {lab=vin}
+N 1500 -60 1500 260 {lab=sense}
+N 1500 260 1500 290 {lab=sense}
+N 1540 320 1580 320 {lab=sense}
+N 1580 320 1650 320 {lab=sense}
+N 1650 320 1760 320 {lab=sense}
+N 1580 320 1580 260 {lab=sense}
+N 1580 260 1500 260 {lab=sense}
+C {devices/capa.sym} 1650 380 0 0 {name=C_wire_sense
 m=1
 value=50f}
-C {devices/lab_pin.sym} 900 370 0 1 {name=l33 lab=sense}
-C {devices/lab_pin.sym} 900 430 0 1 {name=l34 lab=vss}
-T {wire estimate: sense line from the pass device, about 300 um} 940 420 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1200 400 0 0 {name=C_wire_pbias
+N 1650 350 1650 320 {lab=sense}
+N 1650 410 1650 460 {lab=vss}
+T {wire estimate: sense line
+from the pass device,
+about 300 um} 1670 415 0 0 0.15 0.15 {}
+N 1800 30 1800 60 {lab=padapt}
+N 1800 60 1800 290 {lab=padapt}
+N 1840 0 1880 0 {lab=padapt}
+N 1880 0 2000 0 {lab=padapt}
+N 1880 0 1880 60 {lab=padapt}
+N 1880 60 1800 60 {lab=padapt}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2420 0 0 1 {name=MD1
+l=2u
+w=2u
+ng=1
 m=1
-value=30f}
-C {devices/lab_pin.sym} 1200 370 0 1 {name=l35 lab=pbias}
-C {devices/lab_pin.sym} 1200 430 0 1 {name=l36 lab=vin}
-T {wire estimate: pbias to both stages, about 200 um} 1240 420 0 0 0.15 0.15 {}
-T {reference filter} 0 650 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=RF
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {det sits one Vsg below vin} 2310 -25 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 320 0 0 {name=MD2
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {0.5 uA through the det diode} 2490 295 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2780 0 0 0 {name=MD4
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {0.5 uA pull-up of clr,
+easily overcome by MD3} 2890 -25 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2780 320 0 0 {name=MD3
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {releases the clamp once vin
+passes Vsg plus Vth, about
+1.5 V at tt} 2890 295 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3180 320 0 0 {name=MCLR
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {empties Cf while vin rises
+through 0.7 to 1.5 V, so the
+soft start begins at 0 V
+at every power-up, even
+with vref already up} 3290 295 0 0 0.15 0.15 {}
+N 2400 -30 2400 -120 {lab=vin}
+N 2400 0 2370 0 {lab=vin}
+N 2370 0 2370 -120 {lab=vin}
+N 2400 350 2400 460 {lab=vss}
+N 2400 320 2430 320 {lab=vss}
+N 2430 320 2430 460 {lab=vss}
+N 2800 -30 2800 -120 {lab=vin}
+N 2800 0 2830 0 {lab=vin}
+N 2830 0 2830 -120 {lab=vin}
+N 2800 350 2800 460 {lab=vss}
+N 2800 320 2830 320 {lab=vss}
+N 2830 320 2830 460 {lab=vss}
+N 3200 350 3200 460 {lab=vss}
+N 3200 320 3230 320 {lab=vss}
+N 3230 320 3230 460 {lab=vss}
+N 2400 30 2400 60 {lab=det}
+N 2400 60 2400 160 {lab=det}
+N 2400 160 2400 290 {lab=det}
+N 2440 0 2480 0 {lab=det}
+N 2480 0 2480 60 {lab=det}
+N 2480 60 2400 60 {lab=det}
+N 2400 160 2700 160 {lab=det}
+N 2700 160 2700 320 {lab=det}
+N 2700 320 2760 320 {lab=det}
+C {devices/lab_wire.sym} 2550 160 0 0 {name=l1 lab=det}
+C {devices/lab_pin.sym} 2320 320 0 0 {name=l2 lab=ibias}
+N 2320 320 2360 320 {lab=ibias}
+C {devices/lab_pin.sym} 2720 0 0 0 {name=l3 lab=pbias}
+N 2720 0 2760 0 {lab=pbias}
+N 2800 30 2800 200 {lab=clr}
+N 2800 200 2800 290 {lab=clr}
+N 2800 200 3100 200 {lab=clr}
+N 3100 200 3100 320 {lab=clr}
+N 3100 320 3160 320 {lab=clr}
+C {devices/lab_wire.sym} 2950 200 0 0 {name=l4 lab=clr}
+C {sg13g2_pr/rhigh.sym} 3300 50 0 0 {name=RF
 w=1u
 l=162u
 model=rhigh
@@ -145,105 +265,82 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 0 770 0 1 {name=l37 lab=vref}
-C {devices/lab_pin.sym} 0 830 0 1 {name=l38 lab=vref_f}
-T {240 kohm: with 10 kohm of source, 5 us against Cf at tt} 40 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=CF1
+T {240 kohm: with 10 kohm of source,
+5 us against Cf at tt} 3400 60 0 0 0.15 0.15 {}
+N 3240 -40 3300 -40 {lab=vref}
+N 3300 -40 3300 20 {lab=vref}
+N 3300 80 3300 160 {lab=vref_f}
+N 3200 290 3200 160 {lab=vref_f}
+C {sg13g2_pr/cap_cmim.sym} 3600 250 0 0 {name=CF1
 model=cap_cmim
 w=57.7e-6
 l=57.7e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 300 770 0 1 {name=l39 lab=vref_f}
-C {devices/lab_pin.sym} 300 830 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 800 0 0 {name=CF2
+N 3600 220 3600 160 {lab=vref_f}
+N 3600 280 3600 460 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3750 250 0 0 {name=CF2
 model=cap_cmim
 w=57.7e-6
 l=57.7e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 500 770 0 1 {name=l41 lab=vref_f}
-C {devices/lab_pin.sym} 500 830 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 800 0 0 {name=CF3
+N 3750 220 3750 160 {lab=vref_f}
+N 3750 280 3750 460 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3900 250 0 0 {name=CF3
 model=cap_cmim
 w=57.7e-6
 l=57.7e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 700 770 0 1 {name=l43 lab=vref_f}
-C {devices/lab_pin.sym} 700 830 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 800 0 0 {name=CF4
+N 3900 220 3900 160 {lab=vref_f}
+N 3900 280 3900 460 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 4050 250 0 0 {name=CF4
 model=cap_cmim
 w=57.7e-6
 l=57.7e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 900 770 0 1 {name=l45 lab=vref_f}
-C {devices/lab_pin.sym} 900 830 0 1 {name=l46 lab=vss}
-T {Cf 20 pF in four 5 pF units} 940 820 0 0 0.15 0.15 {}
-T {reference filter clamp} 0 1050 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MD1
-l=2u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l47 lab=vin}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l48 lab=det}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l49 lab=det}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l50 lab=vin}
-T {det sits one Vsg below vin} 60 1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1200 0 0 {name=MD2
-l=4u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 1170 0 1 {name=l51 lab=det}
-C {devices/lab_pin.sym} 280 1200 0 0 {name=l52 lab=ibias}
-C {devices/lab_pin.sym} 320 1230 0 1 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 320 1200 0 1 {name=l54 lab=vss}
-T {0.5 uA through the det diode} 360 1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1200 0 0 {name=MD3
-l=1u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 1170 0 1 {name=l55 lab=clr}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l56 lab=det}
-C {devices/lab_pin.sym} 620 1230 0 1 {name=l57 lab=vss}
-C {devices/lab_pin.sym} 620 1200 0 1 {name=l58 lab=vss}
-T {releases the clamp once vin passes Vsg plus Vth, about 1.5 V at tt} 660 1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1200 0 0 {name=MD4
-l=4u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 1170 0 1 {name=l59 lab=vin}
-C {devices/lab_pin.sym} 880 1200 0 0 {name=l60 lab=pbias}
-C {devices/lab_pin.sym} 920 1230 0 1 {name=l61 lab=clr}
-C {devices/lab_pin.sym} 920 1200 0 1 {name=l62 lab=vin}
-T {0.5 uA pull-up of clr, easily overcome by MD3} 960 1220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MCLR
-l=1u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 1170 0 1 {name=l63 lab=vref_f}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l64 lab=clr}
-C {devices/lab_pin.sym} 1220 1230 0 1 {name=l65 lab=vss}
-C {devices/lab_pin.sym} 1220 1200 0 1 {name=l66 lab=vss}
-T {empties Cf while vin rises through 0.7 to 1.5 V, so every power-up starts its soft start from 0 V, even with vref already up} 1260 1220 0 0 0.15 0.15 {}
+N 4050 220 4050 160 {lab=vref_f}
+N 4050 280 4050 460 {lab=vss}
+T {Cf 20 pF in four 5 pF units} 3620 380 0 0 0.15 0.15 {}
+N 3200 160 3300 160 {lab=vref_f}
+N 3300 160 3600 160 {lab=vref_f}
+N 3600 160 3750 160 {lab=vref_f}
+N 3750 160 3900 160 {lab=vref_f}
+N 3900 160 4050 160 {lab=vref_f}
+N 4050 160 4240 160 {lab=vref_f}
+N -80 -120 370 -120 {lab=vin}
+N 370 -120 400 -120 {lab=vin}
+N 400 -120 570 -120 {lab=vin}
+N 570 -120 700 -120 {lab=vin}
+N 700 -120 730 -120 {lab=vin}
+N 730 -120 1770 -120 {lab=vin}
+N 1770 -120 1800 -120 {lab=vin}
+N 1800 -120 2370 -120 {lab=vin}
+N 2370 -120 2400 -120 {lab=vin}
+N 2400 -120 2800 -120 {lab=vin}
+N 2800 -120 2830 -120 {lab=vin}
+N 2830 -120 4240 -120 {lab=vin}
+N -80 460 70 460 {lab=vss}
+N 70 460 100 460 {lab=vss}
+N 100 460 400 460 {lab=vss}
+N 400 460 430 460 {lab=vss}
+N 430 460 700 460 {lab=vss}
+N 700 460 730 460 {lab=vss}
+N 730 460 1470 460 {lab=vss}
+N 1470 460 1500 460 {lab=vss}
+N 1500 460 1650 460 {lab=vss}
+N 1650 460 1800 460 {lab=vss}
+N 1800 460 1830 460 {lab=vss}
+N 1830 460 2400 460 {lab=vss}
+N 2400 460 2430 460 {lab=vss}
+N 2430 460 2800 460 {lab=vss}
+N 2800 460 2830 460 {lab=vss}
+N 2830 460 3200 460 {lab=vss}
+N 3200 460 3230 460 {lab=vss}
+N 3230 460 3600 460 {lab=vss}
+N 3600 460 3750 460 {lab=vss}
+N 3750 460 3900 460 {lab=vss}
+N 3900 460 4050 460 {lab=vss}
+N 4050 460 4240 460 {lab=vss}

@@ -8,19 +8,18 @@ T {----------------------------------------------------------------
 ldo_stage1.sch    folded-cascode first stage, PMOS input
 ----------------------------------------------------------------} -400 -300 0 0 0.2 0.2 {}
 T {MOS junction areas are left to the kit's model, which computes them from w and ng.} -400 -220 0 0 0.15 0.15 {}
-C {devices/iopin.sym} -400 -120 0 0 {name=p1 lab=vin}
-C {devices/iopin.sym} -400 -90 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -60 0 0 {name=p3 lab=vfb}
-C {devices/ipin.sym} -400 -30 0 0 {name=p4 lab=vref_f}
-C {devices/opin.sym} -400 0 0 0 {name=p5 lab=n1}
-C {devices/opin.sym} -400 30 0 0 {name=p6 lab=n1r}
-C {devices/iopin.sym} -400 60 0 0 {name=p7 lab=ncg}
-C {devices/ipin.sym} -400 90 0 0 {name=p8 lab=pbias}
-C {devices/ipin.sym} -400 120 0 0 {name=p9 lab=padapt}
-C {devices/ipin.sym} -400 150 0 0 {name=p10 lab=nbias}
-C {devices/ipin.sym} -400 180 0 0 {name=p11 lab=nadapt}
-C {devices/ipin.sym} -400 210 0 0 {name=p12 lab=vcasn}
-T {tail} 0 -150 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -80 -120 0 1 {name=p1 lab=vin}
+C {devices/iopin.sym} -80 560 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} -80 140 0 0 {name=p3 lab=vfb}
+C {devices/ipin.sym} 660 140 0 1 {name=p4 lab=vref_f}
+C {devices/opin.sym} 1840 90 0 0 {name=p5 lab=n1}
+C {devices/opin.sym} 1840 150 0 0 {name=p6 lab=n1r}
+C {devices/iopin.sym} 1840 310 0 0 {name=p7 lab=ncg}
+C {devices/ipin.sym} -80 0 0 0 {name=p8 lab=pbias}
+C {devices/ipin.sym} 660 0 0 1 {name=p9 lab=padapt}
+C {devices/ipin.sym} 1190 500 0 0 {name=p10 lab=nbias}
+C {devices/ipin.sym} 700 450 0 1 {name=p11 lab=nadapt}
+C {devices/ipin.sym} 1190 280 0 0 {name=p12 lab=vcasn}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT1
 l=4u
 w=0.75u
@@ -29,12 +28,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vin}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vin}
-T {0.15 uA at no load: gm1 near 2 uS puts the lower zero near 100 kHz with Cc1} 60 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MT1A
+T {0.15 uA at no load: gm1 near 2 uS
+puts the lower zero near 100 kHz with Cc1} 110 -25 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 0 0 1 {name=MT1A
 l=1u
 w=2u
 ng=1
@@ -42,13 +38,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=vin}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=padapt}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=tail}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vin}
-T {half the sense current: 5 uA at 5 mA, gm1 up tenfold} 360 20 0 0 0.15 0.15 {}
-T {input pair} 0 150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MIA
+T {half the sense current, 5 uA at 5 mA,
+so gm1 rises tenfold with load} 470 -25 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 140 0 0 {name=MIB
 l=2u
 w=10u
 ng=1
@@ -56,12 +48,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 270 0 1 {name=l9 lab=tail}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l10 lab=vref_f}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l11 lab=ncg}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l12 lab=vin}
-T {20 um2: offset 3 sigma near 3 mV; gate load keeps the vfb pole above 20 MHz} 60 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 300 0 0 {name=MIB
+T {vfb on the mirror side} 110 115 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 140 0 1 {name=MIA
 l=2u
 w=10u
 ng=1
@@ -69,39 +57,29 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 270 0 1 {name=l13 lab=tail}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l14 lab=vfb}
-C {devices/lab_pin.sym} 320 330 0 1 {name=l15 lab=ncgr}
-C {devices/lab_pin.sym} 320 300 0 1 {name=l16 lab=vin}
-T {vfb on the mirror side} 360 320 0 0 0.15 0.15 {}
-T {folding sinks} 0 450 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MKA
-l=16u
-w=16u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l17 lab=ncg}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l18 lab=nbias}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l20 lab=vss}
-T {2 uA: the cascode buffer pole of Cc1 stays above 4 MHz at no load; 256 um2 because its offset over gm1 changes with load, which trim cannot follow} 60 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 0 0 {name=MKB
-l=16u
-w=16u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 570 0 1 {name=l21 lab=ncgr}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l22 lab=nbias}
-C {devices/lab_pin.sym} 320 630 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 320 600 0 1 {name=l24 lab=vss}
-T {as MKA} 360 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MKAA
+T {20 um2: 3 sigma offset near 3 mV,
+gate load keeps the vfb pole above 20 MHz} 470 115 0 1 0.15 0.15 {}
+N -80 0 -20 0 {lab=pbias}
+N 660 0 600 0 {lab=padapt}
+N -80 140 -20 140 {lab=vfb}
+N 660 140 600 140 {lab=vref_f}
+N 20 -30 20 -120 {lab=vin}
+N 20 0 50 0 {lab=vin}
+N 50 0 50 -120 {lab=vin}
+N 560 -30 560 -120 {lab=vin}
+N 560 0 530 0 {lab=vin}
+N 530 0 530 -120 {lab=vin}
+N 20 30 20 70 {lab=tail}
+N 20 70 20 110 {lab=tail}
+N 560 30 560 70 {lab=tail}
+N 560 70 560 110 {lab=tail}
+N 20 70 560 70 {lab=tail}
+C {devices/lab_wire.sym} 300 70 0 0 {name=l1 lab=tail}
+N 20 140 50 140 {lab=vin}
+N 50 140 50 0 {lab=vin}
+N 560 140 530 140 {lab=vin}
+N 530 140 530 0 {lab=vin}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 450 0 1 {name=MKBA
 l=8u
 w=16u
 ng=1
@@ -109,12 +87,29 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 570 0 1 {name=l25 lab=ncg}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l26 lab=nadapt}
-C {devices/lab_pin.sym} 620 630 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 620 600 0 1 {name=l28 lab=vss}
-T {one sense current, twice the adaptive tail share; 128 um2 for the same reason as MKA} 660 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=MKBA
+T {as MKAA} 510 425 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 450 0 1 {name=MKB
+l=16u
+w=16u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {as MKA} 950 425 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 450 0 0 {name=MKA
+l=16u
+w=16u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {2 uA keeps the Cc1 buffer pole above
+4 MHz at no load. 256 um2 because its
+offset over gm1 moves with load,
+which trim cannot follow} 1430 425 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 450 0 0 {name=MKAA
 l=8u
 w=16u
 ng=1
@@ -122,39 +117,28 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 570 0 1 {name=l29 lab=ncgr}
-C {devices/lab_pin.sym} 880 600 0 0 {name=l30 lab=nadapt}
-C {devices/lab_pin.sym} 920 630 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 920 600 0 1 {name=l32 lab=vss}
-T {as MKAA} 960 620 0 0 0.15 0.15 {}
-T {common-gate devices and mirror load} 0 750 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MCA
-l=1u
-w=16u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 870 0 1 {name=l33 lab=n1}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l34 lab=vcasn}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l35 lab=ncg}
-C {devices/lab_pin.sym} 20 900 0 1 {name=l36 lab=vss}
-T {output side; its source ncg takes Cc1; 16 um wide keeps ncg near 0.4 V at 8 uA} 60 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 900 0 0 {name=MCB
-l=1u
-w=16u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 870 0 1 {name=l37 lab=n1r}
-C {devices/lab_pin.sym} 280 900 0 0 {name=l38 lab=vcasn}
-C {devices/lab_pin.sym} 320 930 0 1 {name=l39 lab=ncgr}
-C {devices/lab_pin.sym} 320 900 0 1 {name=l40 lab=vss}
-T {mirror side} 360 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 900 0 0 {name=MLA
+T {one sense current, twice
+the adaptive tail share.
+128 um2 for the reason of MKA} 1830 425 0 0 0.15 0.15 {}
+N 640 450 700 450 {lab=nadapt}
+C {devices/lab_pin.sym} 1660 450 0 0 {name=l2 lab=nadapt}
+N 1660 450 1700 450 {lab=nadapt}
+N 1080 450 1190 450 {lab=nbias}
+N 1190 450 1300 450 {lab=nbias}
+N 1190 450 1190 500 {lab=nbias}
+N 600 480 600 560 {lab=vss}
+N 600 450 570 450 {lab=vss}
+N 570 450 570 560 {lab=vss}
+N 1040 480 1040 560 {lab=vss}
+N 1040 450 1010 450 {lab=vss}
+N 1010 450 1010 560 {lab=vss}
+N 1340 480 1340 560 {lab=vss}
+N 1340 450 1370 450 {lab=vss}
+N 1370 450 1370 560 {lab=vss}
+N 1740 480 1740 560 {lab=vss}
+N 1740 450 1770 450 {lab=vss}
+N 1770 450 1770 560 {lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 0 0 1 {name=MLB
 l=4u
 w=16u
 ng=1
@@ -162,12 +146,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 870 0 1 {name=l41 lab=vin}
-C {devices/lab_pin.sym} 580 900 0 0 {name=l42 lab=n1r}
-C {devices/lab_pin.sym} 620 930 0 1 {name=l43 lab=n1}
-C {devices/lab_pin.sym} 620 900 0 1 {name=l44 lab=vin}
-T {long L for output resistance; W/L 4 keeps Vsg near 1 V at 8 uA, so stage 2 keeps its tail headroom at 2.5 V} 660 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 900 0 0 {name=MLB
+T {mirror diode} 950 -25 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 0 0 0 {name=MLA
 l=4u
 w=16u
 ng=1
@@ -175,18 +155,91 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 870 0 1 {name=l45 lab=vin}
-C {devices/lab_pin.sym} 880 900 0 0 {name=l46 lab=n1r}
-C {devices/lab_pin.sym} 920 930 0 1 {name=l47 lab=n1r}
-C {devices/lab_pin.sym} 920 900 0 1 {name=l48 lab=vin}
-T {mirror diode} 960 920 0 0 0.15 0.15 {}
-T {node capacitance} 0 1050 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C1
+T {long L for output resistance. W/L 4
+keeps Vsg near 1 V at 8 uA, so stage 2
+keeps its tail headroom at 2.5 V} 1430 -25 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 230 0 1 {name=MCB
+l=1u
+w=16u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {mirror side} 950 205 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 230 0 0 {name=MCA
+l=1u
+w=16u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {output side, ncg takes Cc1.
+16 um keeps ncg near 0.4 V at 8 uA} 1430 205 0 0 0.15 0.15 {}
+N 1040 -30 1040 -120 {lab=vin}
+N 1040 0 1010 0 {lab=vin}
+N 1010 0 1010 -120 {lab=vin}
+N 1340 -30 1340 -120 {lab=vin}
+N 1340 0 1370 0 {lab=vin}
+N 1370 0 1370 -120 {lab=vin}
+N 1080 0 1120 0 {lab=n1r}
+N 1120 0 1300 0 {lab=n1r}
+N 1120 0 1120 60 {lab=n1r}
+N 1120 60 1040 60 {lab=n1r}
+N 1080 230 1190 230 {lab=vcasn}
+N 1190 230 1300 230 {lab=vcasn}
+N 1190 230 1190 280 {lab=vcasn}
+C {devices/lab_pin.sym} 1040 230 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 1340 230 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1220 120 0 0 {name=C1
 model=cap_cmim
 w=73e-6
 l=73e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1170 0 1 {name=l49 lab=n1}
-C {devices/lab_pin.sym} 0 1230 0 1 {name=l50 lab=n1r}
-T {8 pF from n1 to n1r: holds the upper zero under the no-load crossover; n1r, not vin, takes the return so the common-mode shift of n1 with load needs no charge} 40 1220 0 0 0.15 0.15 {}
+T {8 pF holds the upper zero under the no-load
+crossover. Returned to n1r, not vin, so the
+load shift of n1 needs no charge} 1060 165 0 0 0.15 0.15 {}
+N 1040 30 1040 60 {lab=n1r}
+N 1040 60 1040 150 {lab=n1r}
+N 1040 150 1040 200 {lab=n1r}
+N 1220 150 1040 150 {lab=n1r}
+N 1220 150 1840 150 {lab=n1r}
+C {devices/lab_wire.sym} 1130 150 0 0 {name=l5 lab=n1r}
+N 1040 260 1040 340 {lab=ncgr}
+N 1040 340 1040 420 {lab=ncgr}
+N 600 420 600 340 {lab=ncgr}
+N 20 170 20 340 {lab=ncgr}
+N 20 340 600 340 {lab=ncgr}
+N 600 340 1040 340 {lab=ncgr}
+C {devices/lab_wire.sym} 300 340 0 0 {name=l6 lab=ncgr}
+N 1340 30 1340 90 {lab=n1}
+N 1340 90 1340 200 {lab=n1}
+N 1220 90 1340 90 {lab=n1}
+N 1340 90 1840 90 {lab=n1}
+N 1340 260 1340 310 {lab=ncg}
+N 1340 310 1340 420 {lab=ncg}
+N 1740 420 1740 310 {lab=ncg}
+N 560 170 560 310 {lab=ncg}
+N 560 310 1340 310 {lab=ncg}
+N 1340 310 1740 310 {lab=ncg}
+N 1740 310 1840 310 {lab=ncg}
+N -80 -120 20 -120 {lab=vin}
+N 20 -120 50 -120 {lab=vin}
+N 50 -120 530 -120 {lab=vin}
+N 530 -120 560 -120 {lab=vin}
+N 560 -120 1010 -120 {lab=vin}
+N 1010 -120 1040 -120 {lab=vin}
+N 1040 -120 1340 -120 {lab=vin}
+N 1340 -120 1370 -120 {lab=vin}
+N 1370 -120 1800 -120 {lab=vin}
+N -80 560 570 560 {lab=vss}
+N 570 560 600 560 {lab=vss}
+N 600 560 1010 560 {lab=vss}
+N 1010 560 1040 560 {lab=vss}
+N 1040 560 1340 560 {lab=vss}
+N 1340 560 1370 560 {lab=vss}
+N 1370 560 1740 560 {lab=vss}
+N 1740 560 1770 560 {lab=vss}
+N 1770 560 1800 560 {lab=vss}

@@ -8,110 +8,17 @@ T {----------------------------------------------------------------
 ldo_stage2.sch    push-pull current-mirror second stage
 ----------------------------------------------------------------} -400 -300 0 0 0.2 0.2 {}
 T {MOS junction areas are left to the kit's model, which computes them from w and ng.} -400 -220 0 0 0.15 0.15 {}
-C {devices/iopin.sym} -400 -120 0 0 {name=p1 lab=vin}
-C {devices/iopin.sym} -400 -90 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -60 0 0 {name=p3 lab=n1}
-C {devices/ipin.sym} -400 -30 0 0 {name=p4 lab=n1r}
-C {devices/opin.sym} -400 0 0 0 {name=p5 lab=gate}
-C {devices/iopin.sym} -400 30 0 0 {name=p6 lab=ncb}
-C {devices/ipin.sym} -400 60 0 0 {name=p7 lab=nbias}
-C {devices/ipin.sym} -400 90 0 0 {name=p8 lab=nadapt}
-C {devices/ipin.sym} -400 120 0 0 {name=p9 lab=vcasn}
-C {devices/ipin.sym} -400 150 0 0 {name=p10 lab=pbias}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MDQA
-l=30u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l61 lab=da}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l62 lab=n1}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l63 lab=s2q}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l64 lab=vss}
-T {long pair: 0.8 uA at Vov 0.6 V gives 2.3 uS, which holds the upper zero under the no-load crossover} 60 -180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=MDQB
-l=30u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -230 0 1 {name=l65 lab=ncb}
-C {devices/lab_pin.sym} 280 -200 0 0 {name=l66 lab=n1r}
-C {devices/lab_pin.sym} 320 -170 0 1 {name=l67 lab=s2q}
-C {devices/lab_pin.sym} 320 -200 0 1 {name=l68 lab=vss}
-T {as MDQA} 360 -180 0 0 0.15 0.15 {}
-T {input pairs: long pair on the fixed tail, wide pair on the adaptive tail} 0 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MDA
-l=1u
-w=20u
-ng=2
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=da}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=n1}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=s2}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {adaptive pair; 20 um keeps s2 clear of its tail at ss_cold and 5 mA} 60 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MDB
-l=1u
-w=20u
-ng=2
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=ncb}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=n1r}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=s2}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-T {pull-down side} 360 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MT2
-l=4u
-w=3.2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 lab=s2q}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=nbias}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
-T {1.6 uA fixed tail of the long pair} 660 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MT2A
-l=1u
-w=14u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=s2}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=nadapt}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
-T {seven sense currents: 70 uA at 5 mA, which the diodes share, so the ncb buffer pole rises with the load} 960 20 0 0 0.15 0.15 {}
-T {PMOS mirrors, ratio 8} 0 350 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MPA
-l=0.5u
-w=8u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 470 0 1 {name=l25 lab=vin}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l26 lab=da}
-C {devices/lab_pin.sym} 20 530 0 1 {name=l27 lab=da}
-C {devices/lab_pin.sym} 20 500 0 1 {name=l28 lab=vin}
-T {pull-up diode; short L keeps its pole far above the loop, Vsg near 1 V at 40 uA} 60 520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 500 0 0 {name=MPU
+C {devices/iopin.sym} -80 -120 0 1 {name=p1 lab=vin}
+C {devices/iopin.sym} -80 660 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 700 250 0 0 {name=p3 lab=n1}
+C {devices/ipin.sym} 300 250 0 0 {name=p4 lab=n1r}
+C {devices/opin.sym} 2560 200 0 0 {name=p5 lab=gate}
+C {devices/iopin.sym} 600 110 0 0 {name=p6 lab=ncb}
+C {devices/ipin.sym} 500 420 0 0 {name=p7 lab=nbias}
+C {devices/ipin.sym} 1300 420 0 0 {name=p8 lab=nadapt}
+C {devices/ipin.sym} 0 420 0 0 {name=p9 lab=vcasn}
+C {devices/ipin.sym} 2560 0 0 1 {name=p10 lab=pbias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 0 0 1 {name=MPD
 l=0.5u
 w=64u
 ng=8
@@ -119,12 +26,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 470 0 1 {name=l29 lab=vin}
-C {devices/lab_pin.sym} 280 500 0 0 {name=l30 lab=da}
-C {devices/lab_pin.sym} 320 530 0 1 {name=l31 lab=gate}
-C {devices/lab_pin.sym} 320 500 0 1 {name=l32 lab=vin}
-T {pull-up, B = 8: 6.4 uA at no load sets the gate pole above the lower zero} 360 520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 500 0 0 {name=MPB
+T {B = 8 into the pull-down mirror} 10 -25 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 0 0 0 {name=MPB
 l=0.5u
 w=8u
 ng=1
@@ -132,12 +35,18 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 470 0 1 {name=l33 lab=vin}
-C {devices/lab_pin.sym} 580 500 0 0 {name=l34 lab=ncb}
-C {devices/lab_pin.sym} 620 530 0 1 {name=l35 lab=ncb}
-C {devices/lab_pin.sym} 620 500 0 1 {name=l36 lab=vin}
-T {ncb diode: Cc2 current buffer} 660 520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 500 0 0 {name=MPD
+T {ncb diode, Cc2 current buffer} 490 -25 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 0 0 1 {name=MPA
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {pull-up diode. Short L keeps its pole far
+above the loop, Vsg near 1 V at 40 uA} 1510 -25 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 0 0 0 {name=MPU
 l=0.5u
 w=64u
 ng=8
@@ -145,65 +54,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 470 0 1 {name=l37 lab=vin}
-C {devices/lab_pin.sym} 880 500 0 0 {name=l38 lab=ncb}
-C {devices/lab_pin.sym} 920 530 0 1 {name=l39 lab=nd}
-C {devices/lab_pin.sym} 920 500 0 1 {name=l40 lab=vin}
-T {B = 8 into the pull-down mirror} 960 520 0 0 0.15 0.15 {}
-T {wide-swing cascode pull-down} 0 650 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNCI
-l=0.5u
-w=20u
-ng=2
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l41 lab=nd}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l42 lab=vcasn}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l43 lab=xd}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l44 lab=vss}
-T {input cascode} 60 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 800 0 0 {name=MNBI
-l=1u
-w=20u
-ng=2
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 770 0 1 {name=l45 lab=xd}
-C {devices/lab_pin.sym} 280 800 0 0 {name=l46 lab=nd}
-C {devices/lab_pin.sym} 320 830 0 1 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 320 800 0 1 {name=l48 lab=vss}
-T {wide: low Vdsat up to 200 uA} 360 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 800 0 0 {name=MNCO
-l=0.5u
-w=20u
-ng=2
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 770 0 1 {name=l49 lab=gate}
-C {devices/lab_pin.sym} 580 800 0 0 {name=l50 lab=vcasn}
-C {devices/lab_pin.sym} 620 830 0 1 {name=l51 lab=yd}
-C {devices/lab_pin.sym} 620 800 0 1 {name=l52 lab=vss}
-T {output cascode: saturated with the gate down to about 0.6 V} 660 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 800 0 0 {name=MNBO
-l=1u
-w=20u
-ng=2
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 770 0 1 {name=l53 lab=yd}
-C {devices/lab_pin.sym} 880 800 0 0 {name=l54 lab=nd}
-C {devices/lab_pin.sym} 920 830 0 1 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 920 800 0 1 {name=l56 lab=vss}
-T {as MNBI} 960 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1000 0 0 {name=MGU
+T {pull-up, B = 8: 6.4 uA at no load
+sets the gate pole above the lower zero} 1990 -25 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 0 0 1 {name=MGU
 l=4u
 w=2u
 ng=1
@@ -211,8 +64,218 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 970 0 1 {name=l71 lab=vin}
-C {devices/lab_pin.sym} 280 1000 0 0 {name=l72 lab=pbias}
-C {devices/lab_pin.sym} 320 1030 0 1 {name=l73 lab=gate}
-C {devices/lab_pin.sym} 320 1000 0 1 {name=l74 lab=vin}
-T {gate pull-up: fully on while pbias is still at vss during a vin ramp, so the pass device stays off until the stages are biased; 0.5 uA from the pbias mirror once biased} 360 1020 0 0 0.15 0.15 {}
+T {fully on while pbias is still at vss in a vin
+ramp, so the pass device stays off until the
+stages are biased. 0.5 uA once biased} 2370 -25 0 1 0.15 0.15 {}
+N 100 -30 100 -120 {lab=vin}
+N 100 0 70 0 {lab=vin}
+N 70 0 70 -120 {lab=vin}
+N 400 -30 400 -120 {lab=vin}
+N 400 0 430 0 {lab=vin}
+N 430 0 430 -120 {lab=vin}
+N 1600 -30 1600 -120 {lab=vin}
+N 1600 0 1570 0 {lab=vin}
+N 1570 0 1570 -120 {lab=vin}
+N 1900 -30 1900 -120 {lab=vin}
+N 1900 0 1930 0 {lab=vin}
+N 1930 0 1930 -120 {lab=vin}
+N 2460 -30 2460 -120 {lab=vin}
+N 2460 0 2430 0 {lab=vin}
+N 2430 0 2430 -120 {lab=vin}
+N 140 0 320 0 {lab=ncb}
+N 320 0 360 0 {lab=ncb}
+N 320 0 320 60 {lab=ncb}
+N 320 60 400 60 {lab=ncb}
+N 1640 0 1680 0 {lab=da}
+N 1680 0 1860 0 {lab=da}
+N 1680 0 1680 60 {lab=da}
+N 1680 60 1600 60 {lab=da}
+N 2500 0 2560 0 {lab=pbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 250 0 0 {name=MDQB
+l=30u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {as MDQA} 490 225 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 250 0 0 {name=MDQA
+l=30u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {long pair: 0.8 uA at Vov 0.6 V gives
+2.3 uS, which holds the upper zero
+under the no-load crossover} 890 225 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 250 0 0 {name=MDB
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {pull-down side} 1290 225 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 250 0 0 {name=MDA
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {adaptive pair. 20 um keeps s2 clear
+of its tail at ss_cold and 5 mA} 1690 225 0 0 0.15 0.15 {}
+N 300 250 360 250 {lab=n1r}
+N 700 250 760 250 {lab=n1}
+C {devices/lab_pin.sym} 1100 250 0 0 {name=l1 lab=n1r}
+N 1100 250 1160 250 {lab=n1r}
+C {devices/lab_pin.sym} 1500 250 0 0 {name=l2 lab=n1}
+N 1500 250 1560 250 {lab=n1}
+C {devices/lab_pin.sym} 400 250 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 800 250 0 1 {name=l4 lab=vss}
+C {devices/lab_pin.sym} 1200 250 0 1 {name=l5 lab=vss}
+C {devices/lab_pin.sym} 1600 250 0 1 {name=l6 lab=vss}
+N 400 30 400 60 {lab=ncb}
+N 400 60 400 170 {lab=ncb}
+N 400 170 400 220 {lab=ncb}
+N 1200 220 1200 170 {lab=ncb}
+N 400 170 600 170 {lab=ncb}
+N 600 170 1200 170 {lab=ncb}
+N 600 170 600 110 {lab=ncb}
+N 1600 30 1600 60 {lab=da}
+N 1600 60 1600 200 {lab=da}
+N 1600 200 1600 220 {lab=da}
+N 800 220 800 200 {lab=da}
+N 800 200 1600 200 {lab=da}
+C {devices/lab_wire.sym} 1400 200 0 0 {name=l7 lab=da}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 420 0 0 {name=MT2
+l=4u
+w=3.2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {1.6 uA fixed tail of the long pair} 690 395 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 420 0 0 {name=MT2A
+l=1u
+w=14u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {seven sense currents: 70 uA at 5 mA,
+shared by the diodes, so the ncb buffer
+pole rises with the load} 1490 395 0 0 0.15 0.15 {}
+N 500 420 560 420 {lab=nbias}
+N 1300 420 1360 420 {lab=nadapt}
+N 400 280 400 330 {lab=s2q}
+N 800 280 800 330 {lab=s2q}
+N 600 390 600 330 {lab=s2q}
+N 400 330 600 330 {lab=s2q}
+N 600 330 800 330 {lab=s2q}
+C {devices/lab_wire.sym} 500 330 0 0 {name=l8 lab=s2q}
+N 1200 280 1200 330 {lab=s2}
+N 1600 280 1600 330 {lab=s2}
+N 1400 390 1400 330 {lab=s2}
+N 1200 330 1400 330 {lab=s2}
+N 1400 330 1600 330 {lab=s2}
+C {devices/lab_wire.sym} 1300 330 0 0 {name=l9 lab=s2}
+N 600 420 630 420 {lab=vss}
+N 630 420 630 470 {lab=vss}
+N 630 470 600 470 {lab=vss}
+N 600 450 600 470 {lab=vss}
+N 600 470 600 660 {lab=vss}
+N 1400 420 1430 420 {lab=vss}
+N 1430 420 1430 470 {lab=vss}
+N 1430 470 1400 470 {lab=vss}
+N 1400 450 1400 470 {lab=vss}
+N 1400 470 1400 660 {lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 80 420 0 0 {name=MNCI
+l=0.5u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {input cascode} 215 395 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 560 0 1 {name=MNBI
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {wide: low Vdsat up to 200 uA} 10 535 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 420 0 0 {name=MNCO
+l=0.5u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {output cascode, saturated with
+the gate down to about 0.6 V} 1990 395 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 560 0 0 {name=MNBO
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {as MNBI} 1990 535 0 0 0.15 0.15 {}
+N 0 420 60 420 {lab=vcasn}
+C {devices/lab_pin.sym} 1820 420 0 0 {name=l10 lab=vcasn}
+N 1820 420 1860 420 {lab=vcasn}
+C {devices/lab_pin.sym} 100 420 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 1900 420 0 1 {name=l12 lab=vss}
+N 100 30 100 360 {lab=nd}
+N 100 360 100 390 {lab=nd}
+N 100 450 100 530 {lab=xd}
+C {devices/lab_wire.sym} 100 490 0 0 {name=l13 lab=xd}
+N 140 560 200 560 {lab=nd}
+N 200 560 1860 560 {lab=nd}
+N 200 560 200 360 {lab=nd}
+N 200 360 100 360 {lab=nd}
+C {devices/lab_wire.sym} 1000 560 0 0 {name=l14 lab=nd}
+N 1900 30 1900 200 {lab=gate}
+N 1900 200 1900 390 {lab=gate}
+N 2460 30 2460 200 {lab=gate}
+N 1900 200 2460 200 {lab=gate}
+N 2460 200 2560 200 {lab=gate}
+N 1900 450 1900 530 {lab=yd}
+C {devices/lab_wire.sym} 1900 490 0 0 {name=l15 lab=yd}
+N 100 590 100 660 {lab=vss}
+N 100 560 70 560 {lab=vss}
+N 70 560 70 660 {lab=vss}
+N 1900 590 1900 660 {lab=vss}
+N 1900 560 1930 560 {lab=vss}
+N 1930 560 1930 660 {lab=vss}
+N -80 -120 70 -120 {lab=vin}
+N 70 -120 100 -120 {lab=vin}
+N 100 -120 400 -120 {lab=vin}
+N 400 -120 430 -120 {lab=vin}
+N 430 -120 1570 -120 {lab=vin}
+N 1570 -120 1600 -120 {lab=vin}
+N 1600 -120 1900 -120 {lab=vin}
+N 1900 -120 1930 -120 {lab=vin}
+N 1930 -120 2430 -120 {lab=vin}
+N 2430 -120 2460 -120 {lab=vin}
+N 2460 -120 2560 -120 {lab=vin}
+N -80 660 70 660 {lab=vss}
+N 70 660 100 660 {lab=vss}
+N 100 660 600 660 {lab=vss}
+N 600 660 1400 660 {lab=vss}
+N 1400 660 1900 660 {lab=vss}
+N 1900 660 1930 660 {lab=vss}
+N 1930 660 2560 660 {lab=vss}

@@ -61,7 +61,7 @@ The first review produced the following findings.
      - Phase margin comes from a Tian probe in the lead from stage 2 to the
        gate of MP. The vfb reading is printed as a second figure.
      - stability bench; pytest cases of the return-ratio and margin
-       extraction; the planted Cc2 fault is not written yet (pending).
+       extraction; the planted Cc2 fault (ncb label on the pull-up diode), caught by load_step_undershoot.
    * - R5
      - A PSRR budget from the main loop gain alone misses the nested loops and
        the Cc2 path from vin.
@@ -126,16 +126,19 @@ The second reading gave five cases. Their state is listed below.
        steers all of it. The sense device is cascoded by a PMOS whose gate is
        vout, so the sense current collapses when vout nears vin.
      - load ramp 0 to 5 mA in the design runs; the gate_recovery bench and
-       row, which release the gate from vss and vout from vin. It recovers at
-       every corner, but at ss_cold it is still 16.7 mV away at 50 us
-       (pending), because only the divider discharges the load.
+       row, which release the gate from vss and vout from vin. With the
+       present first stage it misses at every corner (768.6 mV at tt, 50 us
+       after release, pending), because n1 slews at the 0.15 uA tail.
    * - 3
      - Phase margin, 1 MHz PSRR and the load step are never judged on the
        extracted core.
      - serious
-     - Not built yet: the ldo_ea configuration must carry these rows with
-       cell ``ldo_ea``.
-     - pending row ``ldo_ea_config``.
+     - ldo_ea is drawn, and its configuration of kind analog includes the
+       locked rows with cell ``ldo_ea``. In the regulator's configuration
+       ldo_ea is a listed leaf with its layout, so every row is judged on
+       the extracted core.
+     - signoff/ldo_ea.toml (DRC, LVS and its rows); every bench of the
+       regulator's configuration.
    * - 4
      - Searching at each corner hides drift after trim.
      - serious
@@ -151,3 +154,132 @@ The second reading gave five cases. Their state is listed below.
        complementary tree gates.
      - divider design runs with vddd held at 0 during the vin ramp; the
        startup_sequence bench raises vddd 30 us after vin.
+
+1.3 Review of the first cut
+---------------------------
+
+A reviewer measured the first transistor cut on the schematic. The table
+below gives each finding with the fix made and the run that covers it.
+Figures come from ``signoff run signoff/mystic_rail.toml`` with ldo_ea
+extracted, unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At no load the phase falls to -217 deg while |T| is 40 dB, and the
+       gain margin at the upper -180 deg crossing is 5.5 dB at ss_cold.
+     - serious
+     - Poles and zeros placed by hand analysis with the gate pole above the
+       lower zero (loop analysis, section 1): B = 8, Cc2 0.15 pF, Cc1 1.5 pF,
+       C1 8 pF to n1r, a long stage 2 pair on a fixed tail.
+     - phase_margin and the own lowest_phase row at every corner and load.
+   * - R12
+     - At 5 mA the ncb pole sits at the Cc2 loop's crossover, and the
+       pull-down mirror runs in triode.
+     - serious
+     - The adaptive tail feeds a wide stage 2 pair that shares the ncb and da
+       diodes, so the ncb diode current grows with the load; the inner
+       crossover is lowered with B Cc2 = 1.2 pF.
+     - phase_margin at 5 mA at every corner (the mirror input device MNBI
+       still runs near triode at 5 mA, with gds about half its gm).
+   * - R13
+     - PSRR at 1 MHz rests on a cancellation of two paths and reads 9.0 dB at
+       ss_cold.
+     - serious
+     - The loop is stable with margin at 5 mA, and the budget is taken path
+       by path. The divider's tree drivers now set the 1 MHz figure.
+     - psrr_1m at every corner; psrr_paths bench (supply and noise budget,
+       section 1).
+   * - R14
+     - PSRR falls below 0 dB above 1 MHz.
+     - serious
+     - Not removed: near 20 MHz the stage 2 supply path and the outer loop
+       give about 5 dB of gain.
+     - own row psrr_hf, missed at every corner (pending).
+   * - R15
+     - The load step misses at ss, 2.5 V and 85 C.
+     - serious
+     - ss_hot is a locked corner; the new placement and the n1r return of C1
+       bring the step to under 100 mV.
+     - load_step rows at ss_hot.
+   * - R16
+     - A slow input ramp into 240 ohm gives a limit cycle reaching 1.9 V.
+     - serious
+     - The limit cycle is gone (dwell peak to peak under 0.01 mV), but vout
+       overshoots to 1.57 V at tt when the stages wake, because n1 slews
+       slowly (failure notes, section 1.13).
+     - own slow_ramp bench and rows; slow_ramp_peak missed (pending).
+   * - R17
+     - The AC benches converge only by the transient fallback.
+     - minor
+     - Node sets of the settled state, no fallback.
+     - every AC bench at every corner, with no fallback note.
+   * - R18
+     - The typical run takes 4.5 minutes and ends in an error; schematics
+       have no wires; the bench environment is copied into ten decks.
+     - minor
+     - ``make typical`` runs the nominal benches in parallel and prints one
+       table; one shared environment include; the leaf cells are redrawn
+       with wires on the signal path.
+     - ``make typical``; benches/environment.spice.
+
+1.4 Review of the amended compensation
+--------------------------------------
+
+The amended compensation was given, with the specification and the plan,
+to a reviewer who had no part in it and worked by hand calculation and a
+small nodal model, without circuit simulation. Its findings are below,
+each checked against the transistor benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A1
+     - The 2 uA folding current over a 0.15 uA tail makes the offset depend
+       on load, so a code held from no load leaves about 10 mV sigma at
+       5 mA.
+     - serious
+     - Confirmed on transistors (26.8 mV worst of 16). Three attempts are
+       recorded in the failure notes, section 1.11. Open.
+     - vout_trimmed_mismatch (pending).
+   * - A2
+     - By a nodal model, z_a lies above the crossover at 500 uA and 5 mA
+       and the margin is 25 to 44 deg.
+     - serious
+     - Not seen on transistors: 51 to 62 deg at 500 uA and 5 mA at every
+       corner. The model omits the n1r return of C1, which removes the
+       outer path above gm_lb/C1.
+     - phase_margin at 500u and 5m.
+   * - A3
+     - With fixed 2 uA sinks, the cascodes starve above about 3.9 mA.
+     - serious
+     - The amendment did not say that the adaptive sinks (one sense current
+       each) were kept; they are, so the cascodes carry 2 uA plus 10 uA at
+       5 mA.
+     - load_step and stability at 5 mA.
+   * - A4
+     - n1 slews at 0.15 uA into C1, so recovery from a saturated first stage
+       takes tens of microseconds.
+     - minor
+     - Confirmed: gate recovery misses, and the slow ramp overshoots at
+       wake-up. Open.
+     - gate_recovery and slow_ramp_peak (pending).
+   * - A5
+     - n1 may be too low for the wide pair's tail at 2.2 V and ss_cold.
+     - minor
+     - The slow ramp regulates through the 2.2 V dwell at ss_cold with under
+       0.01 mV peak to peak.
+     - slow_ramp_dwell.

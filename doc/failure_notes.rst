@@ -50,9 +50,13 @@ The operating point of the psrr, noise and stability benches did not
 converge at some corners and loads. ngspice then fell back to a transient
 operating point that by default ends before the reference filter has
 settled, so vout read 0.88 V at ss_cold and 5 mA while the trim bench
-regulated the same load. The AC benches now give the transient fallback
-100 us, their load gives way below 0.3 V so the search cannot drag vout below
-ground, and the level-shifter latches get starting values for code 16.
+regulated the same load, and at ss_hot even the fallback failed. The AC
+benches now start Newton's method from node sets of the settled state
+(supplies, vout, vref_f, the gate, ibias, sense and n1, as fits in vdd and
+iload to the settled operating points), with the iteration limit raised
+and the transient fallback switched off, so a run that cannot find its
+operating point stops with an error. All four corners at every load
+converge directly. The fits must be renewed when the stages change.
 
 1.6 Load-dependent offset under mismatch
 ----------------------------------------
@@ -83,12 +87,12 @@ Widening the stage 1 mirror and cascodes, the stage 2 pair and its PMOS
 diodes, and raising the stage 2 mirror ratio to 3 brought it to 262 and
 273 mV at tt. The worst corner, ff_hot, is 295 and 301 mV.
 
-1.9 Phase margin
-----------------
+1.9 Phase margin of the first cut
+---------------------------------
 
-The margin at the gate lead stays between about 18 and 45 degrees over the
-loads and corners. The attempts so far are recorded below, each from the
-stability bench on the schematic.
+The margin at the gate lead stayed between about 18 and 45 degrees over the
+loads and corners of the first cut. Three attempts were recorded, each from
+the stability bench on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -106,11 +110,111 @@ stability bench on the schematic.
      - A feed-forward capacitor of 50 to 250 fF across the upper divider
      - no gain; the lowest margin fell from 30.6 to 28.5 deg
    * - 3
-     - Headroom resizing, mirror ratio 3, larger folding sinks (present
-       design)
+     - Headroom resizing, mirror ratio 3, larger folding sinks
      - 27.4 / 32.0 / 37.6 / 43.2 deg
 
-The loop gain shows a conditionally stable band below the crossover, and its
-phase recovers to only about -137 degrees before parasitic poles near
-100 MHz pull it down again. A margin of 45 degrees needs that peak moved,
-not only the crossover.
+The cause was the order of the poles and zeros, not their spacing. Three
+poles (n1, output and gate) lay below the two zeros, so the phase fell to
+-217 degrees while |T| was large, and no allocation of the same
+capacitors could remove that. The loop was then placed by hand analysis
+(loop analysis, section 1) with the gate pole above the lower zero, which
+gave 51 to 72 degrees at every corner and load with the phase above -172
+degrees wherever |T| > 1.
+
+1.10 Load step with C1 returned to vin
+--------------------------------------
+
+With the new placement and C1 = 8 pF from n1 to vin, the load step read 323
+and 493 mV at tt in a scratch transient. n1 and n1r move together by about
+0.3 V between no load and 5 mA, because the adaptive folding current
+changes the Vsg of the stage 1 mirror, and with C1 to vin that move had to
+be charged by the 0.15 uA first stage. C1 now returns to n1r, so the
+common-mode move needs no charge, and the step fell to 79 and 41 mV at tt
+(load_step bench, extracted ldo_ea).
+
+1.11 Load-dependent offset of stage 1
+-------------------------------------
+
+The mismatch run misses by far more than the first cut did: 26.8 mV worst,
+4 of 16 samples outside 10 mV (``signoff run``, tt samples). A scratch deck
+that shifts the gate of one device by 1 mV at a time, at no load and at
+5 mA, gave the cause.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - vout per mV, no load
+     - vout per mV, 5 mA
+   * - input pair MIA
+     - 2.0 mV
+     - 2.0 mV
+   * - stage 1 mirror MLA
+     - 14.3 mV
+     - 3.5 mV
+   * - fixed folding sink MKA
+     - 13.3 mV
+     - 1.4 mV
+   * - adaptive folding sink MKAA
+     - 0.9 mV
+     - 4.7 mV
+   * - any stage 2 device
+     - under 0.05 mV
+     - under 0.01 mV
+
+The 2 uA fold current, which holds the Cc1 buffer pole above the no-load
+crossover, is thirteen times the 0.15 uA tail, so the mirror and sinks are
+seen through gm of about 20 uS over gm1 of 2.8 uS. At 5 mA gm1 rises
+ninefold and most of that offset disappears, which the code held from no
+load cannot follow. Three changes were tried in scratch runs of 16
+mismatch seeds at tt (vout at 0 and 5 mA, code 16, no search).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Fixed stage 1: adaptive tail and adaptive sinks removed
+     - shift 0 to 5 mA 0.14 mV sigma (from 12.2 mV), untrimmed 14.5 mV
+       sigma, but the 5 mA margin fell to 39.7 deg at ss_cold
+   * - 2
+     - As 1, with the mirror at 16 by 20 um and the sinks at 32 by 32 um
+     - untrimmed 5.0 mV sigma, shift 0.05 mV sigma, but the loop is
+       unstable at 5 mA (margin -37.5 deg at ss_cold) and n1 runs out of
+       headroom at 2.5 V
+   * - 3
+     - Adaptive tail cut to 1/13 of the adaptive sinks, so the fold and the
+       tail keep one ratio at every load (mirror also at 48 um)
+     - shift still 13.8 mV sigma, because the fixed sinks and the mirror
+       change gm/I with load while the pair does not
+
+The row stays open. A fix needs the mirror and sinks seen through a gm
+that scales with gm1 at every load, for example one bias current for the
+whole first stage that holds fold and tail in one ratio, with the mirror
+and sinks degenerated so that their gm/I does not change with load.
+
+1.12 Gate pulled down during the input ramp
+-------------------------------------------
+
+With the stage 2 ratio at 8 and no bleed in the mirror diodes, the start-up
+bench peaked at 1.60 V at tt. While vin passed 0.8 to 1.6 V, n1 and n1r
+were pulled to ground by the folding cascodes, so the pull-up had no
+current, while the large pull-down mirror conducted as ncb lagged behind
+vin. A small bleed on the da side only made it worse (the output latched at
+vin). A PMOS from vin to the gate with its gate on pbias now holds the gate
+up until the stages are biased and then carries 0.5 uA. The start-up peak
+is 1.200 V at every corner.
+
+1.13 Overshoot at wake-up on a slow input ramp
+----------------------------------------------
+
+On the slow-ramp bench (1 ms ramp into 240 ohm) vout reaches 1.570 V at tt
+and 1.764 V at ss_cold. The reference filter has settled long before the
+stages wake near vin = 1.65 V, so the loop sees its full error at once,
+drives the gate to vss and then needs tens of microseconds to pull it back,
+because n1 slews at 0.15 uA into C1. The same slew limit makes the gate
+recovery bench miss (768.6 mV at tt, 50 us after release). No fix has been
+tried yet. A reference clamp that releases only once the stages can
+regulate, or a slew boost of the first stage, would address both.

@@ -16,23 +16,36 @@ the specification.
 
    * - Term
      - Budget
-     - Measured on the schematic
+     - Measured
    * - search resolution, half the largest step
      - 1.4 mV
-     - codes 0, 16 and 31 at 1.1601, 1.2000 and 1.2400 V (divider bench, tt)
-   * - load regulation, 0 to 5 mA
+     - codes 0, 16 and 31 at 1.1603, 1.2002 and 1.2402 V (divider bench, tt)
+   * - load regulation, 0 to 5 mA, nominal die
      - 3 mV
-     - under 0.1 mV nominal; up to 11.6 mV in the mismatch run (pending)
+     - 0.18 mV at tt, 0.40 mV at ff_hot (trim bench, larger of the two
+       plateaus)
+   * - load-dependent offset, 0 to 5 mA, mismatched die
+     - none
+     - 12.2 mV sigma, 32.8 mV worst of 16 seeds (scratch runs of the
+       stability deck at 0 and 5 mA, code 16, tt); 26.8 mV worst after the
+       search in the mismatch run
    * - residual settling at the strobe
      - 0.5 mV
      - strobes 10 us after each trial code
    * - drift from 27 C and 3.3 V to the corner
      - 2 mV
-     - 0.02 mV at ss_cold, 0.10 mV at ff_hot, nominal dies only
-   * - total
+     - under 0.4 mV at every corner, nominal dies only
+   * - total without the load-dependent offset
      - 6.9 mV
      -
 
-The measured column comes from the trim and divider benches, run by
-``make check``. The mismatch run is made at tt
-only, so drift of a mismatched die over the corners has not been simulated.
+The measured column comes from ``signoff run signoff/mystic_rail.toml``
+with ldo_ea extracted, except the load-dependent offset, which comes from
+scratch operating points on the schematic of the stages. The load-dependent
+offset was not in the budget. It is the mismatch of the stage 1 mirror and
+folding sinks seen through a gm1 that rises ninefold with load (failure
+notes, section 1.11), and it is what makes the mismatch row miss. The
+error before trim has 15.5 mV sigma in the same runs, against the
+12 mV at 3 sigma that the plan allows. The mismatch run is made at tt
+only, so drift of a mismatched die over the corners has not been
+simulated.

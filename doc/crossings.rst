@@ -1,0 +1,283 @@
+.. ----------------------------------------------------------------
+.. crossings.rst    regulator benches at the corner crossings
+.. ----------------------------------------------------------------
+
+1 Corner crossings
+==================
+
+The regulator is signed off at four locked corners (tt, ss_cold, ss_hot and
+ff_hot). These put slow transistors with slow passives and fast transistors
+with fast passives, and they pair the fast corner with the high supply only.
+The crossings below combine process, supply, temperature and passives in ways
+that the ranges of the specification allow (vin 2.5 to 3.6 V, -20 to 85 C,
+vddd 1.08 to 1.32 V) but the locked corners leave out. Each block's shortest
+benches were run once at every crossing, outside CI.
+
+1.1 Corners
+-----------
+
+The crossing corners are given in the table below. Passives are the kit's
+res, cap and hbt corners, set together.
+
+================  ===========  =====  ===========  ========  ======
+Corner            Transistors  vin    Temperature  Passives  vddd
+================  ===========  =====  ===========  ========  ======
+ff_low_hot_bcs    ff           2.5 V  85 C         bcs       1.32 V
+ff_low_cold_wcs   ff           2.5 V  -20 C        wcs       1.32 V
+ss_high_cold_bcs  ss           3.6 V  -20 C        bcs       1.08 V
+ss_low_cold_bcs   ss           2.5 V  -20 C        bcs       1.08 V
+ff_high_hot_wcs   ff           3.6 V  85 C         wcs       1.32 V
+tt_low_hot        tt           2.5 V  85 C         typical   1.2 V
+================  ===========  =====  ===========  ========  ======
+
+1.2 Run
+-------
+
+Every figure in this document comes from one run of the crossing
+configuration on the sources of commit 2a1310a::
+
+    signoff run -j 4 -v signoff/crossings/mystic_rail.toml
+
+``make crossings`` runs the same command after ``make all``. The run took
+4 min 11 s of wall time. ldo_ea is simulated from its layout, extracted by
+Magic, and ldo_bias, ldo_pass and ldo_divider from their schematic netlists.
+signoff labels every row "schematic" for that reason. The benches are
+stability, psrr, load_step, startup and gate_recovery, with the figures and
+limits of the locked rows that they feed. The startup bench ramps vin to
+3.3 V at every corner, so its rows cross process, temperature and passives
+but not the supply.
+
+The run ends in SIGNOFF FAIL. The lock check fails because the crossing
+configuration carries its own copy of the rows instead of including the
+locked limits. The spec check fails on gate_recovery and reports an error for
+the runs at ss_high_cold_bcs that gave no value (section 1.4).
+
+1.3 Figures
+-----------
+
+1.3.1 ff_low_hot_bcs
+~~~~~~~~~~~~~~~~~~~~
+
+The figures at ff_low_hot_bcs (fast transistors, hot, low supply, fast
+passives) are given in the table below.
+
+========================  =============  =======  ====  ============
+Row                       Limit          Figure   Unit  Result
+========================  =============  =======  ====  ============
+phase_margin, no load     at least 45    65.8     deg   met
+phase_margin, 50 uA       at least 45    59.7     deg   met
+phase_margin, 500 uA      at least 45    50.7     deg   met
+phase_margin, 5 mA        at least 45    47.4     deg   met
+lowest_phase, no load     at least -180  -158.6   deg   met
+lowest_phase, 50 uA       at least -180  -161.3   deg   met
+lowest_phase, 500 uA      at least -180  -161.9   deg   met
+lowest_phase, 5 mA        at least -180  -153.4   deg   met
+psrr_10k                  at least 40    70.8     dB    met
+psrr_1m                   at least 12    20.3     dB    met
+psrr_hf                   at least 0     -6.85    dB    missed
+load_step_undershoot      at most 300    88.9     mV    met
+load_step_overshoot       at most 300    43.8     mV    met
+load_step_settle_rise     at most 12     0.026    mV    met
+load_step_settle_fall     at most 12     0.036    mV    met
+startup_settle            at most 12     0.000    mV    met
+startup_peak              at most 1.26   1.2003   V     met
+gate_recovery             at most 12     0.079    mV    met
+========================  =============  =======  ====  ============
+
+1.3.2 ff_low_cold_wcs
+~~~~~~~~~~~~~~~~~~~~~
+
+The figures at ff_low_cold_wcs (fast transistors, cold, low supply, slow
+passives) are given in the table below.
+
+========================  =============  =======  ====  ============
+Row                       Limit          Figure   Unit  Result
+========================  =============  =======  ====  ============
+phase_margin, no load     at least 45    61.7     deg   met
+phase_margin, 50 uA       at least 45    61.2     deg   met
+phase_margin, 500 uA      at least 45    53.4     deg   met
+phase_margin, 5 mA        at least 45    55.8     deg   met
+lowest_phase, no load     at least -180  -169.4   deg   met
+lowest_phase, 50 uA       at least -180  -167.8   deg   met
+lowest_phase, 500 uA      at least -180  -166.4   deg   met
+lowest_phase, 5 mA        at least -180  -163.6   deg   met
+psrr_10k                  at least 40    60.0     dB    met
+psrr_1m                   at least 12    14.0     dB    met
+psrr_hf                   at least 0     -6.04    dB    missed
+load_step_undershoot      at most 300    66.8     mV    met
+load_step_overshoot       at most 300    40.2     mV    met
+load_step_settle_rise     at most 12     0.118    mV    met
+load_step_settle_fall     at most 12     0.129    mV    met
+startup_settle            at most 12     3.079    mV    met
+startup_peak              at most 1.26   1.2002   V     met
+gate_recovery             at most 12     541.5    mV    missed
+========================  =============  =======  ====  ============
+
+1.3.3 ss_high_cold_bcs
+~~~~~~~~~~~~~~~~~~~~~~
+
+The figures at ss_high_cold_bcs (slow transistors, cold, high supply, fast
+passives) are given in the table below. The rows marked not measured gave no
+value because the operating point was not found.
+
+========================  =============  =======  ====  ============
+Row                       Limit          Figure   Unit  Result
+========================  =============  =======  ====  ============
+phase_margin, no load     at least 45    57.5     deg   met
+phase_margin, 50 uA       at least 45    55.6     deg   met
+phase_margin, 500 uA      at least 45    49.0     deg   met
+phase_margin, 5 mA        at least 45    none     deg   not measured
+lowest_phase, no load     at least -180  -164.1   deg   met
+lowest_phase, 50 uA       at least -180  -167.1   deg   met
+lowest_phase, 500 uA      at least -180  -166.7   deg   met
+lowest_phase, 5 mA        at least -180  none     deg   not measured
+psrr_10k                  at least 40    none     dB    not measured
+psrr_1m                   at least 12    none     dB    not measured
+psrr_hf                   at least 0     none     dB    not measured
+load_step_undershoot      at most 300    71.9     mV    met
+load_step_overshoot       at most 300    36.8     mV    met
+load_step_settle_rise     at most 12     0.049    mV    met
+load_step_settle_fall     at most 12     0.059    mV    met
+startup_settle            at most 12     0.009    mV    met
+startup_peak              at most 1.26   1.2002   V     met
+gate_recovery             at most 12     958.6    mV    missed
+========================  =============  =======  ====  ============
+
+1.3.4 ss_low_cold_bcs
+~~~~~~~~~~~~~~~~~~~~~
+
+The figures at ss_low_cold_bcs (slow transistors, cold, low supply, fast
+passives) are given in the table below.
+
+========================  =============  =======  ====  ============
+Row                       Limit          Figure   Unit  Result
+========================  =============  =======  ====  ============
+phase_margin, no load     at least 45    67.3     deg   met
+phase_margin, 50 uA       at least 45    61.8     deg   met
+phase_margin, 500 uA      at least 45    48.7     deg   met
+phase_margin, 5 mA        at least 45    53.1     deg   met
+lowest_phase, no load     at least -180  -172.0   deg   met
+lowest_phase, 50 uA       at least -180  -167.7   deg   met
+lowest_phase, 500 uA      at least -180  -166.1   deg   met
+lowest_phase, 5 mA        at least -180  -161.9   deg   met
+psrr_10k                  at least 40    66.6     dB    met
+psrr_1m                   at least 12    18.3     dB    met
+psrr_hf                   at least 0     -7.79    dB    missed
+load_step_undershoot      at most 300    71.3     mV    met
+load_step_overshoot       at most 300    39.5     mV    met
+load_step_settle_rise     at most 12     0.039    mV    met
+load_step_settle_fall     at most 12     0.048    mV    met
+startup_settle            at most 12     0.009    mV    met
+startup_peak              at most 1.26   1.2002   V     met
+gate_recovery             at most 12     1033.0   mV    missed
+========================  =============  =======  ====  ============
+
+1.3.5 ff_high_hot_wcs
+~~~~~~~~~~~~~~~~~~~~~
+
+The figures at ff_high_hot_wcs (fast transistors, hot, high supply, slow
+passives) are given in the table below.
+
+========================  =============  =======  ====  ============
+Row                       Limit          Figure   Unit  Result
+========================  =============  =======  ====  ============
+phase_margin, no load     at least 45    63.5     deg   met
+phase_margin, 50 uA       at least 45    58.6     deg   met
+phase_margin, 500 uA      at least 45    53.9     deg   met
+phase_margin, 5 mA        at least 45    49.4     deg   met
+lowest_phase, no load     at least -180  -157.2   deg   met
+lowest_phase, 50 uA       at least -180  -161.8   deg   met
+lowest_phase, 500 uA      at least -180  -161.9   deg   met
+lowest_phase, 5 mA        at least -180  -158.6   deg   met
+psrr_10k                  at least 40    63.4     dB    met
+psrr_1m                   at least 12    16.9     dB    met
+psrr_hf                   at least 0     -4.59    dB    missed
+load_step_undershoot      at most 300    92.9     mV    met
+load_step_overshoot       at most 300    43.7     mV    met
+load_step_settle_rise     at most 12     0.116    mV    met
+load_step_settle_fall     at most 12     0.136    mV    met
+startup_settle            at most 12     0.595    mV    met
+startup_peak              at most 1.26   1.2003   V     met
+gate_recovery             at most 12     536.6    mV    missed
+========================  =============  =======  ====  ============
+
+1.3.6 tt_low_hot
+~~~~~~~~~~~~~~~~
+
+The figures at tt_low_hot (typical transistors and passives, hot, low supply)
+are given in the table below.
+
+========================  =============  =======  ====  ============
+Row                       Limit          Figure   Unit  Result
+========================  =============  =======  ====  ============
+phase_margin, no load     at least 45    69.1     deg   met
+phase_margin, 50 uA       at least 45    62.5     deg   met
+phase_margin, 500 uA      at least 45    52.6     deg   met
+phase_margin, 5 mA        at least 45    51.7     deg   met
+lowest_phase, no load     at least -180  -161.4   deg   met
+lowest_phase, 50 uA       at least -180  -161.9   deg   met
+lowest_phase, 500 uA      at least -180  -161.5   deg   met
+lowest_phase, 5 mA        at least -180  -152.3   deg   met
+psrr_10k                  at least 40    67.8     dB    met
+psrr_1m                   at least 12    18.3     dB    met
+psrr_hf                   at least 0     -6.03    dB    missed
+load_step_undershoot      at most 300    91.9     mV    met
+load_step_overshoot       at most 300    50.6     mV    met
+load_step_settle_rise     at most 12     0.059    mV    met
+load_step_settle_fall     at most 12     0.076    mV    met
+startup_settle            at most 12     0.041    mV    met
+startup_peak              at most 1.26   1.2002   V     met
+gate_recovery             at most 12     956.2    mV    missed
+========================  =============  =======  ====  ============
+
+1.4 Findings
+------------
+
+The rows that are not met at the crossings are summarised in the table below.
+
+=====================  =================================  ===================  ============
+Row                    Crossing                           Figure               Result
+=====================  =================================  ===================  ============
+phase_margin, 5 mA     ss_high_cold_bcs                   none                 not measured
+lowest_phase, 5 mA     ss_high_cold_bcs                   none                 not measured
+psrr_10k               ss_high_cold_bcs                   none                 not measured
+psrr_1m                ss_high_cold_bcs                   none                 not measured
+psrr_hf                ss_high_cold_bcs                   none                 not measured
+psrr_hf                every other crossing               -7.79 to -4.59 dB    missed
+gate_recovery          every crossing but ff_low_hot_bcs  536.6 to 1033.0 mV   missed
+=====================  =================================  ===================  ============
+
+Among the runs that gave a figure, every miss at the crossings is a row that
+already misses at the locked corners (gate_recovery and psrr_hf). The one gap
+is ss_high_cold_bcs, where the stability bench at 5 mA and the psrr bench
+found no operating point. Gmin and source stepping both fail there, and the
+decks allow no transient fallback, so phase_margin and lowest_phase at 5 mA
+and the three psrr rows are not judged at that crossing. Apart from psrr_hf,
+the open items record none of these rows as missed at the locked corners. The
+regulator itself holds 5 mA at this corner, and the load_step bench settles
+there at 1.2001 V on its 5 mA plateau. Scratch copies of the two generated
+decks, run with the transient operating point allowed
+(``optran 0 0 0 50n 300u 0``), found vout at 1.2001 V with the pass gate at
+2.331 V, where the node set of the decks starts it at 2.50 V. That node set
+is a fit to the four locked corners and lies 0.17 V high at ss and 3.6 V. The
+copies gave a phase margin of 51.5 deg, a lowest phase of -165.0 deg, and
+65.5, 18.5 and -6.42 dB for psrr_10k, psrr_1m and psrr_hf. These are not
+sign-off figures, and the copies are not kept in the tree. The crossing stays
+open until the benches reach this operating point themselves.
+
+psrr_hf misses at every crossing that gave a figure, as it does at the locked
+corners. The worst value, -7.79 dB at ss_low_cold_bcs, lies below the range
+of -5.5 to -6.4 dB that the open item records for the locked corners.
+
+gate_recovery misses at five crossings, worst at ss_low_cold_bcs with
+1033.0 mV. It meets at ff_low_hot_bcs with 0.079 mV only by timing. A scratch
+copy of that deck, with the waveform written out, shows vout falling from
+2.5 V to 0.150 V at 41.5 us and coming back to 1.2000 V just before the strobe
+at 50 us. The row judges one instant, so this pass is no evidence of
+recovery.
+
+The loop keeps its margin at every crossing that gave a figure. The lowest
+phase margin is 47.4 deg at ff_low_hot_bcs and 5 mA, and the lowest phase
+stays above -173 deg. The load step and start-up rows are met with wide
+margin everywhere, the largest undershoot being 92.9 mV at ff_high_hot_wcs.
+

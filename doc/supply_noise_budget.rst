@@ -1,0 +1,129 @@
+.. ----------------------------------------------------------------
+.. supply_noise_budget.rst    supply rejection by path and noise by source
+.. ----------------------------------------------------------------
+
+1 Supply rejection by path
+==========================
+
+Ripple on vin reaches vout through five groups of devices, each fed from
+vin: the pass device (MP and the sense device), stage 2 (its PMOS mirrors
+and the gate pull-up), stage 1 (tail and mirror load), the bias cell
+(including the reference filter and the adaptive mirror) and the divider
+(its level shifters drive the tree gates at vin). The psrr_paths bench
+gives each group a vin net of its own and drives one at a time, so the
+paths can be read separately. The sum of the five complex responses is the
+response with all paths driven.
+
+The table below gives the output response in dB relative to the ripple at
+5 mA, from ``signoff sim signoff/mystic_rail.toml psrr_paths --corner tt``
+and ``--corner ss_cold``. This bench uses the stage schematics, not the
+drawn ldo_ea.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - tt, 10 kHz
+     - tt, 1 MHz
+     - tt, 20 MHz
+     - ss_cold, 10 kHz
+     - ss_cold, 1 MHz
+     - ss_cold, 20 MHz
+   * - pass device
+     - -65.7
+     - -26.4
+     - -9.9
+     - -67.1
+     - -29.4
+     - -10.7
+   * - stage 2
+     - -75.0
+     - -33.2
+     - +3.1
+     - -75.6
+     - -32.0
+     - +4.3
+   * - stage 1
+     - -60.3
+     - -30.6
+     - -15.4
+     - -57.4
+     - -29.3
+     - -15.9
+   * - bias cell
+     - -71.6
+     - -29.1
+     - -18.5
+     - -67.4
+     - -28.8
+     - -17.8
+   * - divider
+     - -58.7
+     - -19.6
+     - -22.3
+     - -56.3
+     - -17.1
+     - -24.6
+   * - all paths
+     - -71.4
+     - -20.8
+     - +4.9
+     - -64.2
+     - -16.8
+     - +5.6
+
+At 1 MHz the divider path sets the figure at both corners. The tree gates
+follow vin through the level shifters, and their gate charge couples the
+ripple into vfb, so the 20 dB stretch row needs a quiet supply for the
+tree drivers. The 12 dB row holds with 4.8 dB to spare at ss_cold.
+
+Above 10 MHz the stage 2 path turns into gain. Its PMOS mirrors tie the
+gate to vin through their junctions and gate-drain capacitance while MP's
+source is quiet in that run, and together with the outer loop, which still
+acts there through Cc1, the gate moves more than vin. With all paths driven
+the rejection is -4.9 dB at tt and -5.6 dB at ss_cold near 20 MHz, which
+misses the project's own row (psrr_hf, at least 0 dB from 1 to 100 MHz).
+That row stays in the pending list.
+
+2 Output noise by source
+========================
+
+Noise is taken from .noise at 5 mA, 10 Hz to 100 kHz, and referred to the
+output. The table below gives the largest sources, from the noise deck with
+``signoff sim signoff/mystic_rail.toml noise --corner tt --schematic`` and
+the per-device totals that ngspice keeps in its noise summary. The total of
+that run is 93.5 uV against the 60 uV stretch row. Each pair of matched
+devices is listed once, with the figure of one device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Each device (uV)
+     - Flicker part (uV)
+   * - stage 1 mirror MLA, MLB
+     - 43.3
+     - 31.5
+   * - stage 1 adaptive folding sinks MKAA, MKBA
+     - 42.2
+     - 28.4
+   * - stage 1 input pair MIA, MIB
+     - 32.6
+     - 25.1
+   * - reference filter resistor Rf (thermal)
+     - 32.6
+     - 0
+   * - stage 1 fixed folding sinks MKA, MKB
+     - 18.0
+     - 6.0
+   * - divider lower string, each of eight units
+     - 7.4
+     - 0
+
+Stage 1 gives about 90 uV of the total. Its mirror and folding sinks carry
+several times the input pair's current at 5 mA, so their noise current
+over gm1 exceeds the pair's own. The same ratio sets the load-dependent
+offset (failure notes, section 1.11), so both figures call for less
+current in the fold relative to the tail, or for degenerated mirror and
+sinks. That change has not been made, because at no load the fold current
+holds the Cc1 buffer pole above the crossover.
