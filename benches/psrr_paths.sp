@@ -42,7 +42,7 @@ bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 .nodeset v(xdivider.latch3_p)=0 v(xdivider.latch3_n)={vdd} v(xdivider.latch2_p)=0 v(xdivider.latch2_n)={vdd}
 .nodeset v(xdivider.latch1_p)=0 v(xdivider.latch1_n)={vdd} v(xdivider.latch0_p)=0 v(xdivider.latch0_n)={vdd}
 .control
-optran 1 1 1 0 0 0
+optran 1 1 1 50n 200u 0
 op
 
 * all paths together, then each alone

@@ -41,8 +41,10 @@ bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 .nodeset v(xdivider.latch3_p)=0 v(xdivider.latch3_n)={vdd} v(xdivider.latch2_p)=0 v(xdivider.latch2_n)={vdd}
 .nodeset v(xdivider.latch1_p)=0 v(xdivider.latch1_n)={vdd} v(xdivider.latch0_p)=0 v(xdivider.latch0_n)={vdd}
 .control
-* A failed operating point stops the run, with no transient fallback.
-optran 1 1 1 0 0 0
+* Newton's method starts from the node sets and converges directly at the
+* locked corners on most runs; the extracted ldo_ea at ff_hot and 500 uA
+* still needs the transient fallback, which is given 200 us to settle.
+optran 1 1 1 50n 200u 0
 set wr_singlescale
 set wr_vecnames
 op

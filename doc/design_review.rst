@@ -219,8 +219,11 @@ extracted, unless the entry says otherwise.
    * - R17
      - The AC benches converge only by the transient fallback.
      - minor
-     - Node sets of the settled state, no fallback.
-     - every AC bench at every corner, with no fallback note.
+     - Node sets of the settled state; the transient fallback stays behind
+       them, since Newton's method still misses at ff_hot and 500 uA on the
+       extracted ldo_ea (failure notes, section 1.5).
+     - every AC bench at every corner; the fallback note remains for the
+       stability bench (pending row operating_point_fallback).
    * - R18
      - The typical run takes 4.5 minutes and ends in an error; schematics
        have no wires; the bench environment is copied into ten decks.

@@ -53,10 +53,15 @@ settled, so vout read 0.88 V at ss_cold and 5 mA while the trim bench
 regulated the same load, and at ss_hot even the fallback failed. The AC
 benches now start Newton's method from node sets of the settled state
 (supplies, vout, vref_f, the gate, ibias, sense and n1, as fits in vdd and
-iload to the settled operating points), with the iteration limit raised
-and the transient fallback switched off, so a run that cannot find its
-operating point stops with an error. All four corners at every load
-converge directly. The fits must be renewed when the stages change.
+iload to the settled operating points), with the iteration limit raised.
+Newton's method from these node sets is sensitive to small changes: on
+the extracted ldo_ea it missed at ff_hot and 500 uA in one run and at two
+other points after a change of the gate fit or a shunt conductance. The
+transient fallback is therefore kept behind the node sets, with 200 us to
+settle. In the runs of the extracted ldo_ea at the locked corners only one
+operating point of twenty used it (stability, ff_hot, 500 uA), so signoff
+still prints its fallback note for that bench. The fits must be renewed
+when the stages change.
 
 1.6 Load-dependent offset under mismatch
 ----------------------------------------
