@@ -255,7 +255,7 @@ each checked against the transistor benches.
        on load, so a code held from no load leaves about 10 mV sigma at
        5 mA.
      - serious
-     - Confirmed on transistors (26.8 mV worst of 16). Three attempts are
+     - Confirmed on transistors (63.9 mV worst of 16). Three attempts are
        recorded in the failure notes, section 1.11. Open.
      - vout_trimmed_mismatch (pending).
    * - A2

@@ -140,8 +140,8 @@ common-mode move needs no charge, and the step fell to 79 and 41 mV at tt
 1.11 Load-dependent offset of stage 1
 -------------------------------------
 
-The mismatch run misses by far more than the first cut did: 26.8 mV worst,
-4 of 16 samples outside 10 mV (``signoff run``, tt samples). A scratch deck
+The mismatch run misses by far more than the first cut did: 63.9 mV worst,
+7 of 16 samples outside 10 mV (``make check``, tt samples). A scratch deck
 that shifts the gate of one device by 1 mV at a time, at no load and at
 5 mA, gave the cause.
 

@@ -156,7 +156,7 @@ acts only in the faded outer path.
 -----------------
 
 The margins and lowest phases below come from the stability bench of
-``signoff run signoff/mystic_rail.toml``, with ldo_ea extracted from its
+``make check`` (``signoff run signoff/mystic_rail.toml``), with ldo_ea extracted from its
 layout and the other blocks as schematics. The lowest phase is the least
 unwrapped phase wherever |T| > 1.
 
@@ -169,7 +169,16 @@ unwrapped phase wherever |T| > 1.
    * - tt
      - 58.7 / 58.0 / 51.8 / 50.9
      - -163.2 / -165.4 / -164.8 / -161.7
+   * - ss_cold
+     - 66.2 / 63.9 / 51.0 / 56.1
+     - -171.6 / -167.4 / -165.4 / -161.8
+   * - ss_hot
+     - 71.8 / 64.4 / 51.9 / 53.8
+     - -163.9 / -162.3 / -160.9 / -150.8
+   * - ff_hot
+     - 58.0 / 55.9 / 50.4 / 47.4
+     - -154.3 / -161.0 / -162.5 / -158.8
 
-The other corners are given in the README's results table. The margin at
-5 mA is 5 to 10 degrees under the 55 degree target of the plan at ff_hot,
-where the ncb pole is closest to the crossover.
+The margin at 500 uA and 5 mA lies under the 55 degree target of the plan
+at every corner, and at ff_hot and 5 mA it is 47.4 degrees against the
+45 degree limit, because the ncb pole is closest to the crossover there.

@@ -27,7 +27,7 @@ the specification.
    * - load-dependent offset, 0 to 5 mA, mismatched die
      - none
      - 12.2 mV sigma, 32.8 mV worst of 16 seeds (scratch runs of the
-       stability deck at 0 and 5 mA, code 16, tt); 26.8 mV worst after the
+       stability deck at 0 and 5 mA, code 16, tt); 63.9 mV worst after the
        search in the mismatch run
    * - residual settling at the strobe
      - 0.5 mV

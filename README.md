@@ -9,8 +9,12 @@ MOS, rhigh and cap_cmim.
 The loop has three gain stages with nested Miller compensation. Cc1 returns
 from vout through the common-gate source of the folded first stage, and Cc2
 enters the diode node ncb of the second stage's pull-down mirror, so both act
-as current buffers. A sense device beside the pass transistor adds a copy of
-the load current to both stage tails. The feedback divider is an rhigh string
+as current buffers. The poles and zeros are placed so that only two poles lie
+below the first zero at every load (doc/loop_analysis.rst). A sense device
+beside the pass transistor adds a copy of the load current to the first
+stage's tail and folding sinks and to the second stage's wide pair. The error
+amplifier ldo_ea, with both stages, Cc1, Cc2 and C1, is drawn by a KLayout
+script and signed off extracted. The feedback divider is an rhigh string
 with a 32-tap ladder, selected by a five-level NMOS tree from level-shifted
 trim pins. A successive-approximation search in SystemVerilog trims the output
 on the tester, one compare bit per strobe.
@@ -29,61 +33,85 @@ on the tester, one compare bit per strobe.
  trim[4:0] ── level shifters (vddd to vin)
 ```
 
-## 1 Results at the typical corner
+## 1 Pins
 
-The table below gives the first cut at tt (3.3 V, 27 C). Every figure comes
-from the schematic (xschem leaf cells with the kit's models, junction areas
-from the kit's model and estimated wire loads) and was printed by
-`signoff run signoff/mystic_rail.toml`, which also runs the slow and fast
-corners. Rows marked pending are listed in `signoff/pending`.
+The macro has the following pins.
 
-| figure | limit | tt | state |
+| pin | direction | level | function |
 |---|---|---|---|
-| output error after trim, code held from 27 C and 3.3 V, 0 and 5 mA (trim) | 10 mV | 0.038 mV, code 16 | met at every corner |
-| output error after trim, fixed-seed mismatch run of 16 dies (trim) | 10 mV | 10.1 mV worst, codes 12 to 19 | pending |
-| output error before trim, code 16 (trim) | reported | 0.038 mV | reported |
-| phase margin, gate-lead probe, 0 / 50u / 500u / 5m (stability) | 45 deg | 27.4 / 32.0 / 37.6 / 43.2 deg | pending |
-| phase margin, vfb probe, second reading (stability) | none | 33.2 / 63.9 / 74.2 / 60.7 deg | reported |
-| PSRR at 10 kHz, 5 mA (psrr) | 40 dB | 63.2 dB | met at every corner |
-| PSRR at 1 MHz, 5 mA (psrr) | 12 dB | 17.5 dB | pending, 9.0 dB at ss_cold |
-| output noise, 10 Hz to 100 kHz, 5 mA (noise) | 60 uV, stretch | 88 uV | missed |
-| load step deviation, 0.1 to 5 mA / 5 to 0.1 mA (load_step) | 300 mV | 262 / 273 mV | pending, 301 mV at ff_hot |
-| load step, distance from final after 10 us (load_step) | 12 mV | 0.09 / 0.09 mV | met |
-| start-up peak and error at 50 us (startup) | 1.26 V, 12 mV | 1.200 V, 0.13 mV | met |
-| start-up with vref first, late vddd and a vin dropout (startup_sequence) | 1.26 V, 12 mV | 1.200 V, 0.13 mV | met |
-| recovery from a gate held at vss, error at 50 us (gate_recovery) | 12 mV | 0.04 mV | pending, 16.6 mV at ss_cold |
-| quiescent current, no load (quiescent) | 80 uA | 18.2 uA | met |
-| output at codes 0, 16 and 31 (divider) | +/-40 mV | 1.1601 / 1.2000 / 1.2400 V | met |
+| vin | supply | 2.5 to 3.6 V | input, shared with the buck converter |
+| vss | ground | 0 V | |
+| vout | output | 1.2 V | regulated rail, 0 to 5 mA, 100 pF on chip outside the macro |
+| vref | input | 0.6 V | reference from the chip's bandgap |
+| ibias | input | 2 uA | bias current into the macro |
+| trim4 to trim0 | input | vddd logic | trim code, held on the pins; code 16 is nominal |
+| vddd | supply | 1.08 to 1.32 V | logic supply of the trim receivers |
 
-At tt the untrimmed output is within a tenth of a millivolt, because the
-schematic has no offset and the ladder was fitted at tt, so the search keeps
-code 16. In the fixed-seed mismatch run the untrimmed error spreads to
-10.3 mV and the search ends at codes 12 to 19. The start-up sequence and gate
-recovery rows are the project's own, added for cases found in the design
-review.
+## 2 Results at every corner
 
-## 2 Using it
+The table below gives the worst figure of each row at each locked corner, as
+printed by `make check` (`signoff run` on each configuration in `signoff/`).
+In the regulator's configuration ldo_ea is extracted from its layout and
+ldo_bias, ldo_pass and ldo_divider are schematics. `signoff run
+signoff/ldo_ea.toml` judges the rows that bind the drawn core on the same
+benches and ends in SIGNOFF PASS (zero DRC errors, LVS match). Where a row
+has several loads, the worst of them is given. Rows marked pending are listed
+in `signoff/pending`.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | state |
+|---|---|---|---|---|---|---|
+| output error after trim, code held, 0 and 5 mA (mV) | 10 | 0.18 | 0.02 | 0.03 | 0.40 | met |
+| output error after trim, mismatch run of 16 dies (mV) | 10 | 63.9 worst, 7 of 16 outside | | | | pending |
+| output error before trim, code 16 (mV) | reported | 0.18 | 0.15 | 0.15 | 0.21 | reported |
+| phase margin, gate-lead probe, worst of 0 to 5 mA (deg) | 45 | 50.9 | 51.0 | 51.9 | 47.4 | met |
+| lowest loop phase where the loop gain exceeds 1 (deg, own row) | -180 | -165.4 | -171.6 | -163.9 | -162.5 | met |
+| PSRR at 10 kHz, 5 mA (dB) | 40 | 64.3 | 60.5 | 64.4 | 68.2 | met |
+| PSRR at 1 MHz, 5 mA (dB) | 12, stretch 20 | 17.2 | 14.3 | 16.5 | 20.4 | met, stretch missed |
+| worst PSRR from 1 to 100 MHz, 5 mA (dB, own row) | 0 | -5.5 | -6.4 | -5.5 | -5.9 | pending |
+| output noise, 10 Hz to 100 kHz, 5 mA (uV, .noise) | 60, stretch | 91.8 | 83.5 | 114.0 | 103.4 | stretch missed |
+| load step deviation, rise / fall (mV) | 300 | 79 / 41 | 71 / 45 | 95 / 58 | 88 / 38 | met |
+| load step, distance from final after 10 us (mV) | 12 | 0.10 | 0.11 | 0.11 | 0.04 | met |
+| start-up peak (V) and error at 50 us (mV) | 1.26, 12 | 1.200, 0.15 | 1.200, 3.39 | 1.200, 0.68 | 1.200, 0.00 | met |
+| start-up with vref first, late vddd, vin dropout (V, mV, own rows) | 1.26, 12 | 1.200, 0.15 | 1.200, 3.40 | 1.200, 0.68 | 1.200, 0.00 | met |
+| slow input ramp into 240 ohm, peak (V, own row) | 1.26 | 1.570 | 1.764 | 1.539 | 1.390 | pending |
+| slow input ramp, peak to peak over the 2.2 V dwell (mV, own row) | 12 | 0.00 | 0.00 | 0.00 | 0.00 | met |
+| recovery from a gate held at vss, error at 50 us (mV, own row) | 12 | 768.6 | 541.9 | 742.3 | 83.3 | pending |
+| quiescent current, no load (uA) | 80 | 32.8 | | | | met |
+| output at codes 0, 16 and 31 (V, divider bench) | +/-40 mV | 1.1603 / 1.2002 / 1.2402 | | | | met |
+
+ldo_ea's own configuration gave the same margins, supply rejection and
+load-step figures. The stretch
+rows gate nothing. The mismatch row, the gate recovery, the slow-ramp peak and
+the high-frequency supply rejection are open, with their causes in
+doc/failure_notes.rst. The crossings of process, supply, temperature and
+passives outside the locked corners are recorded in doc/crossings.rst.
+
+## 3 Using it
 
 `signoff` is a tool that the project needs: it judges every row of the
-specification, and only its last line SIGNOFF PASS is a sign-off. The first
-cut ends in SIGNOFF OPEN, with every open item in `signoff/pending`.
+specification, and only its last line SIGNOFF PASS is a sign-off. The
+regulator's configuration ends in SIGNOFF OPEN, with every open item in
+`signoff/pending`.
 
-Two commands set up a fresh machine and use it. The first builds the netlists
-and the co-simulation library, then runs the regulator at tt with the trim
-search acting and prints its results:
+Two commands set up a fresh machine and use it. The first builds the
+netlists, the co-simulation library and the layout of ldo_ea, then runs the
+nominal regulator at tt (ten benches in parallel, no mismatch run) and
+prints one table of its figures, exiting 0 when every run worked:
 
     bash .ci/setup && make typical
 
 The second runs the tests: the netlists, the bit-walk of the co-simulated
-vectors, the check of the generated divider schematic, pytest, and
-`signoff run` on each configuration in `signoff/`:
+vectors, the check of the generated divider schematic, the project's own
+layout rule check, pytest, and `signoff run` on each configuration in
+`signoff/`:
 
     bash .ci/setup && make check
 
-The tools ngspice, xschem, Verilator and signoff must be on the machine, with
-the IHP SG13G2 kit under `PDK_ROOT`.
+The tools ngspice, xschem, Verilator, KLayout, Magic, Netgen and signoff
+must be on the machine, with the IHP SG13G2 kit under `PDK_ROOT`. `make
+crossings` runs the crossing corners by hand, outside CI.
 
-## 3 Files
+## 4 Files
 
 The sources are laid out as follows.
 
@@ -91,13 +119,15 @@ The sources are laid out as follows.
 |---|---|
 | design/ | xschem leaf cells; ldo_divider.sch is written by gen_ldo_divider.py |
 | netlist/ | hand-written SPICE of ldo_ea and the macro mystic_rail |
+| layout/ | KLayout script of ldo_ea, the LVS netlist writer, the own rule check and the picture script |
 | rtl/ | trim search and its co-simulation wrapper |
-| benches/ | ngspice testbenches |
-| mystic_rail/ | Python extraction of phase margin, PSRR and load-step figures |
-| tests/ | pytest cases; tests/cases holds small ngspice decks run by the tests |
-| signoff/ | configuration, the copy of the locked limits, pending list |
-| doc/ | design review table, trim budget and design failure notes |
+| benches/ | ngspice testbenches, the shared environment and block includes, the typical-run table |
+| mystic_rail/ | Python extraction of phase margin, lowest phase, PSRR and load-step figures |
+| tests/ | pytest cases; tests/cases holds small decks, tests/faults the planted faults |
+| signoff/ | configurations, the copies of the locked limits, pending list; signoff/crossings is run by hand |
+| doc/ | loop analysis, supply and noise budget, crossings, design review table, trim budget, failure notes, layout picture |
 
 Estimated wire loads in the schematics are plain capacitors named as wire
-estimates, each with the route length it stands for. MOS junction areas and
-perimeters are computed by the kit's model subcircuits from w and ng.
+estimates, each with the route length it stands for; the drawn ldo_ea has
+none, since its wiring is extracted. MOS junction areas and perimeters are
+computed by the kit's model subcircuits from w and ng.
