@@ -212,14 +212,27 @@ vin). A PMOS from vin to the gate with its gate on pbias now holds the gate
 up until the stages are biased and then carries 0.5 uA. The start-up peak
 is 1.200 V at every corner.
 
-1.13 Overshoot at wake-up on a slow input ramp
-----------------------------------------------
+1.13 Overshoot at wake-up and slow recovery of n1
+-------------------------------------------------
 
 On the slow-ramp bench (1 ms ramp into 240 ohm) vout reaches 1.570 V at tt
-and 1.764 V at ss_cold. The reference filter has settled long before the
-stages wake near vin = 1.65 V, so the loop sees its full error at once,
-drives the gate to vss and then needs tens of microseconds to pull it back,
-because n1 slews at 0.15 uA into C1. The same slew limit makes the gate
-recovery bench miss (768.6 mV at tt, 50 us after release). No fix has been
-tried yet. A reference clamp that releases only once the stages can
-regulate, or a slew boost of the first stage, would address both.
+and 1.764 V at ss_cold (``make check``). The reference filter has settled
+long before the stages wake near vin = 1.65 V, so the loop sees its full
+error at once, drives the gate to vss and then needs tens of microseconds
+to pull it back, because n1 slews at the 0.15 uA tail into the 8 pF of C1
+(about 19 mV/us).
+
+The gate recovery bench misses for the same reason (768.6 mV at tt, 50 us
+after release). A copy of its deck on the stage schematics shows the gate
+back at vin within 0.5 us of release, so MP turns off and the 100 pF load
+falls through the divider alone, crossing 1.2 V at about 24 us. n1 was
+driven to vin while the gate was held, and it has to come down about 0.7 V
+at the tail's slew rate before the gate can move, so MP is still off at
+50 us and vout reads 0.43 V.
+
+One change was tried for the slow ramp in a scratch run: the detector of
+the reference clamp was given a 1 by 16 um diode, so that Cf is released
+later in the ramp. The peak rose to 1.688 V at tt and 1.656 V at ss_cold,
+since the overshoot comes from the slew of n1 and not from the reference.
+A slew boost of the first stage (extra tail current while the input pair
+is fully steered) would address both cases and has not been built.
