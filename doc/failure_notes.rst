@@ -234,5 +234,11 @@ One change was tried for the slow ramp in a scratch run: the detector of
 the reference clamp was given a 1 by 16 um diode, so that Cf is released
 later in the ramp. The peak rose to 1.688 V at tt and 1.656 V at ss_cold,
 since the overshoot comes from the slew of n1 and not from the reference.
-A slew boost of the first stage (extra tail current while the input pair
-is fully steered) would address both cases and has not been built.
+For the gate recovery, the first stage's fixed tail was doubled to 0.3 uA
+with Cc1 raised to 3 pF, which keeps the lower zero in place and doubles the
+slew of n1. In a scratch copy of the deck at tt the error at 50 us fell from
+768.8 to 412.8 mV (514.7 mV with the folding sinks also doubled), while the
+lowest loop phase at ss_cold fell to -188 degrees at 5 mA, so the change was
+not kept. A slew boost of the first stage (extra tail current only while the
+input pair is fully steered) would address both cases without moving the
+small-signal placement. It has not been built.
