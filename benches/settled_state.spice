@@ -1,0 +1,20 @@
+* ------------------------------------------------------------------------------
+* settled_state.spice    node sets of the regulator instance xdut
+* ------------------------------------------------------------------------------
+
+* Supplies, bias, gate, sense and n1 start from fits in vdd and iload to the
+* transient operating points of the four corners, from which Newton's method
+* reaches the operating point directly. It needs more than the default 100
+* iterations at most corners and loads, so the limit is raised. vfb is left
+* free, since with a node set there Newton's method missed at some corners.
+.nodeset v(vin)={vdd} v(bsup)={vdd} v(vddd)={vddd}
+.nodeset v(vout)=1.2 v(xdut.vref_f)=0.6
+.nodeset v(xdut.gate)={1.142*vdd - 0.879 - 0.427*(iload/1m)**(1/3)}
+.nodeset v(ibias)={1.086 - 0.099*vdd}
+.nodeset v(xdut.sense)={0.726 - 0.084*vdd + 0.258*(iload/1m)**(1/3)}
+.nodeset v(xdut.xea.n1)={1.107*vdd - 1.137 - 0.114*sqrt(iload/1m)}
+.option itl1=3000
+* level-shifter latches at code 16
+.nodeset v(xdut.xdivider.latch4_p)={vdd} v(xdut.xdivider.latch4_n)=0
+.nodeset v(xdut.xdivider.latch3_p)=0 v(xdut.xdivider.latch3_n)={vdd} v(xdut.xdivider.latch2_p)=0 v(xdut.xdivider.latch2_n)={vdd}
+.nodeset v(xdut.xdivider.latch1_p)=0 v(xdut.xdivider.latch1_n)={vdd} v(xdut.xdivider.latch0_p)=0 v(xdut.xdivider.latch0_n)={vdd}
