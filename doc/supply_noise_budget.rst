@@ -91,7 +91,9 @@ That row stays in the pending list.
 Noise is taken from .noise at 5 mA, 10 Hz to 100 kHz, and referred to the
 output. The table below gives the largest sources, from the noise deck with
 ``signoff sim signoff/mystic_rail.toml noise --corner tt --schematic`` and
-the per-device totals that ngspice keeps in its noise summary. The total of
+the per-device totals that ngspice keeps in its noise summary. With
+``--schematic`` the stages are simulated from their schematics, so the
+device names are kept; ldo_ea extracted gives 91.8 uV in ``make check``. The total of
 that run is 93.5 uV against the 60 uV stretch row. Each pair of matched
 devices is listed once, with the figure of one device.
 
