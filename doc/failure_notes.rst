@@ -123,8 +123,8 @@ poles (n1, output and gate) lay below the two zeros, so the phase fell to
 -217 degrees while |T| was large, and no allocation of the same
 capacitors could remove that. The loop was then placed by hand analysis
 (loop analysis, section 1) with the gate pole above the lower zero, which
-gave 51 to 72 degrees at every corner and load with the phase above -172
-degrees wherever |T| > 1.
+gave 47 to 72 degrees at every corner and load with the phase above -172
+degrees wherever |T| > 1 (``make check``, ldo_ea extracted).
 
 1.10 Load step with C1 returned to vin
 --------------------------------------
@@ -210,7 +210,7 @@ current, while the large pull-down mirror conducted as ncb lagged behind
 vin. A small bleed on the da side only made it worse (the output latched at
 vin). A PMOS from vin to the gate with its gate on pbias now holds the gate
 up until the stages are biased and then carries 0.5 uA. The start-up peak
-is 1.200 V at every corner.
+is 1.200 V at every corner (``make check``, ldo_ea extracted).
 
 1.13 Overshoot at wake-up and slow recovery of n1
 -------------------------------------------------
