@@ -241,4 +241,87 @@ slew of n1. In a scratch copy of the deck at tt the error at 50 us fell from
 lowest loop phase at ss_cold fell to -188 degrees at 5 mA, so the change was
 not kept. A slew boost of the first stage (extra tail current only while the
 input pair is fully steered) would address both cases without moving the
-small-signal placement. It has not been built.
+small-signal placement. It is tried in section 1.14.
+
+1.14 Pass device slammed on after it was turned off
+---------------------------------------------------
+
+Both large-signal rows share one more cause, found while the slew boost was
+tried. Whenever the loop turns MP fully off (the gate at vin), it has no
+gain until the gate has fallen by about one threshold again. Stage 1 winds
+up over that dead zone, and the gate arrives at MP's conduction edge with
+stage 2 fully steered. As MP conducts, the sense current raises the stage 2
+tail, which pulls the gate further down, so MP is slammed on and vout
+overshoots by far more than the slew of n1 alone explains.
+
+The attempts below were scratch runs at tt on the stage schematics, made
+with ``signoff sim signoff/mystic_rail.toml BENCH --corner tt --schematic``
+in a scratch copy of the tree whose built stage netlists had been edited.
+The first attempt for each row is the one of section 1.13.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Attempt
+     - Change
+     - Result at tt
+   * - gate_recovery
+     - 2
+     - Slew boost: a replica input pair on its own 0.3 uA tail and two
+       rectifying NMOS mirrors with a 2 to 1 dead zone inject up to 2 uA
+       into n1 in either direction
+     - n1 slews at 0.23 V/us, but MP is slammed on from off and vout runs
+       between 0.9 and 3.25 V, 2046.6 mV at 50 us
+   * - gate_recovery
+     - 3
+     - As 2, with a gate clamp (a diode replica of MP at 0.25 uA and a
+       PMOS follower hold the gate near MP's conduction edge) and the
+       boost cut to 0.5 uA
+     - 114.4 mV at 50 us (123.7 mV with the 2 uA boost); vout relaxes
+       slowly between 0.87 and 1.34 V
+   * - slow_ramp_peak
+     - 2
+     - Reference filter released by an ideal switch at vin = 1.8 V, a
+       timing experiment only
+     - 1.650 V: the loop starts from 0 V, the gate falls through the dead
+       zone and MP is slammed on
+   * - slow_ramp_peak
+     - 3
+     - Gate held at vin and the reference filter held empty by ideal
+       switches up to vin = 2.0 V, a timing experiment only
+     - 1.836 V: n1 winds down while the loop is held, and the gate falls
+       to vss on release
+   * - gate_recovery
+     - 4
+     - As 3 with the boost at 1 uA, the clamp replica at 62 nA (MP near
+       0.5 uA at the clamp), and an anti-windup branch that sinks 4 uA from
+       n1 once n1 rises about 0.2 V above n1r
+     - 5.3 mV at tt, 14.1 mV at ss_hot, 0.4 mV at ff_hot, 54.3 mV at
+       ss_cold, where vout relaxes between 1.04 and 1.35 V with a 12 us
+       period
+   * - slow_ramp_peak
+     - 4
+     - The boost and clamp of gate recovery attempt 3 with the 2 uA boost
+     - 1.304 V at vin = 1.49 V, the dwell at 2.2 V flat (0 mV)
+   * - slow_ramp_peak
+     - 5
+     - The boost at 0.5 uA with the clamp follower at 32 um
+     - 1.244 V at tt (met), but with a 1 uA anti-windup sink added
+       1.413 V at tt and 1.643 V at ss_cold
+
+With the boost, the clamp and the anti-windup branch, gate recovery is met
+at three corners and stage 1 no longer winds up. In a tt run of the same
+circuit with the boost at 0.5 uA and a 1 uA anti-windup sink (gate recovery
+2.8 mV), the phase margin (55.6 to 90.8 degrees), the lowest phase (-164.8
+degrees), the load step (75.1 and 43.7 mV), start-up and the quiescent
+current (33.4 uA) stayed within their rows. What is left at
+ss_cold is a relaxation at no load. Each time MP turns on from the clamp
+it overshoots by about 150 mV, and the divider alone then pulls vout down
+at about 30 mV/us, slower than the loop. The 23 devices were not drawn,
+and the change was not checked against the mismatch run. A fix still needs
+the turn-on from the clamp tamed, for example by limiting how far the
+adaptive stage 2 tail can rise while stage 2 is fully steered, and a
+second pass over the loop placement. Both rows stay in the pending list
+with the figures of the committed design.
+
