@@ -1,0 +1,134 @@
+// ============================================================================
+// trim_reset_tb.sv - no output bit of the trim search is X or Z after reset
+// ============================================================================
+//
+// The outputs code[4:0] and done are read while rst_n is low with the clock
+// running, after each clock edge and between edges, and once more after the
+// release while the search is idle. Cases:
+//
+//   defined      start and cmp at 0, reset low from power-up
+//   undriven X   start and cmp at X: the tester's channels are not driven
+//                before its pattern starts, so the pins float
+//   undriven Z   the same with start and cmp at Z
+//   mid-search   reset falls between edges while a search is running, with
+//                cmp at X, and is read 1 ns later (asynchronous reset)
+//   idle, cmp X  after the release, start low and cmp still undriven: the
+//                tester drives cmp only once the search starts
+//
+// Each case counts the output bits that were ever X or Z while it was read.
+// Prints "reset_unknown_bits = N", their sum over the cases, as the last line.
+
+`timescale 1us / 1ns
+
+module trim_reset_tb;
+
+    localparam real PERIOD = 10.0;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       start;
+    logic       cmp;
+    logic [4:0] code;
+    logic       done;
+
+    trim_search dut (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .start (start),
+        .cmp   (cmp),
+        .code  (code),
+        .done  (done)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    int          total = 0;
+    logic [5:0]  seen;        // output bits seen X or Z in this case
+
+    function automatic logic [5:0] unknown_bits(input logic [5:0] word);
+        logic [5:0] u;
+        for (int i = 0; i < 6; i++) u[i] = (word[i] === 1'bx) || (word[i] === 1'bz);
+        return u;
+    endfunction
+
+    task automatic look();
+        seen |= unknown_bits({done, code});
+    endtask
+
+    // reads after each of the next n edges, rising and falling
+    task automatic look_edges(input int n);
+        repeat (n) begin
+            @(posedge clk); #1; look();
+            @(negedge clk); #1; look();
+        end
+    endtask
+
+    task automatic close_case(input string name);
+        int n;
+        n = $countones(seen);
+        if (n != 0) $display("FAIL: %s: unknown output bits %b of {done, code}", name, seen);
+        else        $display("ok: %s", name);
+        total += n;
+    endtask
+
+    initial begin
+        // defined: reset from power-up, the first edge passes in reset
+        seen  = '0;
+        rst_n = 1'b0;
+        start = 1'b0;
+        cmp   = 1'b0;
+        @(posedge clk); #1;
+        look_edges(3);
+        close_case("defined inputs, clock running");
+
+        // undriven X inputs
+        seen  = '0;
+        rst_n = 1'b1;
+        @(negedge clk);
+        rst_n = 1'b0;
+        start = 1'bx;
+        cmp   = 1'bx;
+        #1; look();
+        look_edges(3);
+        close_case("start and cmp at X");
+
+        // undriven Z inputs
+        seen  = '0;
+        start = 1'bz;
+        cmp   = 1'bz;
+        look_edges(3);
+        close_case("start and cmp at Z");
+
+        // mid-search, reset between edges
+        seen  = '0;
+        start = 1'b0;
+        cmp   = 1'b0;
+        @(negedge clk);
+        rst_n = 1'b1;
+        @(negedge clk);
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        repeat (2) @(negedge clk);
+        cmp = 1'bx;
+        #2;
+        rst_n = 1'b0;
+        #1; look();
+        look_edges(3);
+        close_case("reset during a search, cmp at X");
+
+        // released, idle, cmp undriven
+        seen  = '0;
+        @(negedge clk);
+        rst_n = 1'b1;
+        start = 1'b0;
+        cmp   = 1'bx;
+        #1; look();
+        look_edges(4);
+        close_case("released and idle, cmp at X");
+
+        $display("reset_unknown_bits = %0d", total);
+        $finish;
+    end
+
+endmodule
