@@ -40,6 +40,21 @@ bitwalk: build/trim_cosim.so
 	@grep -q '^bitwalk_failures = 0$$' build/bitwalk.log || { grep -i 'bitwalk\|error' build/bitwalk.log; exit 1; }
 	@echo "bitwalk: vector order checked"
 
+# Icarus bench and reset test of the trim search; both figures must be 0
+.PHONY: logic flow flow-picture
+
+logic:
+	@mkdir -p build
+	@bash tb/run_logic.sh | tee build/logic.log
+	@grep -q '^failures = 0$$' build/logic.log && grep -q '^reset_unknown_bits = 0$$' build/logic.log
+
+# the trim search through the stock ORFS flow, in build/flow
+flow:
+	bash flow/run_flow.sh
+
+flow-picture:
+	bash flow/run_flow.sh --picture
+
 # ---------------------------------------------------------------- checks
 test: all bitwalk divider-check layout-rules
 	python3 -m pytest -q tests

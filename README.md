@@ -78,6 +78,10 @@ in `signoff/pending`.
 | recovery from a gate held at vss, error at 50 us (mV, own row) | 12 | 768.6 | 541.9 | 742.3 | 83.3 | pending |
 | quiescent current, no load (uA) | 80 | 32.8 | | | | met |
 | output at codes 0, 16 and 31 (V, divider bench) | +/-40 mV | 1.1603 / 1.2002 / 1.2402 | | | | met |
+| trim logic bench failures: every code, beyond both ends, chattering compare | 0 | 0 | | | | met |
+| trim logic output bits X or Z after reset (Icarus) | 0 | 0 | | | | met |
+| trim logic worst setup / hold slack, slow and fast Liberty, 5 % derate, 1 MHz (ns) | 0 | 498.19 / 0.096 | | | | met |
+| trim logic violations after detailed routing | 0 | 0 | | | | met |
 
 ldo_ea's own configuration gave the same margins, supply rejection and
 load-step figures. The stretch
@@ -107,9 +111,16 @@ layout rule check, pytest, and `signoff run` on each configuration in
 
     bash .ci/setup && make check
 
-The tools ngspice, xschem, Verilator, KLayout, Magic, Netgen and signoff
-must be on the machine, with the IHP SG13G2 kit under `PDK_ROOT`. `make
-crossings` runs the crossing corners by hand, outside CI.
+The tools ngspice, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD,
+KLayout, Magic, Netgen and signoff must be on the machine, with the IHP
+SG13G2 kit under `PDK_ROOT` and OpenROAD-flow-scripts under `FLOW_HOME`.
+`make crossings` runs the crossing corners by hand, outside CI.
+
+The trim logic has two command benches, which `signoff run` calls and
+`make all` does not need. `make logic` runs the Icarus bench and reset test
+(tb/run_logic.sh), and `make flow` takes trim_search through the stock ORFS
+flow in build/flow (flow/run_flow.sh, about a minute); `make flow-picture`
+also redraws doc/trim_search_routed.png.
 
 ## 4 Files
 
@@ -121,11 +132,13 @@ The sources are laid out as follows.
 | netlist/ | hand-written SPICE of ldo_ea and the macro mystic_rail |
 | layout/ | KLayout script of ldo_ea, the LVS netlist writer, the own rule check and the picture script |
 | rtl/ | trim search and its co-simulation wrapper |
+| tb/ | SystemVerilog bench of the trim search around a regulator and tester model, Icarus reset test, their runner |
+| flow/ | ORFS configuration, SDC, track and routing settings, run script, per-corner check and picture script of the trim search |
 | benches/ | ngspice testbenches, the shared environment and block includes, the typical-run table |
 | mystic_rail/ | Python extraction of phase margin, lowest phase, PSRR and load-step figures |
 | tests/ | pytest cases; tests/cases holds small decks, tests/faults the planted faults |
 | signoff/ | configurations, the copies of the locked limits, pending list; signoff/crossings is run by hand |
-| doc/ | loop analysis, supply and noise budget, crossings, design review table, trim budget, failure notes, layout picture |
+| doc/ | loop analysis, supply and noise budget, crossings, design review table, trim budget, failure notes, layout pictures |
 
 Estimated wire loads in the schematics are plain capacitors named as wire
 estimates, each with the route length it stands for; the drawn ldo_ea has
