@@ -1,6 +1,7 @@
-# Cross-check of the flow's final timing at one corner ($CORNER, slow or
-# fast): the routed block with the flow's extracted parasitics, that corner's
-# Liberty alone. Prints the worst setup and hold slack in ns.
+# ------------------------------------------------------------------------------
+# corners.tcl    slack of the routed block at one corner
+# ------------------------------------------------------------------------------
+
 set corner $::env(CORNER)
 foreach lib $::env([string toupper $corner]_LIB_FILES) { read_liberty $lib }
 read_db $::env(RESULTS)/6_final.odb

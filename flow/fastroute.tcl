@@ -1,3 +1,6 @@
-# Global routing layers and a layer adjustment of 0.3 (closing notes, ihp-sg13g2)
+# ------------------------------------------------------------------------------
+# fastroute.tcl    global routing layers and adjustment
+# ------------------------------------------------------------------------------
+
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

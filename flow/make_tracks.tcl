@@ -1,5 +1,7 @@
-# Routing tracks on the cells' grid: 0.48 um in x and 0.42 um in y on Metal1
-# to Metal5 (closing notes, ihp-sg13g2); the top metals as the platform has them.
+# ------------------------------------------------------------------------------
+# make_tracks.tcl    routing tracks on the cells' grid
+# ------------------------------------------------------------------------------
+
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

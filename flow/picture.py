@@ -1,7 +1,5 @@
 # ------------------------------------------------------------------------------
-# picture.py    PNG of the routed trim search, from the flow's final GDS
-#
-#   klayout -zz -rd gds=GDS -rd png=PNG -r flow/picture.py   (KLAYOUT_PATH set)
+# picture.py    PNG of the routed trim search
 # ------------------------------------------------------------------------------
 
 import os

@@ -1,17 +1,6 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# run_flow.sh    the trim search through the stock ORFS flow for ihp-sg13g2
-#
-# Builds from scratch in build/flow (flow/config.mk, flow/constraint.sdc) and
-# prints three figures from the flow's own reports, worst over the slow and
-# fast corners:
-#     setup_slack_ns = X      finish stage's worst setup slack (6_report.json),
-#                             or a corner's alone if worse (flow/corners.tcl)
-#     hold_slack_ns = X       the same for hold
-#     route_violations = N    detailed router's DRC count after its last pass
-# The ORFS log goes to build/flow/flow.log. Exits non-zero when the flow fails
-# or a report is missing.
-#     flow/run_flow.sh --picture   also draws doc/trim_search_routed.png
+# run_flow.sh    trim search through the stock ORFS flow
 # ------------------------------------------------------------------------------
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
@@ -47,8 +36,8 @@ for corner in slow fast; do
         || { tail -20 "$work/corner_$corner.log" >&2; echo "run_flow: STA at $corner failed" >&2; exit 1; }
 done
 
-# figures: the finish stage's metrics over both corners, the worse of them
-# and each corner alone; the router's count and its DRC report
+# Slack is the worse of the two-corner finish metrics and each corner timed
+# alone, since the two-corner session can mix corners on one path.
 python3 - "$work" "$base" <<'PY'
 import json, re, sys
 work, base = sys.argv[1:3]

@@ -1,14 +1,6 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# run_logic.sh    the trim search's logic bench and reset test under Icarus
-#
-# Builds and runs tb/trim_search_tb.sv and tb/trim_reset_tb.sv against
-# rtl/trim_search.sv, and prints exactly two figures:
-#     failures = N              checks failed by the self-checking bench
-#     reset_unknown_bits = N    output bits X or Z after reset
-# Logs and details go to the work folder ($SIGNOFF_DIR under signoff, else
-# build/logic). Exits non-zero when a bench cannot be built or run, or
-# prints no figure; failed checks are figures, and exit 0.
+# run_logic.sh    logic bench and reset test under Icarus
 # ------------------------------------------------------------------------------
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
@@ -17,7 +9,8 @@ mkdir -p "$work"
 
 rtl="$root/rtl/trim_search.sv"
 
-# run NAME TB FIGURE: builds and simulates, prints the figure line
+# A failed check is a figure for signoff to judge, so only a bench that
+# does not build, run or print its figure exits non-zero.
 run() {
     local name=$1 tb=$2 figure=$3 line
     if ! iverilog -g2012 -Wall -o "$work/$name.vvp" "$root/$tb" "$rtl" \

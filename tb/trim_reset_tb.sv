@@ -1,22 +1,6 @@
 // ============================================================================
-// trim_reset_tb.sv - no output bit of the trim search is X or Z after reset
+// trim_reset_tb.sv - unknown output bits of the trim search after reset
 // ============================================================================
-//
-// The outputs code[4:0] and done are read while rst_n is low with the clock
-// running, after each clock edge and between edges, and once more after the
-// release while the search is idle. Cases:
-//
-//   defined      start and cmp at 0, reset low from power-up
-//   undriven X   start and cmp at X: the tester's channels are not driven
-//                before its pattern starts, so the pins float
-//   undriven Z   the same with start and cmp at Z
-//   mid-search   reset falls between edges while a search is running, with
-//                cmp at X, and is read 1 ns later (asynchronous reset)
-//   idle, cmp X  after the release, start low and cmp still undriven: the
-//                tester drives cmp only once the search starts
-//
-// Each case counts the output bits that were ever X or Z while it was read.
-// Prints "reset_unknown_bits = N", their sum over the cases, as the last line.
 
 `timescale 1us / 1ns
 

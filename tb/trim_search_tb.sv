@@ -1,43 +1,14 @@
 // ============================================================================
-// trim_search_tb.sv - self-checking bench of the trim search against a model
-//                     of the regulator and of the tester's compare
+// trim_search_tb.sv - self-checking bench of the trim search
 // ============================================================================
-//
-// Regulator model (architecture 4.3). The tap of a 32-tap ladder of 258 ohm
-// units sets the lower divider resistance, 120 kohm at code 16, and vout goes
-// as 1/Rlower:
-//
-//     vout(code) = (1.2 V + offset) * 120 kohm / (120 kohm - (code - 16) * 258 ohm)
-//
-// The die offset is the output error at code 16. It stands for the
-// reference, amplifier and divider errors, which all pass through the divider
-// gain, so it scales with the code like vout itself. With no offset, codes 0,
-// 16 and 31 give 1.1601, 1.2000 and 1.2400 V, and the step grows from 2.42 mV
-// at code 0 to 2.75 mV at code 31. Settling is not modelled: the compare
-// reads the output of the code that is on the pins.
-//
-// Tester compare. cmp is high when vout is above 1.2 V plus half a step
-// (1.25 mV, the threshold of benches/trim.sp). It is read between clock
-// edges and strobed by the search at the rising edge. With chatter on, a
-// compare within CHATTER_BAND of the threshold gives a random answer from a
-// fixed seed.
-//
-// Checks, for every die: the reset state, done low for the first four strobes
-// and high after the fifth, the code and done held after the search while the
-// compare keeps answering, the final code against the code that the model
-// needs (the highest code not above the threshold, found by scanning all 32),
-// and the final error against the window of the step law. Dies cover every
-// code 0 to 31 at the centre and at both edges of its window, offsets beyond
-// both ends of the range, a chattering compare (within one code of ideal),
-// and searches restarted without a reset.
-//
-// Prints "failures = N" as the last line; details of failures go before it.
 
 `timescale 1us / 1ns
 
 module trim_search_tb;
 
     // ------------------------------------------------------------ model
+    // The tap sets the lower divider, vout goes as 1/Rlower, and the die
+    // offset is the output error at code 16. Settling is not modelled.
     localparam real VNOM         = 1.2;        // V
     localparam real RL_MID       = 120.0e3;    // lower divider at code 16, ohm
     localparam real RUNIT        = 258.0;      // ladder unit, ohm
@@ -214,7 +185,7 @@ module trim_search_tb;
         cmp   = 1'b0;
         dies  = 0;
 
-        // the model itself against the architecture's figures
+        // the model itself against the ladder's figures
         if (vout_of(0, 0.0) - VNOM > -0.039 || vout_of(0, 0.0) - VNOM < -0.041)
             fail("model: code 0 is not near -40 mV");
         if (vout_of(31, 0.0) - VNOM < 0.039 || vout_of(31, 0.0) - VNOM > 0.041)
