@@ -79,6 +79,21 @@ typical: all
 	    > build/typical/BENCH.log 2>&1; echo $$? > build/typical/BENCH.status'
 	python3 benches/typical.py build/typical $(TYPICAL_BENCHES)
 
+# ---------------------------------------------------------------- datasheet plots
+# Typical runs on the extracted ldo_ea, then the plots; matplotlib is needed
+# here only, so it is not part of the CI setup. signoff sim exits 1 on a
+# missed row (psrr_hf), so a run is judged by the files that the plots read.
+DATASHEET_BENCHES := stability psrr load_step startup
+
+.PHONY: datasheet
+
+datasheet: all
+	rm -rf build/datasheet && mkdir -p build/datasheet
+	@for bench in $(DATASHEET_BENCHES); do \
+	    signoff sim -j 2 --out build/datasheet/$$bench signoff/mystic_rail.toml $$bench --corner tt \
+	    > build/datasheet/$$bench.log 2>&1; done
+	python3 -m mystic_rail.plots build/datasheet doc/plots
+
 clean:
 	rm -rf build spec
 

@@ -11,6 +11,9 @@ vvin vin 0 pwl(0 0 10u {3.3 + 0})
 
 .control
 tran 10n 100u uic
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vout) v(vin)
 meas tran peak_v max v(vout) from=0 to=100u
 meas tran v_final avg v(vout) from=90u to=100u
 meas tran v_50us find v(vout) at=50u

@@ -1,0 +1,326 @@
+.. ----------------------------------------------------------------
+.. datasheet.rst    mystic-rail datasheet
+.. ----------------------------------------------------------------
+
+=====================================================
+mystic-rail, capacitor-less 1.2 V LDO with trim
+=====================================================
+
+1 Description
+=============
+
+mystic-rail is a 1.2 V low-dropout regulator for IHP SG13G2, delivered as a
+hard macro with production trim. It runs from the 2.5 to 3.6 V input that a
+buck converter shares and feeds a sensor front end that holds 100 pF on chip
+and draws 0 to 5 mA. No external capacitor is needed. Every device inside the
+macro is an sg13_hv MOS, an rhigh resistor or a cap_cmim capacitor.
+
+The loop has three gain stages with nested Miller compensation. Stage 1 is a
+folded cascode with a PMOS input pair, stage 2 a differential NMOS stage
+whose PMOS mirrors drive the gate of the pass device MP up and, through a
+wide-swing cascode mirror, down. Cc1 returns from vout into the common-gate
+source of stage 1 and Cc2 into the diode node of the pull-down mirror, so
+both act as current buffers. A sense device beside MP adds a copy of the load
+current to the tails of both stages, so bandwidth follows the load while the
+current at no load stays fixed. The feedback divider is an rhigh string with
+a 32-tap ladder selected by a five-level NMOS tree, whose gates come from
+level shifters on the trim pins. An RC filter on the reference gives soft
+start.
+
+2 Block diagram
+===============
+
+The macro contains four blocks, drawn below with the pass device on the
+right.
+
+::
+
+   vref -[Rf]-+- vref_f --+                                          vin
+             [Cf]         |                                           |
+              |      +----+---+  n1, n1r  +---------+  gate    +------+-----+
+             vss     | stage1 +-----------+ stage2  +----------+ MP    MS   +- sense -> ldo_bias
+    vfb -------------+        |           |         |          +------+-----+
+     ^               +---+----+           +----+----+                 |
+     |               ncg |               ncb   |                      +-- vout -> 0-5 mA, 100 pF
+     |                   +------ Cc1 ----------+------ Cc2 -----------+
+     +---- tree <-- 32-tap ladder <-- rhigh divider, 240 kohm <-------+
+             ^
+   trim[4:0] -- level shifters (vddd to vin)
+
+3 Pins
+======
+
+The macro has the following pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vin
+     - supply
+     - 2.5 to 3.6 V
+     - input, shared with the buck converter
+   * - vss
+     - ground
+     - 0 V
+     -
+   * - vout
+     - output
+     - 1.2 V
+     - regulated rail, 0 to 5 mA, 100 pF on chip outside the macro
+   * - vref
+     - input
+     - 0.6 V
+     - reference from the chip's bandgap
+   * - ibias
+     - input
+     - 2 uA
+     - bias current sunk into the macro
+   * - trim4 to trim0
+     - input
+     - vddd logic
+     - trim code, held on the pins; code 16 is nominal
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply of the trim receivers
+
+4 Operating conditions
+======================
+
+Every figure of section 5 holds over the conditions below. The four sign-off
+corners sit at their edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+   * - input vin
+     - 2.5 V
+     - 3.3 V
+     - 3.6 V
+   * - logic supply vddd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - load current
+     - 0
+     -
+     - 5 mA
+   * - load capacitance on vout
+     -
+     - 100 pF
+     -
+   * - reference vref, through 10 kohm
+     -
+     - 0.6 V
+     -
+   * - bias current ibias
+     -
+     - 2 uA
+     -
+
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 2.5 V, -20 C, worst-case
+passives), ss_hot (ss, 2.5 V, 85 C, worst-case passives) and ff_hot (ff,
+3.6 V, 85 C, best-case passives).
+
+5 Electrical characteristics
+============================
+
+The table below gives the worst figure of each row at each corner, as
+printed by ``make check`` (``signoff run signoff/mystic_rail.toml``). In
+the source column, extracted means that ldo_ea is extracted from its layout
+while ldo_bias, ldo_pass and ldo_divider are simulated as schematics. Where
+a row has several loads, the worst of them is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Source
+   * - output error after trim, code held, 0 and 5 mA (mV)
+     - 10
+     - 0.18
+     - 0.02
+     - 0.03
+     - 0.40
+     - extracted
+   * - output error after trim, 16 mismatch dies (mV)
+     - 10
+     - 63.9 worst, 7 of 16 outside
+     -
+     -
+     -
+     - extracted, missed
+   * - output error before trim, code 16 (mV)
+     - reported
+     - 0.18
+     - 0.15
+     - 0.15
+     - 0.21
+     - extracted
+   * - phase margin, 0 to 5 mA (deg)
+     - 45
+     - 50.9
+     - 51.0
+     - 51.9
+     - 47.4
+     - extracted
+   * - lowest loop phase where the loop gain exceeds 1 (deg)
+     - -180
+     - -165.4
+     - -171.6
+     - -163.9
+     - -162.5
+     - extracted
+   * - PSRR at 10 kHz, 5 mA (dB)
+     - 40
+     - 64.3
+     - 60.5
+     - 64.4
+     - 68.2
+     - extracted
+   * - PSRR at 1 MHz, 5 mA (dB)
+     - 12, stretch 20
+     - 17.2
+     - 14.3
+     - 16.5
+     - 20.4
+     - extracted
+   * - worst PSRR from 1 to 100 MHz, 5 mA (dB)
+     - 0
+     - -5.5
+     - -6.4
+     - -5.5
+     - -5.9
+     - extracted, missed
+   * - output noise, 10 Hz to 100 kHz, 5 mA (uV)
+     - stretch 60
+     - 91.8
+     - 83.5
+     - 114.0
+     - 103.4
+     - extracted, .noise
+   * - load step 0.1 to 5 mA in 1 us, deviation rise / fall (mV)
+     - 300
+     - 79 / 41
+     - 71 / 45
+     - 95 / 58
+     - 88 / 38
+     - extracted
+   * - load step, distance from final after 10 us (mV)
+     - 12
+     - 0.10
+     - 0.11
+     - 0.11
+     - 0.04
+     - extracted
+   * - start-up from a 10 us input ramp, peak (V) / error at 50 us (mV)
+     - 1.26 / 12
+     - 1.200 / 0.15
+     - 1.200 / 3.39
+     - 1.200 / 0.68
+     - 1.200 / 0.00
+     - extracted
+   * - slow input ramp into 240 ohm, peak (V)
+     - 1.26
+     - 1.570
+     - 1.764
+     - 1.539
+     - 1.390
+     - extracted, missed
+   * - recovery from a gate held at vss, error at 50 us (mV)
+     - 12
+     - 768.6
+     - 541.9
+     - 742.3
+     - 83.3
+     - extracted, missed
+   * - quiescent current, no load (uA)
+     - 80
+     - 32.8
+     -
+     -
+     -
+     - extracted
+   * - output at codes 0, 16 and 31 (V)
+     - +/-40 mV
+     - 1.1603 / 1.2002 / 1.2402
+     -
+     -
+     -
+     - extracted
+
+The slow input ramp and the gate recovery are rows of the project's own,
+taken from the design review. The causes of the missed rows are given in
+the failure notes, sections 1.11, 1.13 and 1.14, and in the supply and
+noise budget, section 1.
+
+6 Typical characteristics
+=========================
+
+Each plot below was drawn by ``make datasheet`` from runs of ``signoff sim
+signoff/mystic_rail.toml BENCH --corner tt`` with ldo_ea extracted.
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain at the gate lead, no load and 5 mA (stability bench, tt).
+
+.. figure:: plots/psrr.png
+
+   Supply rejection at 5 mA (psrr bench, tt).
+
+.. figure:: plots/load_step.png
+
+   Output during the 0.1 to 5 mA load step and its return (load_step
+   bench, tt).
+
+.. figure:: plots/startup.png
+
+   Start-up from a 0 to 3.3 V input ramp in 10 us, no load (startup
+   bench, tt).
+
+7 Trim
+======
+
+The output is trimmed once on the tester at 27 C and 3.3 V. The
+successive-approximation search sets one bit per strobe against a compare
+threshold of 1.20125 V, one strobe every 10 us from 75 us after power-up,
+and the code is then held on the trim pins. The trim procedure gives the
+tester steps, the compare accuracy of 0.5 mV and the treatment of dies that
+end at code 0 or 31. The trim logic passes its self-checking bench (no
+failures over every code, offsets beyond both ends and a chattering
+compare), its reset test in Icarus (no unknown output bit), and the stock
+OpenROAD flow at the slow and fast Liberty corners with a 5 % derate at
+1 MHz (setup slack 498.19 ns, hold slack 0.096 ns, no routing violation).
+
+8 Layout
+========
+
+ldo_ea measures 95.6 by 126.2 um. It is drawn by a KLayout script from the
+kit's PCells, with a common-centroid input pair, interdigitated mirrors,
+Cc1, Cc2 and C1 as cap_cmim over the block, and substrate ties within
+20 um of every N+ area. Its DRC is clean and LVS matches.
+
+.. figure:: ldo_ea_layout.png
+
+   Layout of ldo_ea (layout picture script).
+
+.. figure:: trim_search_routed.png
+
+   The trim search routed by the stock OpenROAD flow.

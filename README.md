@@ -33,6 +33,11 @@ on the tester, one compare bit per strobe.
  trim[4:0] ── level shifters (vddd to vin)
 ```
 
+The datasheet (doc/datasheet.rst) gives the pins, operating conditions,
+electrical characteristics at every corner, typical curves, the trim summary
+and the layout, and the production trim procedure is in
+doc/trim_procedure.rst.
+
 ## 1 Pins
 
 The macro has the following pins.
@@ -114,7 +119,9 @@ layout rule check, pytest, and `signoff run` on each configuration in
 The tools ngspice, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD,
 KLayout, Magic, Netgen and signoff must be on the machine, with the IHP
 SG13G2 kit under `PDK_ROOT` and OpenROAD-flow-scripts under `FLOW_HOME`.
-`make crossings` runs the crossing corners by hand, outside CI.
+`make crossings` runs the crossing corners by hand, outside CI, and `make
+datasheet` redraws the datasheet plots from typical runs (it needs matplotlib,
+which the CI setup does not install).
 
 The trim logic has two command benches, which `signoff run` calls and
 `make all` does not need. `make logic` runs the Icarus bench and reset test
@@ -135,10 +142,10 @@ The sources are laid out as follows.
 | tb/ | SystemVerilog bench of the trim search around a regulator and tester model, Icarus reset test, their runner |
 | flow/ | ORFS configuration, SDC, track and routing settings, run script, per-corner check and picture script of the trim search |
 | benches/ | ngspice testbenches, the shared environment and block includes, the typical-run table |
-| mystic_rail/ | Python extraction of phase margin, lowest phase, PSRR and load-step figures |
+| mystic_rail/ | Python extraction of phase margin, lowest phase, PSRR and load-step figures, datasheet plots |
 | tests/ | pytest cases; tests/cases holds small decks, tests/faults the planted faults |
 | signoff/ | configurations, the copies of the locked limits, pending list; signoff/crossings is run by hand |
-| doc/ | loop analysis, supply and noise budget, crossings, design review table, trim budget, failure notes, layout pictures |
+| doc/ | datasheet and its plots, trim procedure, loop analysis, supply and noise budget, crossings, design review table, trim budget, failure notes, layout pictures |
 
 Estimated wire loads in the schematics are plain capacitors named as wire
 estimates, each with the route length it stands for; the drawn ldo_ea has
