@@ -325,3 +325,52 @@ adaptive stage 2 tail can rise while stage 2 is fully steered, and a
 second pass over the loop placement. Both rows stay in the pending list
 with the figures of the committed design.
 
+1.15 Supply gain near 20 MHz
+----------------------------
+
+The worst supply rejection from 1 to 100 MHz at 5 mA reads -4.9 dB at tt
+and -6.2 dB at ss_cold on the stage schematics (psrr bench, ``--schematic``),
+against the project's own row of at least 0 dB. The cause is the reference
+of the inner Miller loop. Cc2 returns into ncb, the diode node of the
+pull-down mirror, which sits on vin through 1/gm of MPB (5.7 kohm at tt and
+5 mA) and follows 0.69 of the ripple near 20 MHz. With vout quiet, Cc2 then
+carries about 13 uA per volt of ripple, which MPD multiplies by 8.2 into the
+gate, whose admittance there is only about 88 uS. Above about 1 MHz the inner
+loop is the only loop left (loop gain +5.7 dB at 20 MHz at the gate lead), and
+it drives vout towards ncb, that is towards vin. A copy of the psrr_paths
+deck with the stage 2 supply split showed the ncb side alone at +4.2 dB and
+the da side at -8.3 dB in opposite phase, and feeding Cc2 from an ideal
+v(vout) + v(vin) brought the total from +4.9 to -5.9 dB. Three changes were
+tried in scratch copies of the stage netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - 0.15 pF of cap_cmim from da to vss, so that the two diode nodes
+       carry equal ripple currents
+     - psrr_hf +1.6 dB at tt and +2.6 dB at ss_cold, but the 500 uA phase
+       margin falls to 43.2 deg at tt, and the cancellation relies on
+       matching of the two sides
+   * - 2
+     - Cc2 of 1.2 pF returned into yd, the source of the output cascode
+       of the pull-down, which is referenced to vss
+     - psrr_hf -3.3 dB at tt and the 5 mA margin 25.3 deg, since the
+       triode MNBO passes only about 0.7 of the Cc2 current to the gate
+   * - 3
+     - As 2 with Cc2 at 1.75 pF
+     - psrr_hf +2.8, +4.9, +4.0 and +1.0 dB at tt, ss_cold, ss_hot and
+       ff_hot, load step 69 and 80 mV at tt and ss_hot, but the 5 mA margin
+       at ff_hot is 42.4 deg, because the crossover falls to 26.9 MHz,
+       below the zero that lifts the phase near 40 MHz
+
+Attempt 3 shows the direction, a vss-referenced return for Cc2, but it
+costs the ff_hot margin and about 1170 um2 of MIM, and it needs yd brought
+out of stage 2, so the layout changes too. The row stays in the pending
+list. The next step is a crossover moved up into the zero's phase lift
+(Cc2 near 2.2 pF, or more drain voltage on MNBO), checked at all four
+corners and extracted.
+

@@ -77,10 +77,10 @@ follow vin through the level shifters, and their gate charge couples the
 ripple into vfb, so the 20 dB stretch row needs a quiet supply for the
 tree drivers. The 12 dB row holds with 4.8 dB to spare at ss_cold.
 
-Above 10 MHz the stage 2 path turns into gain. Its PMOS mirrors tie the
-gate to vin through their junctions and gate-drain capacitance while MP's
-source is quiet in that run, and together with the outer loop, which still
-acts there through Cc1, the gate moves more than vin. With all paths driven
+Above 10 MHz the stage 2 path turns into gain. Cc2 returns into ncb, the
+diode node of the pull-down mirror, which follows vin through 1/gm of MPB,
+so the inner Miller loop, the only loop still acting there, drives vout
+towards vin (failure notes, section 1.15). With all paths driven
 the rejection is -4.9 dB at tt and -5.6 dB at ss_cold near 20 MHz, which
 misses the project's own row (psrr_hf, at least 0 dB from 1 to 100 MHz).
 That row stays in the pending list.

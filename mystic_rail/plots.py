@@ -28,7 +28,7 @@ def run_folder(root, bench, run):
 
 
 def save(figure, path, source):
-    figure.text(0.99, 0.01, source, ha="right", va="bottom", fontsize=6, color="0.4")
+    figure.text(0.99, 0.01, f"mystic_rail.plots, {source}", ha="right", va="bottom", fontsize=6, color="0.4")
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
