@@ -1,0 +1,258 @@
+# ------------------------------------------------------------------------------
+# decks.py    block simulations behind the model's parameters
+# ------------------------------------------------------------------------------
+
+import re
+import subprocess
+from pathlib import Path
+
+from mystic_rail.model import ModelError
+from mystic_rail.model.regulator import NODES
+
+SIMULATOR_MINUTES = 5
+PIN_FARAD = "1e-6"
+IDLE_PIN_FARAD = "1e-18"
+NOISE_BAND = (10, 100e3)
+ERROR_PATTERNS = re.compile(r"^(error|.*\berror:|.*fatal|.*simulation\(s\) aborted)",
+                            re.IGNORECASE | re.MULTILINE)
+
+# Nets of the model's nodes, alike in the schematic and the extracted ldo_ea.
+NETS = {
+    "vref_f":  "vref_f",
+    "vfb":     "vfb",
+    "ncg":     "xea.ncg",
+    "n1":      "xea.n1",
+    "n1r":     "xea.n1r",
+    "ncb":     "xea.ncb",
+    "gate_ea": "gate_ea",
+    "gate":    "gate",
+    "vout":    "vout",
+}
+PINNED = [node for node in NETS if node != "gate_ea"]
+SUPPLY_SOURCES = {
+    "vin_bias":    "vpath_bias",
+    "vin_ea":      "vpath_ea",
+    "vin_pass":    "vpath_pass",
+    "vin_divider": "vpath_divider",
+    "vref":        "vref_src",
+}
+TAPS = 32
+
+
+# ---------------------------------------------------------------- shared text
+def _includes(header, netlist, root):
+    return (f".include {header}\n"
+            f".include {netlist}\n"
+            f".include {root}/benches/environment.spice\n")
+
+
+def _blocks(settled=True):
+    """The macro built from its blocks, each with a vin net of its own.
+
+    The gate lead holds a 0 V source, vlead, which the admittance deck drives
+    as the series source of a Tian probe, so both sides of the lead are nodes.
+    """
+    text = """
+* blocks, each on its own vin
+xbias    vin_bias    0 ibias vref vref_f sense pbias vcasn padapt ldo_bias
+xea      vin_ea      0 vfb vref_f vout gate_ea ibias sense pbias padapt vcasn ldo_ea
+xpass    vin_pass    gate vout sense ldo_pass
+xdivider vout vfb vin_divider 0 vddd trim4 trim3 trim2 trim1 trim0 ldo_divider
+cw_vout   vout   0 80f
+cw_vref_f vref_f 0 10f
+cw_gate   gate   0 50f
+vlead     gate gate_ea dc 0 ac 0
+vpath_bias    vin_bias    vin dc 0 ac 0
+vpath_ea      vin_ea      vin dc 0 ac 0
+vpath_pass    vin_pass    vin dc 0 ac 0
+vpath_divider vin_divider vin dc 0 ac 0
+
+* load sink, as in the psrr bench
+bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
+"""
+    if settled:
+        text += """
+* settled state, as in the stability bench
+.nodeset v(vin)={vdd} v(bsup)={vdd} v(vddd)={vddd}
+.nodeset v(vout)=1.2 v(vref_f)=0.6
+.nodeset v(gate)={1.142*vdd - 0.879 - 0.427*(iload/1m)**(1/3)}
+.nodeset v(ibias)={1.086 - 0.099*vdd}
+.nodeset v(sense)={0.726 - 0.084*vdd + 0.258*(iload/1m)**(1/3)}
+.nodeset v(xea.n1)={1.107*vdd - 1.137 - 0.114*sqrt(iload/1m)}
+.option itl1=3000
+.nodeset v(xdivider.latch4_p)={vdd} v(xdivider.latch4_n)=0
+.nodeset v(xdivider.latch3_p)=0 v(xdivider.latch3_n)={vdd} v(xdivider.latch2_p)=0 v(xdivider.latch2_n)={vdd}
+.nodeset v(xdivider.latch1_p)=0 v(xdivider.latch1_n)={vdd} v(xdivider.latch0_p)=0 v(xdivider.latch0_n)={vdd}
+"""
+    return text
+
+
+def _operating_prints():
+    taps = " ".join(f"v(xdivider.tap{k})" for k in range(TAPS))
+    return ("let offset_v = v(vfb) - v(vref_f)\n"
+            "print v(vout) v(vfb) v(vref_f) v(gate) offset_v\n"
+            f"print {taps}\n")
+
+
+# ---------------------------------------------------------------- decks
+def settle_deck(header, netlist, root, load):
+    """The blocks without pins, to find the operating point for the pinned deck."""
+    return "\n".join([f"* mystic_rail model: operating point at {load} A", _includes(header, netlist, root),
+                      f".param iload={load}", _blocks(), ".control", "optran 1 1 1 50n 200u 0", "op",
+                      "set filetype=ascii", "write settled.raw", ".endc", ".end", ""])
+
+
+def node_sets(names, values):
+    """.nodeset lines for every node of a settled operating point.
+
+    The pinned deck misses the operating point from the bench's node sets at
+    some loads, so it is given every node; nodes inside the kit's compiled
+    models and branch currents are left out.
+    """
+    lines = []
+    for name, value in zip(names, values):
+        match = re.fullmatch(r"v\(([^()#]+)\)", name) or re.fullmatch(r"([^()#:]+)", name)
+        if match and not name.endswith("#branch") and "#" not in name:
+            lines.append(f".nodeset v({match.group(1)})={value:.12g}")
+    if not lines:
+        raise ModelError("settled operating point holds no node voltages")
+    return "\n".join(lines)
+
+
+def admittance_deck(header, netlist, root, load, settled=""):
+    """Node admittances of the regulator at its operating point.
+
+    Every model node but gate_ea is tied through 1 uF to a source of its own,
+    and gate_ea is moved by vlead. Each source
+    is driven in turn and both the pin currents and the node voltages are
+    written, so the admittances follow by solving the currents against the
+    voltages. A stiffer pin loses the small entries to rounding.
+    """
+    lines = [f"* mystic_rail model: node admittances at {load} A", _includes(header, netlist, root),
+             f".param iload={load}", _blocks(), "* operating point of the unpinned deck", settled, "* pins"]
+    for node in PINNED:
+        lines.append(f"cpin_{node} {NETS[node]} pin_{node} {IDLE_PIN_FARAD}")
+        lines.append(f"vpin_{node} pin_{node} 0 dc 0 ac 0")
+    currents = " ".join(f"i(vpin_{node})" for node in PINNED) + " i(vlead)"
+    voltages = " ".join(f"v({net})" for net in NETS.values())
+    control = [".control", "optran 1 1 1 50n 200u 0", "set wr_singlescale", "set wr_vecnames",
+               "op", _operating_prints()]
+    control += [f"alter cpin_{node} {PIN_FARAD}" for node in PINNED]
+    drives = [(node, f"vpin_{node}") for node in PINNED] + [("lead", "vlead")] + list(SUPPLY_SOURCES.items())
+    for name, source in drives:
+        control += [f"alter {source} ac = 1",
+                    "ac dec 10 10 100meg",
+                    f"wrdata current_{name}.dat {currents}",
+                    f"wrdata voltage_{name}.dat {voltages}",
+                    f"alter {source} ac = 0"]
+    control += [".endc", ".end", ""]
+    return "\n".join(lines + control)
+
+
+def psrr_deck(header, netlist, root):
+    """The psrr bench's circuit, the macro at 5 mA."""
+    return f"""* mystic_rail model: transistor supply rejection at 5 mA
+{_includes(header, netlist, root)}.include {root}/netlist/mystic_rail.spice
+.param iload=5m
+.param vin_ac=1
+xdut vin 0 vout vref ibias trim4 trim3 trim2 trim1 trim0 vddd mystic_rail
+bload vout 0 i = {{iload}} * tanh(max(v(vout), 0) / 0.1)
+.include {root}/benches/settled_state.spice
+.control
+optran 1 1 1 50n 200u 0
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 20 100 100meg
+wrdata psrr.dat v(vout)
+.endc
+.end
+"""
+
+
+def noise_deck(header, netlist, root):
+    """.noise of the blocks at 5 mA, every device's output density kept."""
+    low, high = NOISE_BAND
+    return f"""* mystic_rail model: output noise by device at 5 mA
+{_includes(header, netlist, root)}.param iload=5m
+.param vref_ac=1
+{_blocks().replace("vlead     gate gate_ea dc 0 ac 0", "vgate     gate_ea gate 0")}
+.control
+optran 1 1 1 50n 200u 0
+op
+noise v(vout) vref_src dec 10 {low} {high:g} 1
+setplot noise1
+set filetype=ascii
+write noise.raw
+.endc
+.end
+"""
+
+
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch sections and a fixed seed."""
+    text = Path(header).read_text()
+    sections = re.compile(r"^(\.lib\s+\S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(_mismatch)?\s*$",
+                          re.MULTILINE)
+    text, count = sections.subn(lambda match: f"{match.group(1)}{match.group(2)}_mismatch", text)
+    if count != 5:
+        raise ModelError(f"{header}: found {count} of the five corner sections to switch to mismatch")
+    text, count = re.subn(r"^(\.option\s.*?)\bseed=\d+", rf"\g<1>seed={seed}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise ModelError(f"{header}: no '.option seed=' line")
+    return text
+
+
+def mismatch_deck(header, netlist, root, loads):
+    """Offset and taps of one mismatched die, at each load."""
+    lines = [f"* mystic_rail model: offset and ladder of one die", _includes(header, netlist, root),
+             f".param iload={loads[0]}", _blocks(), ".control", "optran 1 1 1 50n 200u 0"]
+    for number, load in enumerate(loads):
+        if number:
+            lines += [f"alterparam iload={load}", "reset"]
+        lines += ["op", f"echo load = {load}", _operating_prints()]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- running
+def run(folder, name, text):
+    """Write and run one deck in `folder`; return its log. Any failure raises."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=SIMULATOR_MINUTES * 60)
+    except FileNotFoundError:
+        raise ModelError("ngspice is not on the path") from None
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{deck}: no result in {SIMULATOR_MINUTES} minutes") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise ModelError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
+    found = ERROR_PATTERNS.search(output)
+    if found:
+        raise ModelError(f"{deck}: '{found.group(0).strip()}', see {log}")
+    return output
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def printed(log, names, section=None):
+    """Values that ngspice printed as 'name = value', in order of `names`."""
+    values = {}
+    for match in re.finditer(rf"^\s*([\w().]+)\s*=\s*({NUMBER})\s*$", log, re.MULTILINE):
+        values.setdefault(match.group(1).lower(), float(match.group(2)))
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise ModelError(f"{section or 'log'}: no printed value of {', '.join(missing)}")
+    return [values[name.lower()] for name in names]
+
+
+def operating_names():
+    return ["v(vout)", "v(vfb)", "v(vref_f)", "v(gate)", "offset_v"] + \
+           [f"v(xdivider.tap{k})" for k in range(TAPS)]

@@ -1,0 +1,239 @@
+# ------------------------------------------------------------------------------
+# parameters.py    parameter file of the model, written and read strictly
+# ------------------------------------------------------------------------------
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from mystic_rail import ExtractionError, waves
+from mystic_rail.model import ModelError
+from mystic_rail.model.decks import NETS, PINNED, SUPPLY_SOURCES, TAPS
+from mystic_rail.model.regulator import CAPACITANCE_HZ, ELEMENTS, NODES, element_names
+
+CONDUCTANCE_HZ = 100.0
+LOADS = ("0", "500u", "5m")
+LOAD_AMPERE = {"0": 0.0, "500u": 500e-6, "5m": 5e-3}
+BLOCKS = ("ea", "bias", "divider", "pass", "environment")
+FORMAT = "mystic_rail model parameters 1"
+
+
+# ---------------------------------------------------------------- admittances
+def admittances(folder):
+    """Elements {name: (g, c)} from the pin currents and node voltages."""
+    folder = Path(folder)
+    drives = PINNED + ["lead"] + list(SUPPLY_SOURCES)
+    currents, voltages = [], []
+    try:
+        for name in drives:
+            frequency, current = waves.read(folder / f"current_{name}.dat", len(PINNED) + 1, "complex",
+                                            minimum=20)
+            scale, voltage = waves.read(folder / f"voltage_{name}.dat", len(NETS), "complex", minimum=20)
+            if not np.array_equal(frequency, scale):
+                raise ModelError(f"{folder}: current and voltage sweeps of {name} differ")
+
+            # into the circuit at each node; the lead's current leaves the
+            # pass side and enters ldo_ea
+            pins = {node: -current[k] for k, node in enumerate(PINNED)}
+            lead = current[-1]
+            pins["gate"] = pins["gate"] - lead
+            pins["gate_ea"] = lead
+            currents.append(np.array([pins[node] for node in NODES]))
+            voltages.append(np.array([voltage[list(NETS).index(node)] for node in NODES]))
+    except ExtractionError as error:
+        raise ModelError(str(error)) from None
+
+    # currents into the circuit = [Y S] [v; supplies], one equation per drive
+    sources = np.zeros((len(drives), len(SUPPLY_SOURCES), len(frequency)))
+    for k in range(len(SUPPLY_SOURCES)):
+        sources[len(PINNED) + 1 + k, k] = 1.0
+    applied = np.concatenate([np.array(voltages), sources], axis=1)
+    columns = list(NODES) + list(SUPPLY_SOURCES)
+
+    elements = {}
+    for hertz, part in ((CONDUCTANCE_HZ, "g"), (CAPACITANCE_HZ, "c")):
+        point = int(np.argmin(np.abs(np.log(frequency / hertz))))
+        if abs(math.log10(frequency[point] / hertz)) > 1e-3:
+            raise ModelError(f"{folder}: sweep has no point at {hertz:g} Hz")
+        matrix = np.linalg.solve(applied[:, :, point], np.array(currents)[:, :, point]).T
+        for row, labels in ELEMENTS.items():
+            for column, label in labels.items():
+                value = matrix[NODES.index(row), columns.index(column)]
+                entry = elements.setdefault(f"{row}.{label}", [0.0, 0.0])
+                if part == "g":
+                    entry[0] = float(value.real)
+                else:
+                    entry[1] = float(value.imag / (2 * math.pi * hertz))
+    return elements
+
+
+# ---------------------------------------------------------------- noise
+def raw_ascii(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: missing")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        values = [token for line in lines[lines.index("Values:") + 1:] for token in line.split()]
+    except (StopIteration, ValueError, IndexError):
+        raise ModelError(f"{path}: not an ASCII raw file") from None
+
+    # each point is its index followed by one value per variable
+    if len(values) != points * (count + 1):
+        raise ModelError(f"{path}: {len(values)} values, expected {points * (count + 1)}")
+    try:
+        table = np.array(values, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise ModelError(f"{path}: unreadable value") from None
+    return names, table
+
+
+def noise_densities(path):
+    """Output noise power density by block, V^2/Hz, and the reference gain."""
+    names, table = raw_ascii(path)
+    column = {name: k for k, name in enumerate(names)}
+    for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if needed not in column:
+            raise ModelError(f"{path}: no vector '{needed}'")
+    frequency = table[:, column["frequency"]]
+
+    # A device's total is the shortest name on its path; the longer ones are
+    # its generators. Top-level elements of the bench have no path.
+    totals = {}
+    for name in names:
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        path = name.rpartition(".")[0] or name
+        if path not in totals or len(name) < len(totals[path]):
+            totals[path] = name
+    power = {block: np.zeros(len(frequency)) for block in BLOCKS}
+    for path, name in totals.items():
+        parts = path.split(".")
+        block = parts[1][1:] if len(parts) > 2 and parts[1][1:] in BLOCKS else "environment"
+        power[block] += table[:, column[name]] ** 2
+    total = table[:, column["onoise_spectrum"]] ** 2
+    summed = sum(power.values())
+    if not np.allclose(summed, total, rtol=0.02):
+        raise ModelError(f"{path}: device densities do not add up to the output density")
+    gain = table[:, column["onoise_spectrum"]] / table[:, column["inoise_spectrum"]]
+    return frequency, power, gain
+
+
+# ---------------------------------------------------------------- file
+def write(path, parameters):
+    Path(path).write_text(json.dumps({"format": FORMAT, **parameters}, indent=1) + "\n")
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"parameter {where} is not a finite number: {value!r}")
+    return float(value)
+
+
+def _numbers(value, where, length=None):
+    if not isinstance(value, list) or (length is not None and len(value) != length) or not value:
+        raise ModelError(f"parameter {where} must be a list of {length or 'some'} numbers")
+    return [_number(item, f"{where}[{k}]") for k, item in enumerate(value)]
+
+
+def _field(table, key, where):
+    if not isinstance(table, dict) or key not in table:
+        raise ModelError(f"parameter file has no {where}{key}")
+    return table[key]
+
+
+def read(path):
+    """The parameter file, checked entry by entry. Nothing is defaulted."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: parameter file missing")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path}: not a parameter file ({error})") from None
+    if _field(data, "format", "") != FORMAT:
+        raise ModelError(f"{path}: format is not '{FORMAT}'")
+
+    parameters = {"corner": _field(data, "corner", "")}
+    loads = {}
+    for load in LOADS:
+        table = _field(_field(data, "loads", ""), load, "loads.")
+        elements = {}
+        for name in element_names():
+            elements[name] = tuple(_numbers(_field(_field(table, "elements", f"loads.{load}."), name,
+                                                   f"loads.{load}.elements."),
+                                            f"loads.{load}.elements.{name}", 2))
+        operating = _field(table, "operating", f"loads.{load}.")
+        loads[load] = {
+            "elements": elements,
+            "vout": _number(_field(operating, "vout", "operating."), "vout"),
+            "offset": _number(_field(operating, "offset", "operating."), "offset"),
+            "vref_f": _number(_field(operating, "vref_f", "operating."), "vref_f"),
+            "taps": _numbers(_field(operating, "taps", "operating."), f"loads.{load}.operating.taps", TAPS),
+        }
+    parameters["loads"] = loads
+
+    noise = _field(data, "noise", "")
+    frequency = _numbers(_field(noise, "frequency", "noise."), "noise.frequency")
+    parameters["noise"] = {
+        "frequency": np.array(frequency),
+        "input_density": {block: np.array(_numbers(_field(_field(noise, "input_density", "noise."), block,
+                                                          "noise.input_density."),
+                                                   f"noise.input_density.{block}", len(frequency)))
+                          for block in BLOCKS},
+    }
+
+    dies = _field(data, "mismatch", "")
+    seeds = _field(dies, "seeds", "mismatch.")
+    if not isinstance(seeds, list) or len(seeds) < 2 or not all(isinstance(seed, int) for seed in seeds):
+        raise ModelError("parameter mismatch.seeds must list two or more integer seeds")
+    parameters["mismatch"] = {
+        "seeds": seeds,
+        "offset": {load: _numbers(_field(_field(dies, "offset", "mismatch."), load, "mismatch.offset."),
+                                  f"mismatch.offset.{load}", len(seeds)) for load in ("0", "5m")},
+        "taps": [_numbers(taps, f"mismatch.taps[{k}]", TAPS)
+                 for k, taps in enumerate(_numbers_list(_field(dies, "taps", "mismatch."), len(seeds)))],
+        "vout": _numbers(_field(dies, "vout", "mismatch."), "mismatch.vout", len(seeds)),
+    }
+    return parameters
+
+
+def _numbers_list(value, length):
+    if not isinstance(value, list) or len(value) != length:
+        raise ModelError(f"parameter mismatch.taps must hold {length} lists")
+    return value
+
+
+# ---------------------------------------------------------------- operating point
+REGULATING = (1.1, 1.3)
+TREE_TOLERANCE = 1e-3
+
+
+def operating(values, where):
+    """Operating point from the printed values of decks.operating_names().
+
+    An operating point that Newton's method missed comes from a transient, so
+    it is checked: vout must regulate and vfb must sit on tap 16, the code of
+    the node sets, which a level shifter left in the wrong state would miss.
+    """
+    vout, vfb, vref_f, gate, offset = values[:5]
+    if not REGULATING[0] < vout < REGULATING[1]:
+        raise ModelError(f"{where}: vout is {vout:.4f} V, not regulating")
+    if abs(vfb - values[5 + 16]) > TREE_TOLERANCE:
+        raise ModelError(f"{where}: vfb {vfb:.4f} V is not on tap 16 ({values[5 + 16]:.4f} V)")
+    return {"vout": vout, "vfb": vfb, "vref_f": vref_f, "gate": gate, "offset": offset,
+            "taps": list(values[5:])}
+
+
+def load_name(text):
+    if text not in LOAD_AMPERE:
+        raise ModelError(f"unknown load '{text}'")
+    return LOAD_AMPERE[text]
+
+

@@ -1,0 +1,271 @@
+# ------------------------------------------------------------------------------
+# regulator.py    nodal equations of the three stages and their supplies
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from mystic_rail import loop, psrr
+from mystic_rail.model import ModelError
+from mystic_rail.model.network import Network
+
+CAPACITANCE_HZ = 1e6
+NODES = ("vref_f", "vfb", "ncg", "n1", "n1r", "ncb", "gate_ea", "gate", "vout")
+SUPPLIES = ("vin_bias", "vin_ea", "vin_pass", "vin_divider")
+DRIVEN = SUPPLIES + ("vref",)
+
+# Supply paths of the budget, as columns and the rows they reach. ldo_ea has
+# one vin pin, so its column is split by row into stage 1 and stage 2.
+PATHS = {
+    "pass":    ("vin_pass",    NODES),
+    "stage2":  ("vin_ea",      ("ncb", "gate_ea")),
+    "stage1":  ("vin_ea",      ("vref_f", "vfb", "ncg", "n1", "n1r")),
+    "bias":    ("vin_bias",    NODES),
+    "divider": ("vin_divider", NODES),
+}
+
+# ---------------------------------------------------------------- elements
+# Each element is the current into its row node per volt at its column node,
+# g + sC, read from the block simulation at the operating point. A name is
+# ROW.LABEL. The sense device feeds the adaptive tails and sinks, so the gate,
+# vout and vin_pass columns reach both stages through it.
+ELEMENTS = {
+    "vref_f": {
+        "vref_f":   "filter",            # Rf to the reference, Cf, pair gates
+        "vref":     "filter_input",      # Rf and the 10 kohm source
+        "vfb":      "pair_gates",        # Cgs of MIA and MIB through the tail
+        "ncg":      "mia_cgd",
+        "gate":     "sense_coupling",
+        "vin_bias": "bias_supply",
+        "vin_ea":   "stage1_supply",
+        "vin_pass": "sense_supply",
+    },
+    "vfb": {
+        "vfb":         "divider",        # 1/R of the divider at the tap, tree and MIB
+        "vout":        "divider_ratio",  # -beta/R
+        "vref_f":      "pair_gates",
+        "ncg":         "mib_coupling",
+        "gate":        "sense_coupling",
+        "vin_bias":    "bias_supply",
+        "vin_ea":      "stage1_supply",
+        "vin_pass":    "sense_supply",
+        "vin_divider": "tree_gates",     # level shifters at vin drive the tree
+    },
+    "ncg": {
+        "vref_f":   "pair_ref",          # gm1/2 of MIA
+        "vfb":      "pair_fb",           # -gm1/2 through the tail
+        "ncg":      "common_gate",       # gm of MCA, sinks, Cc1
+        "n1":       "mca_drain",
+        "n1r":      "mirror_coupling",
+        "ncb":      "wire_coupling",
+        "gate_ea":  "gate_coupling",
+        "gate":     "adaptive_sinks",    # through MS, sense and MKAA
+        "vout":     "cc1",               # -sCc1
+        "vin_bias": "bias_supply",
+        "vin_ea":   "stage1_supply",
+        "vin_pass": "sense_supply",
+    },
+    "n1": {
+        "vref_f":   "pair_ref",
+        "vfb":      "pair_fb",
+        "ncg":      "cc1_buffer",        # -gm of MCA: the Cc1 current into n1
+        "n1":       "output",            # output conductance, C1, stage 2 pair
+        "n1r":      "mirror",            # gm of MLA, less sC1
+        "ncb":      "stage2_coupling",
+        "gate_ea":  "gate_coupling",
+        "gate":     "adaptive_coupling",
+        "vin_bias": "bias_supply",
+        "vin_ea":   "stage1_supply",     # MLA and MLB from vin
+        "vin_pass": "sense_supply",
+    },
+    "n1r": {
+        "vref_f":   "pair_ref",
+        "vfb":      "pair_fb",           # gm1/2 of MIB through MCB
+        "ncg":      "common_gate_coupling",
+        "n1":       "c1",                # -sC1
+        "n1r":      "diode",             # gm of MLB, C1
+        "ncb":      "stage2_coupling",
+        "gate":     "adaptive_sinks",
+        "vout":     "sense_cascode",
+        "vin_bias": "bias_supply",
+        "vin_ea":   "stage1_supply",
+        "vin_pass": "sense_supply",
+    },
+    "ncb": {
+        "ncg":      "wire_coupling",
+        "n1":       "pair",              # gm_d/2 of MDB against the tail
+        "n1r":      "pair_reference",
+        "ncb":      "diode",             # gm of MPB, Cc2: the Cc2 buffer
+        "gate_ea":  "gate_coupling",
+        "gate":     "adaptive_tail",
+        "vout":     "cc2",               # -sCc2
+        "vin_ea":   "stage2_supply",     # MPB from vin
+        "vin_pass": "sense_supply",
+    },
+    "gate_ea": {
+        "vref_f":   "input_coupling",
+        "vfb":      "feedback_coupling",
+        "ncg":      "cc1_coupling",
+        "n1":       "transconductance",  # B gm_d: MPU and the pull-down mirror
+        "n1r":      "reference",
+        "ncb":      "pulldown_mirror",   # B gm of the ncb diode: Cc2 current times B
+        "gate_ea":  "output",            # output conductance of MPU, MGU and MNCO
+        "gate":     "adaptive_tail",
+        "vout":     "sense_cascode",
+        "vin_bias": "bias_supply",
+        "vin_ea":   "pullup_supply",     # MPU and the ncb mirror referenced to vin
+        "vin_pass": "sense_supply",
+    },
+    "gate": {
+        "gate":     "c2",                # Cgs + Cgd of MP and MS, wire
+        "vout":     "mp_cgd",            # -sCgd
+        "vin_pass": "mp_cgs",            # -sCgs
+    },
+    "vout": {
+        "vfb":         "divider_return",
+        "ncg":         "cc1",
+        "ncb":         "cc2",
+        "gate":        "mp_gm",          # gm of MP, less sCgd
+        "vout":        "load",           # gds of MP, divider, CL, Cc1, Cc2
+        "vin_pass":    "mp_source",      # -(gm + gds) of MP, -sCgs... of the drain
+        "vin_divider": "tree_gates",
+    },
+}
+
+
+def element_names():
+    return [f"{row}.{label}" for row, columns in ELEMENTS.items() for label in columns.values()]
+
+
+def element_position(name):
+    row, label = name.split(".", 1)
+    for column, known in ELEMENTS[row].items():
+        if known == label:
+            return row, column
+    raise ModelError(f"unknown element '{name}'")
+
+
+# ---------------------------------------------------------------- network
+def network(elements):
+    """The regulator's nodal network from one load's elements {name: (g, c)}.
+
+    A transconductance that lags, with c of the opposite sign to g, passes
+    through a node that the model does not hold (the sense node, da, nd or
+    the tail). It is given that node's pole, tau = -c/g, in place of a
+    capacitance, because g + sC would grow without bound above the pole. An
+    entry whose lag exceeds 45 degrees at the fitting frequency is taken as a
+    capacitive coupling.
+    """
+    circuit = Network(NODES, DRIVEN)
+    for row, columns in ELEMENTS.items():
+        for column, label in columns.items():
+            g, c = elements[f"{row}.{label}"]
+            if row != column and g * c < 0 and abs(g) > 2 * np.pi * CAPACITANCE_HZ * abs(c):
+                circuit.entry(row, column, g, tau=-c / g)
+            else:
+                circuit.entry(row, column, g, c)
+    return circuit
+
+
+def closed(circuit):
+    """The network with the gate lead closed: gate_ea and gate merged."""
+    merged = Network([node for node in NODES if node != "gate_ea"], DRIVEN)
+    source = circuit.index["gate_ea"]
+    target = circuit.index["gate"]
+    keep = [k for k in range(len(circuit.index)) if k != source]
+    # Merging adds entries, so it is done on the admittances, one frequency at
+    # a time, through a network whose matrix is given directly.
+    return Merged(merged, circuit, source, target, keep)
+
+
+class Merged(Network):
+    def __init__(self, shape, circuit, source, target, keep):
+        self.nodes, self.driven, self.index = shape.nodes, shape.driven, shape.index
+        self._circuit, self._source, self._target, self._keep = circuit, source, target, keep
+
+    def matrix(self, frequency):
+        full = self._circuit.matrix(frequency).copy()
+        full[self._target] += full[self._source]
+        full[:, self._target] += full[:, self._source]
+        return full[np.ix_(self._keep, self._keep)]
+
+
+# ---------------------------------------------------------------- figures
+def supply_response(circuit, frequency, path=None):
+    """vout per volt of vin ripple, on every path or on one of PATHS."""
+    if path is None:
+        return closed(circuit).voltage(frequency, "vout", voltages={name: 1.0 for name in SUPPLIES})
+    column, rows = PATHS[path]
+    alone = Network(NODES, DRIVEN)
+    alone.g, alone.c, alone.tau = circuit.g.copy(), circuit.c.copy(), circuit.tau.copy()
+    position = circuit.index[column]
+    for node in NODES:
+        if node not in rows:
+            alone.g[circuit.index[node], position] = 0.0
+            alone.c[circuit.index[node], position] = 0.0
+    return closed(alone).voltage(frequency, "vout", voltages={column: 1.0})
+
+
+def psrr_db(circuit, at):
+    frequency = np.array([at * 0.999, at * 1.001])
+    return psrr.psrr_db(frequency, supply_response(circuit, frequency), at)
+
+
+def reference_gain(circuit, frequency):
+    """vout per volt at the reference source, the loop closed."""
+    return closed(circuit).voltage(frequency, "vout", voltages={"vref": 1.0})
+
+
+def return_ratio(circuit, frequency):
+    """Return ratio at the gate lead, by a Tian probe as in the stability bench."""
+    first = circuit.solve(frequency, probe=("gate", "gate_ea", 1.0))
+    second = circuit.solve(frequency, currents={"gate": 1.0}, probe=("gate", "gate_ea", 0.0))
+    x = circuit.index["gate"]
+    return loop.return_ratio(first[:, x], first[:, -1], second[:, x], second[:, -1])
+
+
+def phase_margin(circuit, frequency):
+    margin, unity = loop.phase_margin(frequency, return_ratio(circuit, frequency))
+    return margin, unity
+
+
+def output_resistance(circuit):
+    """DC resistance at vout, the loop closed, from a test current."""
+    response = closed(circuit).voltage([1e-3], "vout", currents={"vout": 1.0})
+    return float(abs(response[0]))
+
+
+def divider_current(elements, vout):
+    """DC current of the divider string, from its conductances at vfb."""
+    upper = -1 / elements["vfb.divider_ratio"][0]
+    lower = 1 / (elements["vfb.divider"][0] + elements["vfb.divider_ratio"][0])
+    if not (upper > 0 and lower > 0):
+        raise ModelError("divider conductances at vfb are not those of a resistive string")
+    return vout / (upper + lower)
+
+
+def load_regulation(currents, resistances):
+    """Fall of vout over the load range from the output resistance at each load.
+
+    currents are those of MP (load and divider). The resistance falls about
+    as a power of the current, so it is integrated piecewise as one; a
+    straight line would overstate the first interval tenfold.
+    """
+    drop = 0.0
+    for (low, high), (r_low, r_high) in zip(zip(currents, currents[1:]), zip(resistances, resistances[1:])):
+        exponent = np.log(r_high / r_low) / np.log(high / low)
+        if abs(exponent + 1) < 1e-9:
+            drop += r_low * low * np.log(high / low)
+        else:
+            drop += r_low * low ** -exponent * (high ** (exponent + 1) - low ** (exponent + 1)) / (exponent + 1)
+    return float(drop)
+
+
+def output_noise(circuit, frequency, density):
+    """RMS output noise over the band of `frequency`.
+
+    density is the input-referred noise density at the reference source in
+    V/sqrt(Hz), which the model's own reference gain brings to vout.
+    """
+    gain = np.abs(reference_gain(circuit, frequency))
+    power = (gain * np.asarray(density)) ** 2
+    return float(np.sqrt(np.trapezoid(power, frequency)))

@@ -1,0 +1,145 @@
+# ------------------------------------------------------------------------------
+# test_model.py    model equations on circuits with known answers
+# ------------------------------------------------------------------------------
+
+import json
+
+import numpy as np
+import pytest
+
+from mystic_rail.model import ModelError, parameters, regulator, trim
+from mystic_rail.model.network import Network
+
+
+# ------------------------------------------------------------------ single pole
+def test_single_pole():
+    # gm into R || C: gain gm R, pole 1/(2 pi R C)
+    gm, r, c = 1e-3, 100e3, 10e-12
+    circuit = Network(["out"], ["in"])
+    circuit.transconductance("out", "in", "0", gm)
+    circuit.admittance("out", "0", g=1 / r, c=c)
+    pole = 1 / (2 * np.pi * r * c)
+
+    low, corner = circuit.voltage([pole / 1e3, pole], "out", voltages={"in": 1.0})
+    assert abs(low) == pytest.approx(gm * r, rel=1e-3)
+    assert np.angle(low, deg=True) == pytest.approx(0.0, abs=0.1)
+    assert abs(corner) == pytest.approx(gm * r / np.sqrt(2), rel=1e-6)
+    assert np.angle(corner, deg=True) == pytest.approx(-45.0, abs=1e-6)
+
+
+# ------------------------------------------------------------------ two-stage Miller amplifier
+GM1, R1, C1 = 100e-6, 1e6, 0.5e-12
+GM2, R2, C2 = 1e-3, 100e3, 5e-12
+CC = 2e-12
+
+
+def miller():
+    circuit = Network(["a", "out"], ["in"])
+    circuit.transconductance("a", "in", "0", GM1)
+    circuit.admittance("a", "0", g=1 / R1, c=C1)
+    circuit.transconductance("out", "0", "a", GM2)
+    circuit.admittance("out", "0", g=1 / R2, c=C2)
+    circuit.admittance("a", "out", c=CC)
+    return circuit
+
+
+def test_miller_dc_gain_and_sign():
+    gain = miller().voltage([1e-2], "out", voltages={"in": 1.0})[0]
+    assert gain.real == pytest.approx(-GM1 * R1 * GM2 * R2, rel=1e-4)
+
+
+def test_miller_pole_splitting():
+    # dominant pole 1/(2 pi R1 gm2 R2 Cc), second near gm2 Cc/(2 pi (C1 C2 + Cc (C1 + C2)))
+    dominant = 1 / (2 * np.pi * R1 * GM2 * R2 * CC)
+    second = GM2 * CC / (2 * np.pi * (C1 * C2 + CC * (C1 + C2)))
+    circuit = miller()
+    dc = abs(circuit.voltage([1e-2], "out", voltages={"in": 1.0})[0])
+    at_dominant = abs(circuit.voltage([dominant], "out", voltages={"in": 1.0})[0])
+    assert at_dominant / dc == pytest.approx(1 / np.sqrt(2), rel=0.02)
+
+    # the unity-gain frequency is gm1/(2 pi Cc), and the second pole costs about
+    # arctan(fu/second) of phase there
+    unity = GM1 / (2 * np.pi * CC)
+    frequency = np.logspace(5, 9, 4001)
+    response = circuit.voltage(frequency, "out", voltages={"in": 1.0})
+    crossing = frequency[np.argmin(np.abs(np.abs(response) - 1))]
+    assert crossing == pytest.approx(unity, rel=0.1)
+
+
+def test_miller_right_half_plane_zero():
+    # The numerator is gm1 (s Cc - gm2), a zero at +gm2/Cc. From the inverting
+    # DC gain the two poles and the right-half-plane zero turn the phase by
+    # -270 degrees; a left-half-plane zero would leave -90.
+    zero = GM2 / (2 * np.pi * CC)
+    frequency = np.logspace(-2, np.log10(zero) + 4, 3001)
+    response = miller().voltage(frequency, "out", voltages={"in": 1.0})
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    assert phase[-1] - phase[0] == pytest.approx(-270.0, abs=5.0)
+
+    # at the zero the numerator has grown by sqrt(2) over its DC value
+    poles = miller().voltage([zero], "out", voltages={"in": 1.0})[0]
+    s_zero = 2j * np.pi * zero
+    numerator = GM1 * (s_zero * CC - GM2)
+    assert abs(numerator) / (GM1 * GM2) == pytest.approx(np.sqrt(2), rel=1e-9)
+    denominator = ((1 / R1 + s_zero * (C1 + CC)) * (1 / R2 + s_zero * (C2 + CC)) + s_zero * CC * (GM2 - s_zero * CC))
+    assert poles == pytest.approx(numerator / denominator, rel=1e-9)
+
+
+# ------------------------------------------------------------------ resistive divider
+def test_divider_ratio():
+    upper, lower = 120e3, 120e3
+    circuit = Network(["fb"], ["vout"])
+    circuit.admittance("vout", "fb", g=1 / upper)
+    circuit.admittance("fb", "0", g=1 / lower)
+    assert circuit.voltage([1.0], "fb", voltages={"vout": 1.2})[0] == pytest.approx(0.6, rel=1e-12)
+    assert circuit.voltage([1.0], "fb", voltages={"vout": 1.0})[0].real == pytest.approx(
+        lower / (upper + lower), rel=1e-12)
+
+
+def test_ladder_law():
+    # 8 upper units, 31 ladder units of u, 8 lower units: vfb/vout at a code
+    unit, string = 258.0, 15e3
+    taps = np.array([(8 * string + (31 - k) * unit) for k in range(32)])
+    total = 16 * string + 31 * unit
+    vout = 1.2
+    upper, units, lower = trim.string_from_taps(vout, vout * taps / total)
+    assert trim.ratio(upper, units, lower, 16) == pytest.approx((8 * string + 15 * unit) / total)
+    low, high = (trim.output(0.6, upper, units, lower, code) for code in (0, 31))
+    assert low < trim.output(0.6, upper, units, lower, 16) < high
+    assert low == pytest.approx(0.6 * total / (8 * string + 31 * unit), rel=1e-12)
+
+
+def test_search_matches_logic():
+    # vout rises with the code; the search ends on the last code at or below the threshold
+    outputs = 1.16 + 0.0026 * np.arange(32)
+    for threshold in (1.1601, 1.2013, 1.23, 1.3):
+        expected = max([code for code in range(32) if outputs[code] <= threshold], default=0)
+        assert trim.search(lambda code: outputs[code] > threshold) == expected
+
+
+def test_load_regulation_power_law():
+    # R = 1/I (a gm that follows the current) integrates to ln(I1/I0) exactly,
+    # and a constant R to R (I1 - I0)
+    currents = [1e-6, 1e-4, 1e-2]
+    assert regulator.load_regulation(currents, [1 / i for i in currents]) == pytest.approx(np.log(1e4), rel=1e-9)
+    assert regulator.load_regulation(currents, [2.0, 2.0, 2.0]) == pytest.approx(2.0 * (1e-2 - 1e-6), rel=1e-9)
+
+
+# ------------------------------------------------------------------ parameter file
+def test_missing_parameter_file(tmp_path):
+    with pytest.raises(ModelError, match="missing"):
+        parameters.read(tmp_path / "model_parameters.json")
+
+
+def test_garbled_parameter_file(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    path.write_text('{"format": "mystic_rail model parameters 1", "corner": "tt", "loads": {"0": ')
+    with pytest.raises(ModelError, match="not a parameter file"):
+        parameters.read(path)
+
+
+def test_parameter_file_missing_entry(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    path.write_text(json.dumps({"format": parameters.FORMAT, "corner": "tt", "loads": {}}))
+    with pytest.raises(ModelError, match="no loads.0"):
+        parameters.read(path)
