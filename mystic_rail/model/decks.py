@@ -7,7 +7,6 @@ import subprocess
 from pathlib import Path
 
 from mystic_rail.model import ModelError
-from mystic_rail.model.regulator import NODES
 
 SIMULATOR_MINUTES = 5
 PIN_FARAD = "1e-6"

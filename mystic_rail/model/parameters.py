@@ -230,10 +230,3 @@ def operating(values, where):
     return {"vout": vout, "vfb": vfb, "vref_f": vref_f, "gate": gate, "offset": offset,
             "taps": list(values[5:])}
 
-
-def load_name(text):
-    if text not in LOAD_AMPERE:
-        raise ModelError(f"unknown load '{text}'")
-    return LOAD_AMPERE[text]
-
-
