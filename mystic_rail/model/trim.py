@@ -92,6 +92,8 @@ def population(nominal, spread, feedback, load_drop, dies=DIES, seed=DIE_SEED):
         "code_max": int(codes.max()),
         "worst_error_mv": 1e3 * float(errors.max()),
         "threshold_v": threshold,
+        "codes": codes,
+        "errors_mv": 1e3 * errors,
     }
 
 
