@@ -18,9 +18,8 @@ bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 * settled state
 .include benches/settled_state.spice
 .control
-* The transient fallback stays behind the node sets, as in the stability
-* deck, and is given 200 us to settle.
-optran 1 1 1 50n 200u 0
+* A zero optran time turns the transient fallback off, as in the stability deck.
+optran 1 1 1 0 0 0
 op
 noise v(vout) vref_src dec 20 10 100k 1
 setplot noise2

@@ -14,6 +14,20 @@
 .nodeset v(xdut.sense)={0.726 - 0.084*vdd + 0.258*(iload/1m)**(1/3)}
 .nodeset v(xdut.xea.n1)={1.107*vdd - 1.137 - 0.114*sqrt(iload/1m)}
 .option itl1=3000
+* The gate of the pull-down mirror in stage 2 is set too, because Newton's
+* method from the other node sets alone wandered for thousands of iterations
+* and missed at some points. Its net is xstage2_nd in the extracted ldo_ea and
+* xstage2.nd in the schematic. ngspice ignores a node set on a missing net only
+* when the value is a plain number, so the values are given per load.
+.if (iload < 20u)
+.nodeset v(xdut.xea.xstage2_nd)=0.67 v(xdut.xea.xstage2.nd)=0.67
+.elseif (iload < 200u)
+.nodeset v(xdut.xea.xstage2_nd)=0.69 v(xdut.xea.xstage2.nd)=0.69
+.elseif (iload < 2m)
+.nodeset v(xdut.xea.xstage2_nd)=0.80 v(xdut.xea.xstage2.nd)=0.80
+.else
+.nodeset v(xdut.xea.xstage2_nd)=1.22 v(xdut.xea.xstage2.nd)=1.22
+.endif
 * level-shifter latches at code 16
 .nodeset v(xdut.xdivider.latch4_p)={vdd} v(xdut.xdivider.latch4_n)=0
 .nodeset v(xdut.xdivider.latch3_p)=0 v(xdut.xdivider.latch3_n)={vdd} v(xdut.xdivider.latch2_p)=0 v(xdut.xdivider.latch2_n)={vdd}

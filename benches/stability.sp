@@ -36,15 +36,28 @@ bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 .nodeset v(sense)={0.726 - 0.084*vdd + 0.258*(iload/1m)**(1/3)}
 .nodeset v(xea.n1)={1.107*vdd - 1.137 - 0.114*sqrt(iload/1m)}
 .option itl1=3000
+* The gate of the pull-down mirror in stage 2 is set too, because Newton's
+* method from the other node sets alone wandered for thousands of iterations
+* and missed at some points. Its net is xstage2_nd in the extracted ldo_ea and
+* xstage2.nd in the schematic. ngspice ignores a node set on a missing net only
+* when the value is a plain number, so the values are given per load.
+.if (iload < 20u)
+.nodeset v(xea.xstage2_nd)=0.67 v(xea.xstage2.nd)=0.67
+.elseif (iload < 200u)
+.nodeset v(xea.xstage2_nd)=0.69 v(xea.xstage2.nd)=0.69
+.elseif (iload < 2m)
+.nodeset v(xea.xstage2_nd)=0.80 v(xea.xstage2.nd)=0.80
+.else
+.nodeset v(xea.xstage2_nd)=1.22 v(xea.xstage2.nd)=1.22
+.endif
 * level-shifter latches at code 16
 .nodeset v(xdivider.latch4_p)={vdd} v(xdivider.latch4_n)=0
 .nodeset v(xdivider.latch3_p)=0 v(xdivider.latch3_n)={vdd} v(xdivider.latch2_p)=0 v(xdivider.latch2_n)={vdd}
 .nodeset v(xdivider.latch1_p)=0 v(xdivider.latch1_n)={vdd} v(xdivider.latch0_p)=0 v(xdivider.latch0_n)={vdd}
 .control
-* Newton's method starts from the node sets and converges directly at the
-* locked corners on most runs; the extracted ldo_ea at ff_hot and 500 uA
-* still needs the transient fallback, which is given 200 us to settle.
-optran 1 1 1 50n 200u 0
+* A zero optran time turns the transient fallback off, so a missed
+* operating point fails the run.
+optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
 op
