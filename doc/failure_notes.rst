@@ -54,13 +54,22 @@ regulated the same load, and at ss_hot even the fallback failed. The AC
 benches now start Newton's method from node sets of the settled state
 (supplies, vout, vref_f, the gate, ibias, sense and n1, as fits in vdd and
 iload to the settled operating points), with the iteration limit raised.
-Newton's method from these node sets is sensitive to small changes: on
-the extracted ldo_ea it missed at ff_hot and 500 uA in one run and at two
-other points after a change of the gate fit or a shunt conductance. The
-transient fallback is therefore kept behind the node sets, with 200 us to
-settle. In the runs of the extracted ldo_ea at the locked corners only one
-operating point of twenty used it (stability, ff_hot, 500 uA), so signoff
-still prints its fallback note for that bench. The fits must be renewed
+Newton's method from these node sets was sensitive to small changes: on
+the extracted ldo_ea it missed at ff_hot and 500 uA, and on the schematic
+at tt and 50 uA, so the transient fallback was kept behind the node sets.
+The cause was the gate of the stage 2 pull-down mirror (nd), which had no
+node set. The PSP devices start from the previous solution, so nd began at
+0 V, and Newton's method wandered for thousands of iterations after the
+node sets were released. Exact node sets on the gate, ibias, sense and n1
+alone still missed at ff_hot and 500 uA, and adding one on nd gave
+29 iterations. Fits with errors of about 50 mV on more nodes of the
+amplifier (ncb, n1r, ncg, vcasn, pbias, padapt) made the result erratic
+and were not kept. With nd set per load, every locked corner and load
+converges directly in 20 to 400 iterations, extracted and schematic, and
+the transient fallback is turned off, so a missed operating point fails
+the run. nd is named differently in the extracted and the schematic
+netlists, and ngspice rejects an expression node set on a missing net,
+so its values are plain numbers chosen by load. The fits must be renewed
 when the stages change.
 
 1.6 Load-dependent offset under mismatch
