@@ -37,12 +37,14 @@ bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 .nodeset v(ibias)={1.086 - 0.099*vdd}
 .nodeset v(sense)={0.726 - 0.084*vdd + 0.258*(iload/1m)**(1/3)}
 .nodeset v(n1)={1.107*vdd - 1.137 - 0.114*sqrt(iload/1m)}
+.nodeset v(xstage2.nd)=1.22
 .option itl1=3000
 .nodeset v(xdivider.latch4_p)={vdd} v(xdivider.latch4_n)=0
 .nodeset v(xdivider.latch3_p)=0 v(xdivider.latch3_n)={vdd} v(xdivider.latch2_p)=0 v(xdivider.latch2_n)={vdd}
 .nodeset v(xdivider.latch1_p)=0 v(xdivider.latch1_n)={vdd} v(xdivider.latch0_p)=0 v(xdivider.latch0_n)={vdd}
 .control
-optran 1 1 1 50n 200u 0
+* no transient fallback, as in the psrr deck
+optran 1 1 1 0 0 0
 op
 
 * all paths together, then each alone
