@@ -83,7 +83,7 @@ typical: all
 # Typical runs on the extracted ldo_ea, then the plots; matplotlib is needed
 # here only, so it is not part of the CI setup. signoff sim exits 1 on a
 # missed row (psrr_hf), so a run is judged by the files that the plots read.
-DATASHEET_BENCHES := stability psrr load_step startup
+DATASHEET_BENCHES := stability psrr load_step startup model
 
 .PHONY: datasheet
 

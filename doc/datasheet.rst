@@ -266,6 +266,67 @@ a row has several loads, the worst of them is given.
      -
      - extracted
 
+The model bench (``signoff sim signoff/mystic_rail.toml model --corner
+CORNER``, ldo_ea extracted) simulates the blocks at each corner, fills the
+nodal small-signal model of the regulator from them, and compares the
+model's supply rejection with the transistors. Its figures are given in the
+table below, each from the model except the agreement, which compares the
+two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Source
+   * - PSRR at 10 kHz, model against transistors (dB)
+     - 3
+     - 0.22
+     - 0.14
+     - 0.26
+     - 0.35
+     - model and extracted
+   * - PSRR at 1 MHz, 5 mA (dB)
+     -
+     - 16.1
+     - 13.4
+     - 16.1
+     - 19.4
+     - model
+   * - output noise, 10 Hz to 100 kHz, 5 mA (uV)
+     -
+     - 92.2
+     - 83.8
+     - 114.4
+     - 104.0
+     - model
+   * - trim yield within 10 mV, 500 dies (%)
+     -
+     - 55.6
+     - 57.8
+     - 52.4
+     - 54.8
+     - model
+   * - code spread, one sigma (codes)
+     -
+     - 5.6
+     - 5.4
+     - 6.2
+     - 5.6
+     - model
+
+The model's trim yield repeats the miss of the mismatch row, since its dies
+carry the load-dependent offset of stage 1 (7.5 mV sigma at no load and
+2.3 mV at 5 mA at tt, from 12 mismatch seeds of the block decks). Its loop
+gain is not yet usable near the crossover at 5 mA, where it gives 16 to 38
+degrees of margin against 47 to 56 degrees on the transistors, because the
+stage 2 nodes da, nd and sense are not held in the model. Its noise is built
+from the transistor .noise densities and so is not an independent estimate.
+
 The slow input ramp and the gate recovery are rows of the project's own,
 taken from the design review. The causes of the missed rows are given in
 the failure notes, sections 1.11, 1.13 and 1.14, and in the supply and
@@ -274,8 +335,9 @@ noise budget, section 1.
 6 Typical characteristics
 =========================
 
-Each plot below was drawn by ``make datasheet`` from runs of ``signoff sim
-signoff/mystic_rail.toml BENCH --corner tt`` with ldo_ea extracted.
+Each plot below was drawn by ``make datasheet`` (mystic_rail/plots.py) from
+runs of ``signoff sim signoff/mystic_rail.toml BENCH --corner tt`` with
+ldo_ea extracted.
 
 .. figure:: plots/loop_gain.png
 
@@ -283,7 +345,8 @@ signoff/mystic_rail.toml BENCH --corner tt`` with ldo_ea extracted.
 
 .. figure:: plots/psrr.png
 
-   Supply rejection at 5 mA (psrr bench, tt).
+   Supply rejection at 5 mA, transistors and model (psrr and model
+   benches, tt).
 
 .. figure:: plots/load_step.png
 
@@ -293,6 +356,16 @@ signoff/mystic_rail.toml BENCH --corner tt`` with ldo_ea extracted.
 .. figure:: plots/startup.png
 
    Start-up from a 0 to 3.3 V input ramp in 10 us, no load (startup
+   bench, tt).
+
+.. figure:: plots/output_against_code.png
+
+   Output error against trim code, nominal die at no load (model bench,
+   tt).
+
+.. figure:: plots/trim_yield.png
+
+   Worst output error after trim of 500 model dies, 0 and 5 mA (model
    bench, tt).
 
 7 Trim

@@ -13,6 +13,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from mystic_rail import ExtractionError, loop, waves
+from mystic_rail.model import ModelError, parameters, regulator, trim
+from mystic_rail.model.__main__ import PARAMETER_FILE
 from mystic_rail.psrr import rejection_db
 
 FIGURE_SIZE = (5.0, 3.2)
@@ -93,6 +95,54 @@ def startup(root, output):
     save(figure, output / "startup.png", "startup bench, tt, ldo_ea extracted")
 
 
+# ------------------------------------------------------------------ model
+def model_parameters(root):
+    return parameters.read(run_folder(root, "model", "tt") / PARAMETER_FILE)
+
+
+def model_supply_rejection(model, frequency):
+    circuit = regulator.network(model["loads"]["5m"]["elements"])
+    return rejection_db(regulator.supply_response(circuit, frequency))
+
+
+def output_against_code(model, output):
+    rest = model["loads"]["0"]
+    string = trim.string_from_taps(rest["vout"], rest["taps"])
+    feedback = rest["vref_f"] + rest["offset"]
+    codes = np.arange(32)
+    error = [1e3 * (trim.output(feedback, *string, code) - trim.TARGET) for code in codes]
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    axes.plot(codes, error, "o-", markersize=3)
+    axes.axhline(0, color="0.6", linewidth=0.6)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("vout - 1.2 V (mV)")
+    save(figure, output / "output_against_code.png", "model bench, tt, nominal die, no load")
+
+
+def trim_yield(model, output):
+    loads = model["loads"]
+    circuits = {load: regulator.network(loads[load]["elements"]) for load in parameters.LOADS}
+    currents = [parameters.LOAD_AMPERE[load]
+                + regulator.divider_current(loads[load]["elements"], loads[load]["vout"])
+                for load in parameters.LOADS]
+    resistances = [regulator.output_resistance(circuits[load]) for load in parameters.LOADS]
+    drop = regulator.load_regulation(currents, resistances)
+    rest = loads["0"]
+    string = trim.string_from_taps(rest["vout"], rest["taps"])
+    feedback = rest["vref_f"] + rest["offset"]
+    dies = model["mismatch"]
+    spread = trim.spread_from_dies(dies["vout"], dies["taps"], dies["offset"]["0"], dies["offset"]["5m"])
+    outcome = trim.population(string, spread, feedback, drop)
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    axes.hist(outcome["errors_mv"], bins=40)
+    axes.axvline(trim.LIMIT * 1e3, color="0.3", linewidth=0.8)
+    axes.set_xlabel("worst output error after trim, 0 and 5 mA (mV)")
+    axes.set_ylabel("dies")
+    axes.set_title(f"{outcome['yield_pct']:.1f} % of {len(outcome['errors_mv'])} dies within "
+                   f"{trim.LIMIT * 1e3:.0f} mV", fontsize=9)
+    save(figure, output / "trim_yield.png", "model bench, tt, 500 dies")
+
+
 # ------------------------------------------------------------------ command line
 
 def main(arguments=None):
@@ -103,11 +153,15 @@ def main(arguments=None):
     output = Path(options.output)
     output.mkdir(parents=True, exist_ok=True)
     try:
+        model = model_parameters(options.runs)
         loop_gain(options.runs, output)
-        supply_rejection(options.runs, output)
+        frequency = np.logspace(2, 8, 241)
+        supply_rejection(options.runs, output, (frequency, model_supply_rejection(model, frequency)))
+        output_against_code(model, output)
+        trim_yield(model, output)
         load_step(options.runs, output)
         startup(options.runs, output)
-    except ExtractionError as error:
+    except (ExtractionError, ModelError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

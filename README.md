@@ -83,6 +83,9 @@ in `signoff/pending`.
 | recovery from a gate held at vss, error at 50 us (mV, own row) | 12 | 768.6 | 541.9 | 742.3 | 83.3 | pending |
 | quiescent current, no load (uA) | 80 | 32.8 | | | | met |
 | output at codes 0, 16 and 31 (V, divider bench) | +/-40 mV | 1.1603 / 1.2002 / 1.2402 | | | | met |
+| PSRR at 10 kHz, model against transistors (dB, model bench) | 3 | 0.22 | 0.14 | 0.26 | 0.35 | met |
+| model output at codes 0 and 31 (V, own rows) | 1.17, 1.23 | 1.1603 / 1.2402 | | | | met |
+| model trim yield within 10 mV, 500 dies (%, model) | reported | 55.6 | 57.8 | 52.4 | 54.8 | reported |
 | trim logic bench failures: every code, beyond both ends, chattering compare | 0 | 0 | | | | met |
 | trim logic output bits X or Z after reset (Icarus) | 0 | 0 | | | | met |
 | trim logic worst setup / hold slack, slow and fast Liberty, 5 % derate, 1 MHz (ns) | 0 | 498.19 / 0.096 | | | | met |
@@ -142,7 +145,7 @@ The sources are laid out as follows.
 | tb/ | SystemVerilog bench of the trim search around a regulator and tester model, Icarus reset test, their runner |
 | flow/ | ORFS configuration, SDC, track and routing settings, run script, per-corner check and picture script of the trim search |
 | benches/ | ngspice testbenches, the shared environment and block includes, the typical-run table |
-| mystic_rail/ | Python extraction of phase margin, lowest phase, PSRR and load-step figures, datasheet plots |
+| mystic_rail/ | Python extraction of phase margin, lowest phase, PSRR and load-step figures; the nodal model (mystic_rail/model); datasheet plots |
 | tests/ | pytest cases; tests/cases holds small decks, tests/faults the planted faults |
 | signoff/ | configurations, the copies of the locked limits, pending list; signoff/crossings is run by hand |
 | doc/ | datasheet and its plots, trim procedure, loop analysis, supply and noise budget, crossings, design review table, trim budget, failure notes, layout pictures |
