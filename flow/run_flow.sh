@@ -68,5 +68,5 @@ PY
 if [ "${1:-}" = "--picture" ]; then
     KLAYOUT_PATH="$PDK_ROOT/ihp-sg13g2/libs.tech/klayout" klayout -zz \
         -rd gds="$work/results/$base/6_final.gds" -rd png=doc/trim_search_routed.png \
-        -r flow/picture.py
+        -rd width=720 -rd height=720 -rd texts=false -rd hide=0 -r layout/picture.py
 fi
