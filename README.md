@@ -143,7 +143,7 @@ The sources are laid out as follows.
 | layout/ | KLayout script of ldo_ea, the LVS netlist writer, the own rule check and the picture script |
 | rtl/ | trim search and its co-simulation wrapper |
 | tb/ | SystemVerilog bench of the trim search around a regulator and tester model, Icarus reset test, their runner |
-| flow/ | ORFS configuration, SDC, track and routing settings, run script, per-corner check and picture script of the trim search |
+| flow/ | ORFS configuration, SDC, track and routing settings, run script and per-corner check of the trim search |
 | benches/ | ngspice testbenches, the shared environment and block includes, the typical-run table |
 | mystic_rail/ | Python extraction of phase margin, lowest phase, PSRR and load-step figures; the nodal model (mystic_rail/model); datasheet plots |
 | tests/ | pytest cases; tests/cases holds small decks, tests/faults the planted faults |
