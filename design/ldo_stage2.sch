@@ -279,3 +279,72 @@ N 600 660 1400 660 {lab=vss}
 N 1400 660 1900 660 {lab=vss}
 N 1900 660 1930 660 {lab=vss}
 N 1930 660 2560 660 {lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 230 0 1 {name=MCL
+l=1u
+w=32u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {follower: takes the pull-up current
+once the gate rises to c1, so MP
+is never driven far below its edge} 2960 250 0 1 0.15 0.15 {}
+N 2560 200 2980 200 {lab=gate}
+N 2980 260 2980 330 {lab=vss}
+C {devices/lab_pin.sym} 2980 330 0 0 {name=l101 lab=vss}
+N 2980 230 2950 230 {lab=vin}
+C {devices/lab_pin.sym} 2950 230 0 0 {name=l102 lab=vin}
+N 3020 230 3320 230 {lab=c2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 0 0 0 {name=MCD1
+l=0.45u
+w=50u
+ng=10
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {replica of MP at 1/8 width: at 62 nA
+it puts c1 where MP carries about 0.5 uA} 3340 -60 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 3320 -30 0 0 {name=l103 lab=vin}
+N 3320 0 3350 0 {lab=vin}
+C {devices/lab_pin.sym} 3350 0 0 0 {name=l104 lab=vin}
+N 3280 0 3260 0 {lab=c1}
+N 3260 0 3260 60 {lab=c1}
+N 3260 60 3320 60 {lab=c1}
+N 3320 30 3320 60 {lab=c1}
+N 3320 60 3320 100 {lab=c1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 130 0 0 {name=MCD2
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {one Vsg below c1, at the
+follower's current density} 3340 115 0 0 0.15 0.15 {}
+N 3320 130 3350 130 {lab=vin}
+C {devices/lab_pin.sym} 3350 130 0 0 {name=l105 lab=vin}
+N 3280 130 3260 130 {lab=c2}
+N 3260 130 3260 190 {lab=c2}
+N 3260 190 3320 190 {lab=c2}
+N 3320 160 3320 190 {lab=c2}
+N 3320 190 3320 230 {lab=c2}
+N 3320 230 3320 270 {lab=c2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 300 0 0 {name=MCS
+l=32u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {62 nA from nbias
+through both diodes} 3340 315 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 3280 300 0 0 {name=l106 lab=nbias}
+C {devices/lab_pin.sym} 3320 330 0 0 {name=l107 lab=vss}
+N 3320 300 3350 300 {lab=vss}
+C {devices/lab_pin.sym} 3350 300 0 0 {name=l108 lab=vss}
+C {devices/lab_wire.sym} 3320 100 0 0 {name=l120 lab=c1}
+C {devices/lab_wire.sym} 3320 230 0 0 {name=l121 lab=c2}

@@ -22,7 +22,11 @@ wide-swing cascode mirror, down. Cc1 returns from vout into the common-gate
 source of stage 1 and Cc2 into the diode node of the pull-down mirror, so
 both act as current buffers. A sense device beside MP adds a copy of the load
 current to the tails of both stages, so bandwidth follows the load while the
-current at no load stays fixed. The feedback divider is an rhigh string with
+current at no load stays fixed. An anti-windup branch bounds the output of
+stage 1 about 0.2 V above its mirror node and, while it acts, pulls vout
+down through a discharge limited to about 30 uA. A clamp holds the pass gate
+no higher than where MP carries about 0.5 uA, so the loop never has to
+cross the dead zone of MP after an overload. The feedback divider is an rhigh string with
 a 32-tap ladder selected by a five-level NMOS tree, whose gates come from
 level shifters on the trim pins. An RC filter on the reference gives soft
 start.

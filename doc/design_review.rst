@@ -286,3 +286,64 @@ each checked against the transistor benches.
      - The slow ramp regulates through the 2.2 V dwell at ss_cold with under
        0.01 mV peak to peak.
      - slow_ramp_dwell.
+
+1.5 Review of the large-signal amendment
+----------------------------------------
+
+The amendment for gate recovery was given, with the specification and the
+plan, to a reviewer who had no part in it. It proposed a slew boost of
+stage 1 (a replica pair with rectifying mirrors that inject up to 1 uA into
+n1), an anti-windup branch that bounds n1 above n1r, an output discharge
+mirrored from it, and a gate clamp that holds the gate near MP's conduction
+edge. The reviewer worked by hand and by simulating each branch alone. Its
+findings are below, with the check made on the regulator schematic
+(``signoff sim ... --schematic``) and what was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The boost's dead zone is 37 to 48 mV at vfb, not 15 to 25 mV, and
+       once it conducts it adds 12 to 17 uS at n1 against gm1 of about
+       2 uS, so the outer crossover would rise about sevenfold.
+     - serious
+     - Confirmed: with the replica offset 48 mV into its active region the
+       no-load margin at tt is -32.6 and -36.6 deg. The boost was dropped.
+       The anti-windup bound was lowered instead (50 nA sink), which alone
+       meets gate recovery at every corner.
+     - gate_recovery, phase_margin, lowest_phase.
+   * - L2
+     - Nothing bounds n1 from below, so the loop still winds up at wake-up
+       in a slow input ramp and the peak cannot meet 1.26 V.
+     - serious
+     - Confirmed: the slow ramp peaks at 1.419, 1.728, 1.341 and 1.345 V at
+       tt, ss_cold, ss_hot and ff_hot (from 1.570, 1.764, 1.539 and
+       1.390 V). Open, failure notes section 1.14.
+     - slow_ramp_peak (pending).
+   * - L3
+     - The first engagement of the anti-windup overshoots, and the
+       discharge can peak near 200 uA, so a release from a few hundred mV
+       above 1.2 V could empty vout.
+     - minor
+     - The discharge is limited to about 30 uA by a series NMOS on nbias.
+       A release from vout = 1.35 V with the gate at vss still dips to
+       0.61 to 0.87 V over the corners, as it does with no discharge at all
+       (0.69 to 0.87 V), because n1 needs about 10 us to leave its bound.
+       The reviewer's bound of 1.188 V is not met. Open.
+     - release_lowest (pending).
+   * - L4
+     - Margin, lowest phase, load step and start-up were given at tt only,
+       and the clamp's effect on the no-load loop shrinks at ff_hot.
+     - minor
+     - Every row of the stability, load_step, startup, startup_sequence,
+       psrr, noise and gate_recovery benches was run at the four corners
+       on the schematic and holds (margin 50.9 to 90.8 deg, lowest phase
+       -166.8 deg worst); the mismatch run reads 24.7 mV worst against
+       23.7 mV without the change.
+     - the rows of those benches.

@@ -334,6 +334,21 @@ adaptive stage 2 tail can rise while stage 2 is fully steered, and a
 second pass over the loop placement. Both rows stay in the pending list
 with the figures of the committed design.
 
+A review of the boost (design review, section 1.5) showed that once it
+conducts it adds several times gm1 at n1, and a stability run with the
+replica offset into its active region gave -32.6 and -36.6 degrees at no
+load. The boost was therefore dropped. What was built is the anti-windup
+branch with its sink raised to 50 nA, which bounds n1 about 0.2 V above
+n1r, the output discharge mirrored from it and limited to about 30 uA by a
+series NMOS on nbias, and the gate clamp. With these, gate recovery reads
+0.30, 0.65, 4.52 and 0.48 mV at tt, ss_cold, ss_hot and ff_hot on the
+extracted ldo_ea (``signoff sim signoff/mystic_rail.toml gate_recovery
+--corner CORNER``), and the row is met. The slow ramp improves to 1.419 V
+at tt and 1.728 V at ss_cold on the stage schematics but still misses,
+because nothing bounds n1 from below while the stages wake. A release with
+vout 150 mV high (release bench) dips to 0.54 to 0.88 V, since n1 needs
+about 10 us to leave its bound while MP sits at the clamp.
+
 1.15 Supply gain near 20 MHz
 ----------------------------
 

@@ -24,14 +24,16 @@ TOP     = "ldo_ea"
 ROWS = [
     # kind    side    groups
     ("nmos", "down", ["MKA MKB MKB MKA"]),
-    ("nmos", "up",   ["MKAA MKBA MKBA MKAA", "- MCA MCB MCB MCA -", "MT2A MT2"]),
-    ("nmos", "down", ["MDQA MDQB"]),
+    ("nmos", "up",   ["MKAA MKBA MKBA MKAA", "- MCA MCB MCB MCA -", "MT2A MT2",
+                      "MDIS MDIS MDIS MDIS", "MDISL MDISL"]),
+    ("nmos", "down", ["MDQA MDQB", "MCS"]),
     ("nmos", "up",   ["- MDA MDB MDB MDA -", "- MNBI MNBO MNBO MNBI -",
-                      "- MNCI MNCO MNCO MNCI -"]),
+                      "- MNCI MNCO MNCO MNCI -", "MWL MWR"]),
     ("pmos", "down", ["- MPU MPU MPU MPU MPA MPU MPU MPU MPU -",
                       "- MPD MPD MPD MPD MPB MPD MPD MPD MPD -"]),
-    ("pmos", "up",   ["- MLA MLB MLB MLA -", "MT1 MT1A", "MGU"]),
-    ("pmos", "down", ["- MIA MIB MIB MIA -"]),
+    ("pmos", "up",   ["- MLA MLB MLB MLA -", "MT1 MT1A", "MGU", "MCL MCL MCL MCL",
+                      "MCD1 MCD1 MCD1 MCD1 MCD1"]),
+    ("pmos", "down", ["- MIA MIB MIB MIA -", "MWX MWP MCD2"]),
     ("pmos", "up",   ["- MIB MIA MIA MIB -"]),
 ]
 
@@ -522,9 +524,8 @@ def build(layout, top):
         if net in trunks:
             tx, _, extent = trunks[net]
             mim = mims[-1]
-            if members[-1] == len(plates) - 1:
-                raise LayoutError(f"the plate on {net} needs a neighbour above for its landing")
             landing = mim.top + MIM_M5 + CAP_GAP / 2
+            height = max(height, landing + 1.0)
             canvas.box("tm1", tx - 1.0, mim.top - 1.0, tx + 1.0, landing + 1.0)
             canvas.square("m5", tx, landing, 1.6)
             canvas.square("tv1", tx, landing, 0.42)

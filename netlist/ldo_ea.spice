@@ -5,7 +5,7 @@
 .subckt ldo_ea vin vss vfb vref_f vout gate nbias nadapt pbias padapt vcasn
 
 * stages
-xstage1 vin vss vfb vref_f n1 n1r ncg pbias padapt nbias nadapt vcasn ldo_stage1
+xstage1 vin vss vfb vref_f n1 n1r ncg pbias padapt nbias nadapt vcasn vout ldo_stage1
 xstage2 vin vss n1 n1r gate ncb nbias nadapt vcasn pbias ldo_stage2
 
 * compensation
