@@ -18,6 +18,7 @@ C {devices/ipin.sym} 500 420 0 0 {name=p7 lab=nbias}
 C {devices/ipin.sym} 1300 420 0 0 {name=p8 lab=nadapt}
 C {devices/ipin.sym} 0 420 0 0 {name=p9 lab=vcasn}
 C {devices/ipin.sym} 2560 0 0 1 {name=p10 lab=pbias}
+C {devices/iopin.sym} 2060 490 0 0 {name=p11 lab=yd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 120 0 0 1 {name=MPD
 l=0.5u
 w=64u
@@ -253,7 +254,9 @@ N 1900 200 1900 390 {lab=gate}
 N 2460 30 2460 200 {lab=gate}
 N 1900 200 2460 200 {lab=gate}
 N 2460 200 2560 200 {lab=gate}
-N 1900 450 1900 530 {lab=yd}
+N 1900 450 1900 490 {lab=yd}
+N 1900 490 1900 530 {lab=yd}
+N 1900 490 2060 490 {lab=yd}
 C {devices/lab_wire.sym} 1900 490 0 0 {name=l15 lab=yd}
 N 100 590 100 660 {lab=vss}
 N 100 560 70 560 {lab=vss}

@@ -19,7 +19,7 @@ The loop has three gain stages with nested Miller compensation. Stage 1 is a
 folded cascode with a PMOS input pair, stage 2 a differential NMOS stage
 whose PMOS mirrors drive the gate of the pass device MP up and, through a
 wide-swing cascode mirror, down. Cc1 returns from vout into the common-gate
-source of stage 1 and Cc2 into the diode node of the pull-down mirror, so
+source of stage 1 and Cc2 into the source of the pull-down's output cascode, so
 both act as current buffers. A sense device beside MP adds a copy of the load
 current to the tails of both stages, so bandwidth follows the load while the
 current at no load stays fixed. An anti-windup branch bounds the output of
@@ -45,7 +45,7 @@ right.
              vss     | stage1 +-----------+ stage2  +----------+ MP    MS   +- sense -> ldo_bias
     vfb -------------+        |           |         |          +------+-----+
      ^               +---+----+           +----+----+                 |
-     |               ncg |               ncb   |                      +-- vout -> 0-5 mA, 100 pF
+     |               ncg |               yd    |                      +-- vout -> 0-5 mA, 100 pF
      |                   +------ Cc1 ----------+------ Cc2 -----------+
      +---- tree <-- 32-tap ladder <-- rhigh divider, 240 kohm <-------+
              ^

@@ -398,3 +398,14 @@ list. The next step is a crossover moved up into the zero's phase lift
 (Cc2 near 2.2 pF, or more drain voltage on MNBO), checked at all four
 corners and extracted.
 
+A fourth attempt, Cc2 of 2.2 pF into yd, gave +5.0, +7.3, +6.5 and +3.6 dB
+at tt, ss_cold, ss_hot and ff_hot on the stage schematics, with margins of
+54.0 deg or more and the lowest phase at -167.8 deg or above at every load.
+With it, gate recovery missed at ss_cold and ss_hot (32.2 and 16.2 mV),
+because the stronger inner loop slows the gate at release. Raising the
+anti-windup sink from 50 to 100 nA, which bounds n1 closer to n1r, brought
+it back to 0.27 to 7.94 mV. Both changes were built after a second review
+(design review, section 1.6). Raising vcasn, which the review suggested so
+that MNBO leaves its triode knee, took MNCO out of saturation at ss and was
+not kept.
+

@@ -8,7 +8,8 @@ MOS, rhigh and cap_cmim.
 
 The loop has three gain stages with nested Miller compensation. Cc1 returns
 from vout through the common-gate source of the folded first stage, and Cc2
-enters the diode node ncb of the second stage's pull-down mirror, so both act
+enters yd, the source of the output cascode of the second stage's pull-down
+mirror, which is referenced to vss, so both act
 as current buffers. The poles and zeros are placed so that only two poles lie
 below the first zero at every load (doc/loop_analysis.rst). A sense device
 beside the pass transistor adds a copy of the load current to the first
@@ -30,7 +31,7 @@ on the tester, one compare bit per strobe.
            vss     │ stage1 ├───────────┤ stage2  ├──────────┤ MP   MS   ├─ sense ─► ldo_bias
   vfb ─────────────┤        │           │         │          └─────┬─────┘
    ▲               └───┬────┘           └────┬────┘                │
-   │               ncg │               ncb   │                     ├── vout ─► 0-5 mA, 100 pF
+   │               ncg │               yd    │                     ├── vout ─► 0-5 mA, 100 pF
    │                   └────── Cc1 ──────────┼───── Cc2 ───────────┤
    └──── tree ◄── 32-tap ladder ◄── rhigh divider, 240 kohm ◄──────┘
            ▲
