@@ -349,6 +349,38 @@ because nothing bounds n1 from below while the stages wake. A release with
 vout 150 mV high (release bench) dips to 0.54 to 0.88 V, since n1 needs
 about 10 us to leave its bound while MP sits at the clamp.
 
+The release row (lowest output at least 1.188 V) was run on four variants
+of the branch, on the stage schematics with ``signoff sim ... release
+--corner CORNER --schematic``. The table gives the lowest output at tt,
+ss_cold, ss_hot and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Variant
+     - Lowest output (V)
+   * - 1
+     - anti-windup at 50 nA, discharge not limited
+     - 0.000, 0.420, 0.044, 0.001
+   * - 2
+     - anti-windup at 50 nA, no discharge
+     - 0.815, 0.874, 0.733, 0.686
+   * - 3
+     - anti-windup at 50 nA, discharge limited to about 30 uA
+     - 0.775, 0.872, 0.711, 0.610
+   * - 4
+     - as 3 with the anti-windup at 100 nA and Cc2 into yd
+     - 0.863, 0.929, 0.802, 0.732
+
+Without a limit the discharge keeps conducting after stage 1 reverses,
+because its mirror gate empties only through the diode's falling current,
+so it can empty vout. With the limit the dip is set by the dead time of n1
+between its bound and the point where stage 2 turns, about 10 us, while MP
+sits at the clamp and the divider pulls vout down at 40 to 50 mV/us. A fix
+needs that dead time cut by about a factor of ten, for example by holding
+MP at the clamp closer to the no-load current, and it stays open.
+
 1.15 Supply gain near 20 MHz
 ----------------------------
 
