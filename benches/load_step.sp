@@ -8,7 +8,9 @@ xdut vin 0 vout vref ibias trim4 trim3 trim2 trim1 trim0 vddd mystic_rail
 * load sink, 0.1 to 5 mA at 30 us and back at 60 us
 il vout 0 pwl(0 0.1m 30u 0.1m 31u 5m 60u 5m 61u 0.1m)
 
-.nodeset v(vout)=1.2
+* settled state at the first plateau
+.param iload=0.1m
+.include benches/settled_state.spice
 .control
 set wr_singlescale
 set wr_vecnames

@@ -182,3 +182,31 @@ unwrapped phase wherever |T| > 1.
 The margin at 500 uA and 5 mA lies under the 55 degree target of the plan
 at every corner, and at ff_hot and 5 mA it is 47.4 degrees against the
 45 degree limit, because the ncb pole is closest to the crossover there.
+
+1.4 Cc2 into yd and the gate clamp
+----------------------------------
+
+Cc2 now returns into yd, the source of MNCO, the output cascode of the
+pull-down mirror, instead of into ncb. The inner term of T becomes
+
+.. code-block:: text
+
+   s Cc2 k   with   k = gm_MNCO / (gm_MNCO + gds_MNBO)
+
+in place of B s Cc2. With no mirror gain, Cc2 grows from 0.15 to 2.2 pF.
+At light load MNBO is saturated and k is near 1, so the inner loop is about
+1.8 times stronger than B Cc2 = 1.2 pF was. At 5 mA MNBO sits on its triode
+knee (yd near 0.23 V at tt) and k falls to about 0.71 at tt and 0.58 at
+ss_cold. yd has its own pole near 170 MHz at 5 mA and 6.7 MHz at no load,
+both far above the crossover. Because yd is referenced to vss, the supply
+ripple no longer enters the inner loop (failure notes, section 1.15). The
+values of section 1.2 were read with the return into ncb and have not been
+read again.
+
+The gate clamp's follower conducts about 0.1 uA at no load, where MP
+carries only the divider current. Its gm of a few uS at the gate is larger
+than the output conductance of stage 2 there, so g2 rises, the no-load gain
+of stage 2 falls, and the no-load crossover moves down (596 to 371 kHz at
+tt on the schematic). This raises the no-load margin, and it does not act
+at 50 uA and above, where the gate lies well below the clamp.
+
