@@ -325,11 +325,54 @@ two.
 
 The model's trim yield repeats the miss of the mismatch row, since its dies
 carry the load-dependent offset of stage 1 (7.5 mV sigma at no load and
-2.3 mV at 5 mA at tt, from 12 mismatch seeds of the block decks). Its loop
-gain is not yet usable near the crossover at 5 mA, where it gives 16 to 38
-degrees of margin against 47 to 56 degrees on the transistors, because the
-stage 2 nodes da, nd and sense are not held in the model. Its noise is built
+2.3 mV at 5 mA at tt, from 12 mismatch seeds of the block decks). Its noise is built
 from the transistor .noise densities and so is not an independent estimate.
+
+The model holds the stage 2 mirror nodes (da, nd, yd), the sense node and
+the cascode and tail bias lines (vcasn, pbias), so its return ratio at the
+gate lead follows the transistors through the 5 mA crossover. The table
+below compares the model with the Tian probe of the stability bench, ldo_ea
+extracted. The model must agree within 5 degrees of margin and 20 % of
+unity-gain frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, load
+     - Margin, model (deg)
+     - Margin, transistors (deg)
+     - Unity gain, model (Hz)
+     - Unity gain, transistors (Hz)
+   * - tt, 0
+     - 103.3
+     - 103.5
+     - 438 k
+     - 448 k
+   * - tt, 5 mA
+     - 75.2
+     - 72.8
+     - 39.7 M
+     - 39.0 M
+   * - ss_cold, 0
+     - 56.8
+     - 57.3
+     - 110 k
+     - 110 k
+   * - ss_cold, 5 mA
+     - 72.6
+     - 71.5
+     - 41.1 M
+     - 41.4 M
+   * - ff_hot, 0
+     - 83.0
+     - 82.5
+     - 814 k
+     - 818 k
+   * - ff_hot, 5 mA
+     - 68.2
+     - 65.8
+     - 28.9 M
+     - 29.5 M
 
 The slow input ramp and the gate recovery are rows of the project's own,
 taken from the design review. The causes of the missed rows are given in

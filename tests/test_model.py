@@ -7,7 +7,8 @@ import json
 import numpy as np
 import pytest
 
-from mystic_rail.model import ModelError, parameters, regulator, trim
+from mystic_rail import loop
+from mystic_rail.model import ModelError, decks, parameters, regulator, trim
 from mystic_rail.model.network import Network
 
 
@@ -85,6 +86,82 @@ def test_miller_right_half_plane_zero():
     assert poles == pytest.approx(numerator / denominator, rel=1e-9)
 
 
+# ------------------------------------------------------------------ return ratio at the gate lead
+def lead_loop():
+    # gate_ea drives gate through the lead; gate drives out, out returns to gate_ea
+    circuit = Network(["gate_ea", "gate", "out"])
+    circuit.transconductance("out", "0", "gate", GM2)
+    circuit.admittance("out", "0", g=1 / R2, c=C2)
+    circuit.transconductance("gate_ea", "out", "0", GM1)
+    circuit.admittance("gate_ea", "0", g=1 / R1, c=C1)
+    return circuit
+
+
+def test_tian_probe_two_poles():
+    # T = gm1 R1 gm2 R2 / ((1 + s R1 C1)(1 + s R2 C2)), the loading of the
+    # break held by the probe
+    frequency = np.logspace(0, 10, 4001)
+    ratio = regulator.return_ratio(lead_loop(), frequency)
+    s = 2j * np.pi * frequency
+    expected = GM1 * R1 * GM2 * R2 / ((1 + s * R1 * C1) * (1 + s * R2 * C2))
+    assert ratio == pytest.approx(expected, rel=1e-6)
+
+    margin, unity = regulator.phase_margin(lead_loop(), frequency)
+    analytic, analytic_unity = loop.phase_margin(frequency, expected)
+    assert margin == pytest.approx(analytic, abs=0.05)
+    assert unity == pytest.approx(analytic_unity, rel=1e-3)
+
+
+# ------------------------------------------------------------------ element table
+def test_element_table_covers_every_node():
+    known = set(regulator.NODES) | set(regulator.DRIVEN)
+    assert set(regulator.ELEMENTS) == set(regulator.NODES)
+    for row, columns in regulator.ELEMENTS.items():
+        assert row in columns
+        assert set(columns) <= known
+        assert len(set(columns.values())) == len(columns), f"{row} repeats a label"
+    assert set(decks.NETS) == set(regulator.NODES)
+    for path, (column, rows) in regulator.PATHS.items():
+        assert column in regulator.SUPPLIES and set(rows) <= set(regulator.NODES)
+
+
+def test_stage2_nodes_held():
+    # the crossover at 5 mA is set inside stage 2 and by the cascode bias
+    for node in ("da", "nd", "yd", "sense", "vcasn"):
+        assert node in regulator.NODES
+    assert regulator.element_position("vout.cc2") == ("vout", "yd")
+    assert regulator.element_position("yd.cc2") == ("yd", "vout")
+
+
+def test_lag_only_for_unheld_transconductance():
+    # a transconductance whose C has the opposite sign gets a lag, a coupling keeps its C
+    elements = {name: (0.0, 0.0) for name in regulator.element_names()}
+    for node in regulator.NODES:
+        for label in regulator.ELEMENTS[node].values():
+            if regulator.element_position(f"{node}.{label}") == (node, node):
+                elements[f"{node}.{label}"] = (1e-4, 1e-12)
+    elements["gate_ea.pullup"] = (1.5e-3, -3e-14)
+    elements["ncb.mpd_cgd"] = (0.0, -1.7e-14)
+    circuit = regulator.network(elements)
+    row, column = circuit.index["gate_ea"], circuit.index["da"]
+    assert circuit.tau[row, column] == pytest.approx(2e-11)
+    assert circuit.c[row, column] == 0.0
+    row, column = circuit.index["ncb"], circuit.index["nd"]
+    assert circuit.tau[row, column] == 0.0
+    assert circuit.c[row, column] == pytest.approx(-1.7e-14)
+
+
+def test_nets_schematic_and_extracted(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt ldo_stage2 vin vss\n.ends\n.subckt ldo_ea vin vss\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt ldo_ea vin vss\nX1 gate xstage2_da vin vin sg13_hv_pmos\n.ends\n")
+    assert decks.nets(schematic)["da"] == "xea.xstage2.da"
+    assert decks.nets(extracted)["da"] == "xea.xstage2_da"
+    assert decks.nets(extracted)["nd"] == "xea.xstage2_nd"
+    assert decks.nets(extracted)["yd"] == "xea.yd"
+
+
 # ------------------------------------------------------------------ resistive divider
 def test_divider_ratio():
     upper, lower = 120e3, 120e3
@@ -133,7 +210,7 @@ def test_missing_parameter_file(tmp_path):
 
 def test_garbled_parameter_file(tmp_path):
     path = tmp_path / "model_parameters.json"
-    path.write_text('{"format": "mystic_rail model parameters 1", "corner": "tt", "loads": {"0": ')
+    path.write_text('{"format": "mystic_rail model parameters 2", "corner": "tt", "loads": {"0": ')
     with pytest.raises(ModelError, match="not a parameter file"):
         parameters.read(path)
 

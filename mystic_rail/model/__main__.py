@@ -101,15 +101,16 @@ def figures(model):
         result[f"model_psrr_10k_{path}_db"] = float(psrr.rejection_db(response)[0])
 
     # loop at each load, the gate lead broken
-    margins = {}
+    margins, unities = {}, {}
     for load, circuit in circuits.items():
         try:
-            margins[load], _ = regulator.phase_margin(circuit, LOOP_FREQUENCY)
+            margins[load], unities[load] = regulator.phase_margin(circuit, LOOP_FREQUENCY)
         except ExtractionError as error:
             raise ModelError(f"loop at {load}: {error}") from None
     result["model_phase_margin_deg"] = min(margins.values())
-    result["model_phase_margin_0_deg"] = margins["0"]
-    result["model_phase_margin_5m_deg"] = margins["5m"]
+    for load in ("0", "5m"):
+        result[f"model_phase_margin_{load}_deg"] = margins[load]
+        result[f"model_unity_gain_{load}_hz"] = unities[load]
 
     # load regulation from the output resistance over the current of MP
     currents = [parameters.LOAD_AMPERE[load] + regulator.divider_current(loads[load]["elements"],

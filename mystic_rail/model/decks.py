@@ -15,7 +15,8 @@ NOISE_BAND = (10, 100e3)
 ERROR_PATTERNS = re.compile(r"^(error|.*\berror:|.*fatal|.*simulation\(s\) aborted)",
                             re.IGNORECASE | re.MULTILINE)
 
-# Nets of the model's nodes, alike in the schematic and the extracted ldo_ea.
+# Nets of the model's nodes in the schematic. The extracted ldo_ea is flat,
+# so there a net inside stage 2 is xea.xstage2_NAME in place of xea.xstage2.NAME.
 NETS = {
     "vref_f":  "vref_f",
     "vfb":     "vfb",
@@ -23,9 +24,15 @@ NETS = {
     "n1":      "xea.n1",
     "n1r":     "xea.n1r",
     "ncb":     "xea.ncb",
+    "da":      "xea.xstage2.da",
+    "nd":      "xea.xstage2.nd",
+    "yd":      "xea.yd",
     "gate_ea": "gate_ea",
     "gate":    "gate",
     "vout":    "vout",
+    "sense":   "sense",
+    "vcasn":   "vcasn",
+    "pbias":   "pbias",
 }
 PINNED = [node for node in NETS if node != "gate_ea"]
 SUPPLY_SOURCES = {
@@ -36,6 +43,14 @@ SUPPLY_SOURCES = {
     "vref":        "vref_src",
 }
 TAPS = 32
+
+
+def nets(netlist):
+    """NETS as named in `netlist`, the schematic or the extracted ldo_ea."""
+    text = Path(netlist).read_text(errors="replace")
+    if re.search(r"^\.subckt\s+ldo_stage2\b", text, re.IGNORECASE | re.MULTILINE):
+        return dict(NETS)
+    return {node: net.replace("xea.xstage2.", "xea.xstage2_") for node, net in NETS.items()}
 
 
 # ---------------------------------------------------------------- shared text
@@ -129,11 +144,12 @@ def admittance_deck(header, netlist, root, load, settled=""):
     """
     lines = [f"* mystic_rail model: node admittances at {load} A", _includes(header, netlist, root),
              f".param iload={load}", _blocks(), "* operating point of the unpinned deck", settled, "* pins"]
+    named = nets(netlist)
     for node in PINNED:
-        lines.append(f"cpin_{node} {NETS[node]} pin_{node} {IDLE_PIN_FARAD}")
+        lines.append(f"cpin_{node} {named[node]} pin_{node} {IDLE_PIN_FARAD}")
         lines.append(f"vpin_{node} pin_{node} 0 dc 0 ac 0")
     currents = " ".join(f"i(vpin_{node})" for node in PINNED) + " i(vlead)"
-    voltages = " ".join(f"v({net})" for net in NETS.values())
+    voltages = " ".join(f"v({net})" for net in named.values())
     control = [".control", "optran 1 1 1 50n 200u 0", "set wr_singlescale", "set wr_vecnames",
                "op", _operating_prints()]
     control += [f"alter cpin_{node} {PIN_FARAD}" for node in PINNED]

@@ -17,7 +17,7 @@ CONDUCTANCE_HZ = 100.0
 LOADS = ("0", "500u", "5m")
 LOAD_AMPERE = {"0": 0.0, "500u": 500e-6, "5m": 5e-3}
 BLOCKS = ("ea", "bias", "divider", "pass", "environment")
-FORMAT = "mystic_rail model parameters 1"
+FORMAT = "mystic_rail model parameters 2"
 
 
 # ---------------------------------------------------------------- admittances

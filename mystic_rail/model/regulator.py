@@ -9,7 +9,8 @@ from mystic_rail.model import ModelError
 from mystic_rail.model.network import Network
 
 CAPACITANCE_HZ = 1e6
-NODES = ("vref_f", "vfb", "ncg", "n1", "n1r", "ncb", "gate_ea", "gate", "vout")
+NODES = ("vref_f", "vfb", "ncg", "n1", "n1r", "ncb", "da", "nd", "yd", "gate_ea", "gate", "vout",
+         "sense", "vcasn", "pbias")
 SUPPLIES = ("vin_bias", "vin_ea", "vin_pass", "vin_divider")
 DRIVEN = SUPPLIES + ("vref",)
 
@@ -17,7 +18,7 @@ DRIVEN = SUPPLIES + ("vref",)
 # one vin pin, so its column is split by row into stage 1 and stage 2.
 PATHS = {
     "pass":    ("vin_pass",    NODES),
-    "stage2":  ("vin_ea",      ("ncb", "gate_ea")),
+    "stage2":  ("vin_ea",      ("ncb", "da", "nd", "yd", "gate_ea")),
     "stage1":  ("vin_ea",      ("vref_f", "vfb", "ncg", "n1", "n1r")),
     "bias":    ("vin_bias",    NODES),
     "divider": ("vin_divider", NODES),
@@ -26,28 +27,29 @@ PATHS = {
 # ---------------------------------------------------------------- elements
 # Each element is the current into its row node per volt at its column node,
 # g + sC, read from the block simulation at the operating point. A name is
-# ROW.LABEL. The sense device feeds the adaptive tails and sinks, so the gate,
-# vout and vin_pass columns reach both stages through it.
+# ROW.LABEL. Every node with a pole below a few hundred MHz is held, because
+# the 5 mA crossover lies near 40 MHz. Note that vcasn must be held: it sits
+# on a weak diode under the gates of four cascodes, and left out it reads as
+# a 4 MHz pole in every entry of the nd and gate_ea rows.
 ELEMENTS = {
     "vref_f": {
         "vref_f":   "filter",            # Rf to the reference, Cf, pair gates
         "vref":     "filter_input",      # Rf and the 10 kohm source
         "vfb":      "pair_gates",        # Cgs of MIA and MIB through the tail
         "ncg":      "mia_cgd",
-        "gate":     "sense_coupling",
+        "sense":    "sense_coupling",
+        "pbias":    "tail_coupling",
         "vin_bias": "bias_supply",
         "vin_ea":   "stage1_supply",
-        "vin_pass": "sense_supply",
     },
     "vfb": {
         "vfb":         "divider",        # 1/R of the divider at the tap, tree and MIB
         "vout":        "divider_ratio",  # -beta/R
         "vref_f":      "pair_gates",
         "ncg":         "mib_coupling",
-        "gate":        "sense_coupling",
+        "sense":       "sense_coupling",
         "vin_bias":    "bias_supply",
         "vin_ea":      "stage1_supply",
-        "vin_pass":    "sense_supply",
         "vin_divider": "tree_gates",     # level shifters at vin drive the tree
     },
     "ncg": {
@@ -57,63 +59,79 @@ ELEMENTS = {
         "n1":       "mca_drain",
         "n1r":      "mirror_coupling",
         "ncb":      "wire_coupling",
-        "gate_ea":  "gate_coupling",
-        "gate":     "adaptive_sinks",    # through MS, sense and MKAA
         "vout":     "cc1",               # -sCc1
-        "vin_bias": "bias_supply",
+        "sense":    "adaptive_sinks",    # MKAA
+        "vcasn":    "mca_gate",
+        "pbias":    "tail_bias",         # MT1 through the tail
+        "vin_bias": "bias_supply",       # padapt through MT1A
         "vin_ea":   "stage1_supply",
-        "vin_pass": "sense_supply",
     },
     "n1": {
-        "vref_f":   "pair_ref",
-        "vfb":      "pair_fb",
         "ncg":      "cc1_buffer",        # -gm of MCA: the Cc1 current into n1
         "n1":       "output",            # output conductance, C1, stage 2 pair
         "n1r":      "mirror",            # gm of MLA, less sC1
-        "ncb":      "stage2_coupling",
-        "gate_ea":  "gate_coupling",
-        "gate":     "adaptive_coupling",
-        "vin_bias": "bias_supply",
+        "da":       "mda_cgd",
+        "vcasn":    "mca_gate",
+        "pbias":    "wire_coupling",
         "vin_ea":   "stage1_supply",     # MLA and MLB from vin
-        "vin_pass": "sense_supply",
     },
     "n1r": {
         "vref_f":   "pair_ref",
         "vfb":      "pair_fb",           # gm1/2 of MIB through MCB
-        "ncg":      "common_gate_coupling",
         "n1":       "c1",                # -sC1
         "n1r":      "diode",             # gm of MLB, C1
-        "ncb":      "stage2_coupling",
-        "gate":     "adaptive_sinks",
-        "vout":     "sense_cascode",
+        "ncb":      "mdb_cgd",
+        "da":       "wire_coupling",
+        "sense":    "adaptive_sinks",    # MKBA
+        "vcasn":    "mcb_gate",
+        "pbias":    "tail_bias",
         "vin_bias": "bias_supply",
         "vin_ea":   "stage1_supply",
-        "vin_pass": "sense_supply",
     },
     "ncb": {
         "ncg":      "wire_coupling",
         "n1":       "pair",              # gm_d/2 of MDB against the tail
         "n1r":      "pair_reference",
-        "ncb":      "diode",             # gm of MPB, Cc2: the Cc2 buffer
+        "ncb":      "diode",             # gm of MPB, Cgs of MPD
+        "da":       "tail_coupling",
+        "nd":       "mpd_cgd",
         "gate_ea":  "gate_coupling",
-        "gate":     "adaptive_tail",
+        "vout":     "vout_coupling",
+        "sense":    "adaptive_tail",     # MT2A
+        "vin_ea":   "stage2_supply",
+    },
+    "da": {
+        "ncg":      "wire_coupling",
+        "n1":       "pair",              # gm_d/2 of MDA against the tail
+        "n1r":      "pair_reference",
+        "ncb":      "tail_coupling",
+        "da":       "diode",             # gm of MPA, Cgs of MPU
+        "gate_ea":  "mpu_cgd",
+        "vout":     "vout_coupling",
+        "sense":    "adaptive_tail",
+        "vin_ea":   "stage2_supply",
+    },
+    "nd": {
+        "ncb":      "mirror",            # gm of MPD, eight times MPB
+        "nd":       "diode",             # MNBI through MNCI, Cgs of MNBI and MNBO
+        "vcasn":    "mnci_gate",
+        "vin_ea":   "stage2_supply",
+    },
+    "yd": {
+        "ncg":      "wire_coupling",
+        "nd":       "mnbo",              # gm of MNBO
+        "yd":       "cascode_source",    # gm + gds of MNCO, gds of MNBO, Cc2
+        "gate_ea":  "mnco_drain",
         "vout":     "cc2",               # -sCc2
-        "vin_ea":   "stage2_supply",     # MPB from vin
-        "vin_pass": "sense_supply",
+        "vcasn":    "mnco_gate",
     },
     "gate_ea": {
-        "vref_f":   "input_coupling",
-        "vfb":      "feedback_coupling",
-        "ncg":      "cc1_coupling",
-        "n1":       "transconductance",  # B gm_d: MPU and the pull-down mirror
-        "n1r":      "reference",
-        "ncb":      "pulldown_mirror",   # B gm of the ncb diode: Cc2 current times B
+        "da":       "pullup",            # gm of MPU
+        "yd":       "cascode",           # -(gm + gds) of MNCO: the Cc2 current
         "gate_ea":  "output",            # output conductance of MPU, MGU and MNCO
-        "gate":     "adaptive_tail",
-        "vout":     "sense_cascode",
-        "vin_bias": "bias_supply",
-        "vin_ea":   "pullup_supply",     # MPU and the ncb mirror referenced to vin
-        "vin_pass": "sense_supply",
+        "vcasn":    "mnco_gate",
+        "pbias":    "mgu_gate",
+        "vin_ea":   "pullup_supply",     # MPU and MGU from vin
     },
     "gate": {
         "gate":     "c2",                # Cgs + Cgd of MP and MS, wire
@@ -123,11 +141,35 @@ ELEMENTS = {
     "vout": {
         "vfb":         "divider_return",
         "ncg":         "cc1",
-        "ncb":         "cc2",
+        "yd":          "cc2",
         "gate":        "mp_gm",          # gm of MP, less sCgd
         "vout":        "load",           # gds of MP, divider, CL, Cc1, Cc2
-        "vin_pass":    "mp_source",      # -(gm + gds) of MP, -sCgs... of the drain
+        "vin_pass":    "mp_source",      # -(gm + gds) of MP
         "vin_divider": "tree_gates",
+    },
+    "sense": {
+        "ncg":      "ncg_coupling",
+        "n1r":      "n1r_coupling",
+        "gate":     "ms_gm",             # gm of MS through the cascode MSC
+        "vout":     "msc_gate",
+        "sense":    "diode",             # MS0, adaptive gates, wire
+        "vin_pass": "ms_source",
+    },
+    "vcasn": {
+        "ncg":      "mca_cgs",
+        "n1":       "mca_cgd",
+        "n1r":      "mcb_cgd",
+        "yd":       "mnco_cgs",
+        "gate_ea":  "mnco_cgd",
+        "sense":    "wire_coupling",
+        "vcasn":    "diode",             # MB4, gates of MCA, MCB, MNCI and MNCO
+        "pbias":    "mirror",            # gm of MB3
+        "vin_bias": "bias_supply",
+    },
+    "pbias": {
+        "n1r":      "wire_coupling",
+        "pbias":    "diode",             # MB2, gates of MB3, MT1 and MGU
+        "vin_bias": "bias_supply",
     },
 }
 
@@ -149,8 +191,7 @@ def network(elements):
     """The regulator's nodal network from one load's elements {name: (g, c)}.
 
     A transconductance that lags, with c of the opposite sign to g, passes
-    through a node that the model does not hold (the sense node, da, nd or
-    the tail). It is given that node's pole, tau = -c/g, in place of a
+    through a node that the model does not hold (a tail, xd or sx). It is given that node's pole, tau = -c/g, in place of a
     capacitance, because g + sC would grow without bound above the pole. An
     entry whose lag exceeds 45 degrees at the fitting frequency is taken as a
     capacitive coupling.
