@@ -13,7 +13,7 @@ xbias    vin_b  0 ibias vref vref_f sense pbias vcasn padapt ldo_bias
 xstage1  vin_s1 0 vfb vref_f n1 n1r ncg pbias padapt ibias sense vcasn vout ldo_stage1
 xstage2  vin_s2 0 n1 n1r gate ncb ibias sense vcasn pbias yd ldo_stage2
 xcc1     vout ncg cap_cmim w=31.6e-6 l=31.6e-6 m=1
-xcc2     vout yd cap_cmim w=38.3e-6 l=38.3e-6 m=1
+xcc2     vout yd cap_cmim w=41.6e-6 l=41.6e-6 m=1
 xpass    vin_p  gate vout sense ldo_pass
 xdivider vout vfb vin_d 0 vddd trim4 trim3 trim2 trim1 trim0 ldo_divider
 cw_vout  vout 0 80f

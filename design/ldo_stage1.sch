@@ -262,14 +262,14 @@ N 2120 30 2120 100 {lab=wq}
 N 2120 100 2120 170 {lab=wq}
 N 2120 100 2380 100 {lab=wq}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 200 0 0 {name=MWR
-l=10u
+l=5u
 w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {100 nA from nbias sets
+T {200 nA from nbias sets
 the windup bound} 2140 215 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2080 200 0 0 {name=l104 lab=nbias}
 C {devices/lab_pin.sym} 2120 230 0 0 {name=l105 lab=vss}

@@ -354,7 +354,9 @@ findings are below, with the check made on the regulator schematic
 Moving Cc2 from ncb, which follows vin through the diode of the pull-down
 mirror, to yd, the vss-referenced source of that mirror's output cascode,
 was given with the specification and the plan to a second reviewer. The
-anti-windup sink was raised from 50 to 100 nA in the same change. The
+anti-windup sink was raised from 50 to 100 nA in the same change. (On the
+extracted core both were raised once more after the review, Cc2 to 2.6 pF
+and the sink to 200 nA, as the failure notes, section 1.15, record.) The
 reviewer confirmed the sign of the new return at every load, the size of
 Cc2 (2.21 pF), the buffer-pole condition at 5 mA (1.66 mS available against
 0.30 mS needed) and the noise and supply paths, and found the four minor

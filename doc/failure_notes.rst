@@ -441,3 +441,12 @@ it back to 0.27 to 7.94 mV. Both changes were built after a second review
 that MNBO leaves its triode knee, took MNCO out of saturation at ss and was
 not kept.
 
+On the extracted ldo_ea the 2.2 pF return still read -0.44 dB at ff_hot
+(``signoff run signoff/mystic_rail.toml``), since the extracted gate and yd
+carry more capacitance than the schematic. Cc2 was raised to 2.6 pF, which
+gives +1.4 dB at ff_hot and +2.9 dB at tt extracted. That in turn slowed
+gate recovery at ss_hot to 17.7 mV, and the anti-windup sink was raised
+again, to 200 nA, which brings it to 5.0 mV at ss_hot and 8.6 mV at
+ss_cold. Every row outside the pending list then holds on the extracted
+core in a sign-off run of the spec group.
+

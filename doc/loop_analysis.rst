@@ -193,9 +193,9 @@ pull-down mirror, instead of into ncb. The inner term of T becomes
 
    s Cc2 k   with   k = gm_MNCO / (gm_MNCO + gds_MNBO)
 
-in place of B s Cc2. With no mirror gain, Cc2 grows from 0.15 to 2.2 pF.
+in place of B s Cc2. With no mirror gain, Cc2 grows from 0.15 to 2.6 pF.
 At light load MNBO is saturated and k is near 1, so the inner loop is about
-1.8 times stronger than B Cc2 = 1.2 pF was. At 5 mA MNBO sits on its triode
+twice as strong as B Cc2 = 1.2 pF was. At 5 mA MNBO sits on its triode
 knee (yd near 0.23 V at tt) and k falls to about 0.71 at tt and 0.58 at
 ss_cold. yd has its own pole near 170 MHz at 5 mA and 6.7 MHz at no load,
 both far above the crossover. Because yd is referenced to vss, the supply

@@ -12,9 +12,10 @@ xstage2 vin vss n1 n1r gate ncb nbias nadapt vcasn pbias yd ldo_stage2
 * Cc1 1.5 pF returns through the common-gate source ncg (outer loop); with
 * gm1 near 2 uS it puts the lower zero near 100 kHz at no load
 xcc1 vout ncg cap_cmim w=31.6e-6 l=31.6e-6 m=1
-* Cc2 2.2 pF enters yd, the source of the output cascode of the pull-down
+* Cc2 2.6 pF enters yd, the source of the output cascode of the pull-down
 * (inner loop). yd is referenced to vss, so supply ripple stays out of the
-* inner loop; with no mirror gain Cc2 takes the place of B Cc2 = 1.2 pF
-xcc2 vout yd cap_cmim w=38.3e-6 l=38.3e-6 m=1
+* inner loop. With no mirror gain Cc2 takes the place of B Cc2 = 1.2 pF, and
+* 2.6 pF keeps the extracted supply rejection above 0 dB at ff_hot
+xcc2 vout yd cap_cmim w=41.6e-6 l=41.6e-6 m=1
 
 .ends ldo_ea
