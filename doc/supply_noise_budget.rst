@@ -31,59 +31,59 @@ drawn ldo_ea.
      - ss_cold, 20 MHz
    * - pass device
      - -65.7
-     - -26.4
-     - -9.9
-     - -67.1
-     - -29.4
-     - -10.7
+     - -26.3
+     - -11.4
+     - -67.6
+     - -29.8
+     - -13.5
    * - stage 2
-     - -75.0
-     - -33.2
-     - +3.1
-     - -75.6
-     - -32.0
-     - +4.3
+     - -74.9
+     - -33.6
+     - -21.4
+     - -75.5
+     - -33.0
+     - -22.1
    * - stage 1
-     - -60.3
-     - -30.6
-     - -15.4
-     - -57.4
-     - -29.3
-     - -15.9
+     - -59.4
+     - -33.9
+     - -17.3
+     - -56.8
+     - -31.7
+     - -20.0
    * - bias cell
-     - -71.6
-     - -29.1
-     - -18.5
-     - -67.4
-     - -28.8
-     - -17.8
+     - -68.8
+     - -31.7
+     - -19.7
+     - -65.9
+     - -31.2
+     - -18.8
    * - divider
      - -58.7
-     - -19.6
-     - -22.3
+     - -19.5
+     - -26.3
      - -56.3
-     - -17.1
-     - -24.6
+     - -17.0
+     - -31.3
    * - all paths
      - -71.4
-     - -20.8
-     - +4.9
-     - -64.2
-     - -16.8
-     - +5.6
+     - -22.0
+     - -7.1
+     - -63.9
+     - -17.5
+     - -10.1
 
 At 1 MHz the divider path sets the figure at both corners. The tree gates
 follow vin through the level shifters, and their gate charge couples the
 ripple into vfb, so the 20 dB stretch row needs a quiet supply for the
-tree drivers. The 12 dB row holds with 4.8 dB to spare at ss_cold.
+tree drivers. The 12 dB row holds with 5.5 dB to spare at ss_cold on this
+bench, and with 2.7 dB on the extracted core in the psrr bench.
 
-Above 10 MHz the stage 2 path turns into gain. Cc2 returns into ncb, the
-diode node of the pull-down mirror, which follows vin through 1/gm of MPB,
-so the inner Miller loop, the only loop still acting there, drives vout
-towards vin (failure notes, section 1.15). With all paths driven
-the rejection is -4.9 dB at tt and -5.6 dB at ss_cold near 20 MHz, which
-misses the project's own row (psrr_hf, at least 0 dB from 1 to 100 MHz).
-That row stays in the pending list.
+Cc2 returns into yd, the vss-referenced source of the pull-down's output
+cascode. When it returned into ncb, which follows vin through 1/gm of MPB,
+the stage 2 path turned into gain above 10 MHz (+3.1 dB at 20 MHz at tt)
+and the total read +4.9 dB (failure notes, section 1.15). Every path now
+stays below the ripple, and the total is -7.1 dB at tt and -10.1 dB at
+ss_cold near 20 MHz.
 
 2 Output noise by source
 ========================

@@ -22,13 +22,13 @@ the specification.
      - codes 0, 16 and 31 at 1.1603, 1.2002 and 1.2402 V (divider bench, tt)
    * - load regulation, 0 to 5 mA, nominal die
      - 3 mV
-     - 0.18 mV at tt, 0.40 mV at ff_hot (trim bench, larger of the two
+     - 0.19 mV at tt, 0.41 mV at ff_hot (trim bench, larger of the two
        plateaus)
    * - load-dependent offset, 0 to 5 mA, mismatched die
      - none
-     - 12.2 mV sigma, 32.8 mV worst of 16 seeds (scratch runs of the
-       stability deck at 0 and 5 mA, code 16, tt); 63.9 mV worst after the
-       search in the mismatch run
+     - 19.5 mV worst after the search in the mismatch run, 2 of 16 dies
+       outside 10 mV; the model's dies carry 2.8 mV sigma of offset at no
+       load and 2.2 mV at 5 mA (model bench, tt)
    * - residual settling at the strobe
      - 0.5 mV
      - strobes 10 us after each trial code
@@ -40,12 +40,10 @@ the specification.
      -
 
 The measured column comes from ``signoff run signoff/mystic_rail.toml``
-with ldo_ea extracted, except the load-dependent offset, which comes from
-scratch operating points on the schematic of the stages. The load-dependent
-offset was not in the budget. It is the mismatch of the stage 1 mirror and
-folding sinks seen through a gm1 that rises ninefold with load (failure
-notes, section 1.11), and it is what makes the mismatch row miss. The
-error before trim has 15.5 mV sigma in the same runs, against the
-12 mV at 3 sigma that the plan allows. The mismatch run is made at tt
-only, so drift of a mismatched die over the corners has not been
+with ldo_ea extracted. The load-dependent offset was not in the budget. It
+is the mismatch of the stage 1 mirror and folding sinks seen through a gm1
+that rises with load (failure notes, section 1.11), and it is what makes the
+mismatch row miss. It fell from 63.9 mV worst (7 of 16 outside) once the
+gate clamp and the return of Cc2 into yd were built. The mismatch run is
+made at tt only, so drift of a mismatched die over the corners has not been
 simulated.
