@@ -43,13 +43,13 @@ The die is powered and loaded as in the table below while the search runs.
 ----------------
 
 1. Ramp vin to 3.3 V with vref, ibias and vddd present. The output is within
-   0.15 mV of its final value 50 us after the ramp starts (start-up bench,
+   0.14 mV of its final value 50 us after the ramp starts (start-up bench,
    tt), so the first strobe must come no earlier than 75 us after power-up.
 2. Pulse rst_n low (the reset is asynchronous), then assert start for one
    clock. The search starts from code 16 with bit 4 on trial.
 3. Wait 10 us after each trial code before the strobe. The trim bench
    strobes at 75, 85, 95, 105 and 115 us, and its code held afterwards
-   gives 0.18 mV of error at tt, so the output has settled well within a
+   gives 0.19 mV of error at tt, so the output has settled well within a
    step at the strobe.
 4. At each strobe, compare vout with the threshold and drive cmp high when
    vout is above it.
@@ -74,8 +74,8 @@ macro's pin with no load current in the probe.
 The trim logic keeps the code in its registers until rst_n is asserted or
 start is given again, and drives it onto the trim pins at vddd. The pins
 draw no DC current, so the code held through 1 kohm gives the same output as
-the code driven during the search (trim bench, 0.18 mV at tt, at most
-0.40 mV at ff_hot, 0 and 5 mA). Before the logic is reset or the chip is
+the code driven during the search (trim bench, 0.19 mV at tt, at most
+0.41 mV at ff_hot, 0 and 5 mA). Before the logic is reset or the chip is
 powered down, the code must be stored in the chip's own non-volatile
 memory and driven onto the pins again at every power-up. The macro itself
 stores no code.
