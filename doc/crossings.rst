@@ -281,3 +281,37 @@ phase margin is 47.4 deg at ff_low_hot_bcs and 5 mA, and the lowest phase
 stays above -173 deg. The load step and start-up rows are met with wide
 margin everywhere, the largest undershoot being 92.9 mV at ff_high_hot_wcs.
 
+
+1.5 Later changes
+-----------------
+
+The figures above belong to the circuit of that commit. The anti-windup
+branch, the gate clamp and the return of Cc2 into yd were added after it,
+and the crossing run has not been repeated on them except for the stability
+and psrr benches at ss_high_cold_bcs. There the 5 mA operating point is
+still not found, on the extracted ldo_ea, in four attempts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change to the node sets or options
+     - Result at ss_high_cold_bcs, 5 mA
+   * - 1
+     - fits in vdd and iload for gate, ibias, sense and n1
+     - no operating point
+   * - 2
+     - as 1 with the node set on nd, which made every locked corner converge
+     - no operating point
+   * - 3
+     - as 2 with itl1 at 20000 and 200 gmin and source steps
+     - no operating point
+   * - 4
+     - as 2 with the gate set to its settled 2.33 V
+     - no operating point
+
+Since even the settled gate value does not help, the fits of the other
+nodes (n1, sense and nd, all fitted on the locked corners) must also lie
+far from the solution at this slow, cold and high-supply point. The load
+step bench, whose transient starts from the same node sets, regulates
+there.
