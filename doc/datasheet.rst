@@ -450,7 +450,7 @@ OpenROAD flow at the slow and fast Liberty corners with a 5 % derate at
 8 Layout
 ========
 
-ldo_ea measures 95.6 by 126.2 um. It is drawn by a KLayout script from the
+ldo_ea measures 129.3 by 157.5 um. It is drawn by a KLayout script from the
 kit's PCells, with a common-centroid input pair, interdigitated mirrors,
 Cc1, Cc2 and C1 as cap_cmim over the block, and substrate ties within
 20 um of every N+ area. Its DRC is clean and LVS matches.
