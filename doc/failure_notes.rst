@@ -361,6 +361,14 @@ stage 2, which pulls the gate down harder, so the gate falls from 1.02 to
 adaptive tail of stage 2 limited while stage 2 is steered, or a start-up
 path that brings vout up on a slowly rising reference.
 
+A seventh attempt put a 90 um by 2 um NMOS on nbias under the adaptive
+tail of stage 2, so that the tail cannot rise much beyond its 5 mA value.
+The slow ramp still peaked at 1.361 V at tt and 1.686 V at ss_cold, and the
+5 mA margin at tt fell from 68.9 to 59.8 degrees, so the limit was not kept.
+The slam therefore does not need the adaptive tail to rise, and the
+remaining cause is stage 1 itself, which winds down while MP is off and has
+to come back through the 0.15 uA tail.
+
 The release row (lowest output at least 1.188 V) was run on four variants
 of the branch, on the stage schematics with ``signoff sim ... release
 --corner CORNER --schematic``. The table gives the lowest output at tt,
