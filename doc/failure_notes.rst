@@ -352,14 +352,12 @@ about 10 us to leave its bound while MP sits at the clamp.
 A sixth attempt on the slow ramp repeated the ideal late release of the
 reference filter (vin = 1.8 V, a timing experiment only) on the circuit with
 the anti-windup branch and the gate clamp. It still peaks at 1.382 V at tt
-and 1.623 V at ss_cold on the stage schematics. The waveform at tt shows the
-mechanism that is left. With the reference held near 0 V and 240 ohm on
-vout, stage 2 is steered about 0.1 V towards pull-down, and when MP first
-conducts (at vin = 1.58 V) the sense current raises the adaptive tail of
-stage 2, which pulls the gate down harder, so the gate falls from 1.02 to
-0.07 V within a microsecond and vout jumps to 1.38 V. A fix needs the
-adaptive tail of stage 2 limited while stage 2 is steered, or a start-up
-path that brings vout up on a slowly rising reference.
+and 1.623 V at ss_cold on the stage schematics. In the waveform at tt, with
+the reference held near 0 V and 240 ohm on vout, n1 sits about 0.1 V below
+n1r, so stage 2 is steered towards pull-down, and when MP first conducts
+(at vin = 1.58 V) the gate falls from 1.02 to 0.07 V within a microsecond
+and vout jumps to 1.38 V. The rising sense current, which raises the
+adaptive tail of stage 2, was suspected of driving this.
 
 A seventh attempt put a 90 um by 2 um NMOS on nbias under the adaptive
 tail of stage 2, so that the tail cannot rise much beyond its 5 mA value.
