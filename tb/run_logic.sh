@@ -13,7 +13,7 @@ rtl="$root/rtl/trim_search.sv"
 # does not build, run or print its figure exits non-zero.
 run() {
     local name=$1 tb=$2 figure=$3 line
-    if ! iverilog -g2012 -Wall -o "$work/$name.vvp" "$root/$tb" "$rtl" \
+    if ! iverilog -g2012 -Wall -I "$root/tb" -o "$work/$name.vvp" "$root/$tb" "$rtl" \
             > "$work/$name.build.log" 2>&1; then
         cat "$work/$name.build.log" >&2
         echo "run_logic: $tb does not build" >&2

@@ -8,23 +8,7 @@ module trim_reset_tb;
 
     localparam real PERIOD = 10.0;
 
-    logic       clk = 1'b0;
-    logic       rst_n;
-    logic       start;
-    logic       cmp;
-    logic [4:0] code;
-    logic       done;
-
-    trim_search dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .start (start),
-        .cmp   (cmp),
-        .code  (code),
-        .done  (done)
-    );
-
-    always #(PERIOD / 2) clk = ~clk;
+    `include "trim_search_dut.svh"
 
     int          total = 0;
     logic [5:0]  seen;        // output bits seen X or Z in this case

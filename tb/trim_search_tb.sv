@@ -47,23 +47,7 @@ module trim_search_tb;
     endfunction
 
     // ------------------------------------------------------------ DUT
-    logic       clk = 1'b0;
-    logic       rst_n;
-    logic       start;
-    logic       cmp;
-    logic [4:0] code;
-    logic       done;
-
-    trim_search dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .start (start),
-        .cmp   (cmp),
-        .code  (code),
-        .done  (done)
-    );
-
-    always #(PERIOD / 2) clk = ~clk;
+    `include "trim_search_dut.svh"
 
     // ------------------------------------------------------------ tester
     real    die_offset = 0.0;
