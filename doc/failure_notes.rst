@@ -72,6 +72,13 @@ netlists, and ngspice rejects an expression node set on a missing net,
 so its values are plain numbers chosen by load. The fits must be renewed
 when the stages change.
 
+After the anti-windup branch and the gate clamp were built, the load step
+bench, which had only a node set on vout, found no operating point on the
+extracted ldo_ea at ff_hot (gmin and source stepping failed, and the
+transient operating point stopped on a too small time step), so the first
+sign-off run of ldo_ea failed. The bench now starts from the shared node
+sets at its first plateau of 0.1 mA and converges at every corner.
+
 1.6 Load-dependent offset under mismatch
 ----------------------------------------
 

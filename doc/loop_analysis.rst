@@ -212,6 +212,7 @@ The gate clamp's follower conducts about 0.1 uA at no load, where MP
 carries only the divider current. Its gm of a few uS at the gate is larger
 than the output conductance of stage 2 there, so g2 rises, the no-load gain
 of stage 2 falls, and the no-load crossover moves down (596 to 371 kHz at
-tt on the schematic). This raises the no-load margin, and it does not act
+tt, in scratch runs of the stability deck on the stage schematics with the
+follower disconnected and connected). This raises the no-load margin, and it does not act
 at 50 uA and above, where the gate lies well below the clamp.
 
