@@ -14,7 +14,7 @@ import numpy as np
 
 from mystic_rail import ExtractionError, loop, waves
 from mystic_rail.model import ModelError, parameters, regulator, trim
-from mystic_rail.model.__main__ import PARAMETER_FILE
+from mystic_rail.model.__main__ import PARAMETER_FILE, load_drop, nominal_die, trimmed_dies
 from mystic_rail.psrr import rejection_db
 
 FIGURE_SIZE = (5.0, 3.2)
@@ -106,9 +106,7 @@ def model_supply_rejection(model, frequency):
 
 
 def output_against_code(model, output):
-    rest = model["loads"]["0"]
-    string = trim.string_from_taps(rest["vout"], rest["taps"])
-    feedback = rest["vref_f"] + rest["offset"]
+    string, feedback = nominal_die(model)
     codes = np.arange(32)
     error = [1e3 * (trim.output(feedback, *string, code) - trim.TARGET) for code in codes]
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
@@ -120,19 +118,8 @@ def output_against_code(model, output):
 
 
 def trim_yield(model, output):
-    loads = model["loads"]
-    circuits = {load: regulator.network(loads[load]["elements"]) for load in parameters.LOADS}
-    currents = [parameters.LOAD_AMPERE[load]
-                + regulator.divider_current(loads[load]["elements"], loads[load]["vout"])
-                for load in parameters.LOADS]
-    resistances = [regulator.output_resistance(circuits[load]) for load in parameters.LOADS]
-    drop = regulator.load_regulation(currents, resistances)
-    rest = loads["0"]
-    string = trim.string_from_taps(rest["vout"], rest["taps"])
-    feedback = rest["vref_f"] + rest["offset"]
-    dies = model["mismatch"]
-    spread = trim.spread_from_dies(dies["vout"], dies["taps"], dies["offset"]["0"], dies["offset"]["5m"])
-    outcome = trim.population(string, spread, feedback, drop)
+    circuits = {load: regulator.network(model["loads"][load]["elements"]) for load in parameters.LOADS}
+    _, outcome = trimmed_dies(model, load_drop(model, circuits))
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     axes.hist(outcome["errors_mv"], bins=40)
     axes.axvline(trim.LIMIT * 1e3, color="0.3", linewidth=0.8)

@@ -86,6 +86,30 @@ def transistor_psrr(folder, header, netlist, root):
 
 
 # ---------------------------------------------------------------- model figures
+def load_drop(model, circuits):
+    """Fall of vout from 0 to 5 mA, output resistance over the current of MP."""
+    loads = model["loads"]
+    currents = [parameters.LOAD_AMPERE[load] + regulator.divider_current(loads[load]["elements"],
+                                                                          loads[load]["vout"])
+                for load in parameters.LOADS]
+    resistances = [regulator.output_resistance(circuits[load]) for load in parameters.LOADS]
+    return regulator.load_regulation(currents, resistances)
+
+
+def nominal_die(model):
+    """(upper, units, lower) of the typical string and vfb at no load."""
+    rest = model["loads"]["0"]
+    return trim.string_from_taps(rest["vout"], rest["taps"]), rest["vref_f"] + rest["offset"]
+
+
+def trimmed_dies(model, drop):
+    """Spread of the mismatch runs and the outcome of trimming 500 dies."""
+    string, feedback = nominal_die(model)
+    dies = model["mismatch"]
+    spread = trim.spread_from_dies(dies["vout"], dies["taps"], dies["offset"]["0"], dies["offset"]["5m"])
+    return spread, trim.population(string, spread, feedback, drop)
+
+
 def figures(model):
     loads = model["loads"]
     circuits = {load: regulator.network(loads[load]["elements"]) for load in parameters.LOADS}
@@ -113,11 +137,7 @@ def figures(model):
         result[f"model_unity_gain_{load}_hz"] = unities[load]
 
     # load regulation from the output resistance over the current of MP
-    currents = [parameters.LOAD_AMPERE[load] + regulator.divider_current(loads[load]["elements"],
-                                                                          loads[load]["vout"])
-                for load in parameters.LOADS]
-    resistances = [regulator.output_resistance(circuits[load]) for load in parameters.LOADS]
-    drop = regulator.load_regulation(currents, resistances)
+    drop = load_drop(model, circuits)
     result["model_load_regulation_mv"] = 1e3 * drop
 
     # noise, 10 Hz to 100 kHz at 5 mA
@@ -126,16 +146,12 @@ def figures(model):
     result["model_noise_uv"] = 1e6 * regulator.output_noise(heavy, noise["frequency"], density)
 
     # output against code, nominal die at no load
-    rest = loads["0"]
-    string = trim.string_from_taps(rest["vout"], rest["taps"])
-    feedback = rest["vref_f"] + rest["offset"]
+    string, feedback = nominal_die(model)
     for code in (0, 16, 31):
         result[f"model_vout_code{code}"] = float(trim.output(feedback, *string, code))
 
     # 500 dies
-    dies = model["mismatch"]
-    spread = trim.spread_from_dies(dies["vout"], dies["taps"], dies["offset"]["0"], dies["offset"]["5m"])
-    outcome = trim.population(string, spread, feedback, drop)
+    spread, outcome = trimmed_dies(model, drop)
     result["model_offset_sigma_mv"] = 1e3 * math.sqrt(spread["offset"][0, 0])
     result["model_offset_5m_sigma_mv"] = 1e3 * math.sqrt(spread["offset"][1, 1])
     result["model_unit_sigma_pct"] = 100 * spread["unit"]
