@@ -203,7 +203,9 @@ At light load MNBO is saturated and k is near 1, so the inner loop is about
 twice as strong as B Cc2 = 1.2 pF was. At 5 mA MNBO sits on its triode
 knee (yd near 0.23 V at tt) and k falls to about 0.71 at tt and 0.58 at
 ss_cold. yd has its own pole near 170 MHz at 5 mA and 6.7 MHz at no load,
-both far above the crossover. Because yd is referenced to vss, the supply
+both far above the crossover. These values come from the single-device
+runs and hand estimates of the review of the Cc2 return (design review,
+section 1.6), made for 2.2 pF. Because yd is referenced to vss, the supply
 ripple no longer enters the inner loop (failure notes, section 1.15). The
 values of section 1.2 were read with the return into ncb and have not been
 read again.
