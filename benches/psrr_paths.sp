@@ -9,8 +9,8 @@
 
 * The regulator is built from its blocks so that each block's vin is a net
 * of its own. Stage 1 and stage 2 are the schematics, not the drawn ldo_ea.
-xbias    vin_b  0 ibias vref vref_f sense pbias vcasn padapt ldo_bias
-xstage1  vin_s1 0 vfb vref_f n1 n1r ncg pbias padapt ibias sense vcasn vout ldo_stage1
+xbias    vin_b  0 ibias vref vref_f sense pbias vcasn padapt clr ldo_bias
+xstage1  vin_s1 0 vfb vref_f n1 n1r ncg pbias padapt ibias sense vcasn clr ldo_stage1
 xstage2  vin_s2 0 n1 n1r gate ncb ibias sense vcasn pbias yd ldo_stage2
 xcc1     vout ncg cap_cmim w=31.6e-6 l=31.6e-6 m=1
 xcc2     vout yd cap_cmim w=41.6e-6 l=41.6e-6 m=1

@@ -4,8 +4,8 @@
 .param iload=0
 
 * device under test, with the gate lead and the vfb lead opened for the probes
-xbias vin 0 ibias vref vref_f sense pbias vcasn padapt ldo_bias
-xea vin 0 vfb vref_f vout gate_ea ibias sense pbias padapt vcasn ldo_ea
+xbias vin 0 ibias vref vref_f sense pbias vcasn padapt clr ldo_bias
+xea vin 0 vfb vref_f vout gate_ea ibias sense pbias padapt vcasn clr ldo_ea
 xpass vin gate vout sense ldo_pass
 xdivider vout vfb_div vin 0 vddd trim4 trim3 trim2 trim1 trim0 ldo_divider
 cw_vout vout 0 80f

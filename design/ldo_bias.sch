@@ -177,7 +177,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {det sits one Vsg below vin} 2310 -25 0 1 0.15 0.15 {}
+T {dq sits one Vsg below vin} 2310 -25 0 1 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2380 320 0 0 {name=MD2
 l=4u
 w=1u
@@ -217,7 +217,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 T {empties Cf while vin rises
-through 0.7 to 1.5 V, so the
+through 0.7 to 1.8 V, so the
 soft start begins at 0 V
 at every power-up, even
 with vref already up} 3290 295 0 0 0.15 0.15 {}
@@ -236,12 +236,13 @@ N 2830 320 2830 460 {lab=vss}
 N 3200 350 3200 460 {lab=vss}
 N 3200 320 3230 320 {lab=vss}
 N 3230 320 3230 460 {lab=vss}
-N 2400 30 2400 60 {lab=det}
-N 2400 60 2400 160 {lab=det}
+N 2400 30 2400 60 {lab=dq}
+N 2400 60 2400 80 {lab=dq}
+N 2400 140 2400 160 {lab=det}
 N 2400 160 2400 290 {lab=det}
-N 2440 0 2480 0 {lab=det}
-N 2480 0 2480 60 {lab=det}
-N 2480 60 2400 60 {lab=det}
+N 2440 0 2480 0 {lab=dq}
+N 2480 0 2480 60 {lab=dq}
+N 2480 60 2400 60 {lab=dq}
 N 2400 160 2700 160 {lab=det}
 N 2700 160 2700 320 {lab=det}
 N 2700 320 2760 320 {lab=det}
@@ -252,10 +253,13 @@ C {devices/lab_pin.sym} 2720 0 0 0 {name=l3 lab=pbias}
 N 2720 0 2760 0 {lab=pbias}
 N 2800 30 2800 200 {lab=clr}
 N 2800 200 2800 290 {lab=clr}
-N 2800 200 3100 200 {lab=clr}
+N 2800 200 2950 200 {lab=clr}
+N 2950 200 3100 200 {lab=clr}
+N 2950 200 2950 250 {lab=clr}
+C {devices/opin.sym} 2950 250 0 0 {name=p10 lab=clr}
 N 3100 200 3100 320 {lab=clr}
 N 3100 320 3160 320 {lab=clr}
-C {devices/lab_wire.sym} 2950 200 0 0 {name=l4 lab=clr}
+C {devices/lab_wire.sym} 2880 200 0 0 {name=l4 lab=clr}
 C {sg13g2_pr/rhigh.sym} 3300 50 0 0 {name=RF
 w=1u
 l=162u
@@ -344,3 +348,16 @@ N 3600 460 3750 460 {lab=vss}
 N 3750 460 3900 460 {lab=vss}
 N 3900 460 4050 460 {lab=vss}
 N 4050 460 4240 460 {lab=vss}
+C {sg13g2_pr/rhigh.sym} 2400 110 0 0 {name=RDQ
+w=0.5u
+l=184u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {0.27 V at 0.5 uA puts the release
+above the wake of stage 2 at every
+corner and below 2.2 V} 2440 90 0 0 0.15 0.15 {}
+C {devices/lab_wire.sym} 2440 60 0 0 {name=l5 lab=dq}

@@ -243,101 +243,22 @@ N 1340 560 1370 560 {lab=vss}
 N 1370 560 1740 560 {lab=vss}
 N 1740 560 1770 560 {lab=vss}
 N 1770 560 1800 560 {lab=vss}
-C {devices/iopin.sym} 2720 200 0 0 {name=p13 lab=vout}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MWX
-l=4u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-T {senses n1; wq stays near vin
-until n1 rises about 0.2 V above n1r} 2140 -60 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2120 -30 0 0 {name=l101 lab=vin}
-N 2120 0 2150 0 {lab=vin}
-C {devices/lab_pin.sym} 2150 0 0 0 {name=l102 lab=vin}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l103 lab=n1}
-N 2120 30 2120 100 {lab=wq}
-N 2120 100 2120 170 {lab=wq}
-N 2120 100 2380 100 {lab=wq}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 200 0 0 {name=MWR
-l=5u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-T {200 nA from nbias sets
-the windup bound} 2140 215 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2080 200 0 0 {name=l104 lab=nbias}
-C {devices/lab_pin.sym} 2120 230 0 0 {name=l105 lab=vss}
-N 2120 200 2150 200 {lab=vss}
-C {devices/lab_pin.sym} 2150 200 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 100 0 0 {name=MWP
+C {devices/ipin.sym} 2000 200 0 0 {name=p13 lab=clr}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 200 0 0 {name=MSH
 l=1u
-w=8u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-T {sinks stage 1's excess current
-from n1 once wq falls} 2440 40 0 0 0.15 0.15 {}
-N 2420 70 2420 40 {lab=n1}
-C {devices/lab_pin.sym} 2420 40 0 0 {name=l107 lab=n1}
-N 2420 100 2450 100 {lab=vin}
-C {devices/lab_pin.sym} 2450 100 0 0 {name=l108 lab=vin}
-N 2420 130 2420 250 {lab=wl}
-N 2420 250 2420 270 {lab=wl}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 300 0 0 {name=MWL
-l=2u
 w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {diode of the
-anti-windup current} 2440 315 0 0 0.15 0.15 {}
-N 2380 300 2360 300 {lab=wl}
-N 2360 300 2360 250 {lab=wl}
-N 2360 250 2420 250 {lab=wl}
-C {devices/lab_pin.sym} 2420 330 0 0 {name=l109 lab=vss}
-N 2420 300 2450 300 {lab=vss}
-C {devices/lab_pin.sym} 2450 300 0 0 {name=l110 lab=vss}
-N 2420 250 2600 250 {lab=wl}
-N 2600 250 2600 300 {lab=wl}
-N 2600 300 2680 300 {lab=wl}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 300 0 0 {name=MDIS
-l=2u
-w=30u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-T {30 times the anti-windup current
-pulls vout down while n1 is bounded} 2740 315 0 0 0.15 0.15 {}
-N 2720 270 2720 200 {lab=vout}
-N 2720 330 2720 470 {lab=dx}
-N 2720 300 2750 300 {lab=vss}
-C {devices/lab_pin.sym} 2750 300 0 0 {name=l111 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 500 0 0 {name=MDISL
-l=1u
-w=16u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-T {limits the discharge to about
-30 uA, so a burst cannot empty vout} 2740 515 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2680 500 0 0 {name=l112 lab=nbias}
-C {devices/lab_pin.sym} 2720 530 0 0 {name=l113 lab=vss}
-N 2720 500 2750 500 {lab=vss}
-C {devices/lab_pin.sym} 2750 500 0 0 {name=l114 lab=vss}
-C {devices/lab_wire.sym} 2120 100 0 0 {name=l120 lab=wq}
-C {devices/lab_wire.sym} 2420 250 0 0 {name=l121 lab=wl}
-C {devices/lab_wire.sym} 2720 470 0 0 {name=l122 lab=dx}
+T {holds n1 on n1r while clr is high,
+so stage 1 cannot wind up before
+stage 2 wakes in a slow vin ramp} 2140 215 0 0 0.15 0.15 {}
+N 2000 200 2080 200 {lab=clr}
+N 2120 170 2120 90 {lab=n1}
+C {devices/lab_pin.sym} 2120 90 0 0 {name=l101 lab=n1}
+N 2120 230 2120 310 {lab=n1r}
+C {devices/lab_pin.sym} 2120 310 0 0 {name=l102 lab=n1r}
+N 2120 200 2150 200 {lab=vss}
+C {devices/lab_pin.sym} 2150 200 0 0 {name=l103 lab=vss}

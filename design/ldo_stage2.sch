@@ -58,8 +58,8 @@ spiceprefix=X
 T {pull-up, B = 8: 6.4 uA at no load
 sets the gate pole above the lower zero} 1990 -25 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2480 0 0 1 {name=MGU
-l=4u
-w=2u
+l=8u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -67,7 +67,8 @@ spiceprefix=X
 }
 T {fully on while pbias is still at vss in a vin
 ramp, so the pass device stays off until the
-stages are biased. 0.5 uA once biased} 2370 -25 0 1 0.15 0.15 {}
+stages are biased. About 60 nA once biased,
+so it barely moves the clamp's release point} 2370 -25 0 1 0.15 0.15 {}
 N 100 -30 100 -120 {lab=vin}
 N 100 0 70 0 {lab=vin}
 N 70 0 70 -120 {lab=vin}
@@ -292,10 +293,11 @@ spiceprefix=X
 }
 T {follower: takes the pull-up current
 once the gate rises to c1, so MP
-is never driven far below its edge} 2960 250 0 1 0.15 0.15 {}
+is never driven far below its edge.
+Its current holds n1 through MWS} 2960 250 0 1 0.15 0.15 {}
 N 2560 200 2980 200 {lab=gate}
-N 2980 260 2980 330 {lab=vss}
-C {devices/lab_pin.sym} 2980 330 0 0 {name=l101 lab=vss}
+N 2980 260 2980 350 {lab=wl}
+N 2980 350 2980 370 {lab=wl}
 N 2980 230 2950 230 {lab=vin}
 C {devices/lab_pin.sym} 2950 230 0 0 {name=l102 lab=vin}
 N 3020 230 3320 230 {lab=c2}
@@ -308,7 +310,8 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 T {replica of MP at 1/8 width: at 62 nA
-it puts c1 where MP carries about 0.5 uA} 3340 -60 0 0 0.15 0.15 {}
+it puts c1 where MP carries about 0.5 uA
+at the replica's Vsd, 1.5 to 1.8 uA at its own} 3340 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3320 -30 0 0 {name=l103 lab=vin}
 N 3320 0 3350 0 {lab=vin}
 C {devices/lab_pin.sym} 3350 0 0 0 {name=l104 lab=vin}
@@ -351,3 +354,58 @@ N 3320 300 3350 300 {lab=vss}
 C {devices/lab_pin.sym} 3350 300 0 0 {name=l108 lab=vss}
 C {devices/lab_wire.sym} 3320 100 0 0 {name=l120 lab=c1}
 C {devices/lab_wire.sym} 3320 230 0 0 {name=l121 lab=c2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2960 400 0 0 {name=MWL
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {diode of the clamp current
+above the dead zone} 3000 415 0 0 0.15 0.15 {}
+N 2940 400 2920 400 {lab=wl}
+N 2920 400 2920 350 {lab=wl}
+N 2920 350 2980 350 {lab=wl}
+N 2980 430 2980 480 {lab=vss}
+C {devices/lab_pin.sym} 2980 480 0 0 {name=l109 lab=vss}
+N 2980 400 3010 400 {lab=vss}
+C {devices/lab_pin.sym} 3010 400 0 0 {name=l110 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 400 0 0 {name=MWZ
+l=4u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {0.3 uA dead zone keeps the clamp's
+leakage at no load out of n1} 2600 455 0 1 0.15 0.15 {}
+N 2720 370 2720 350 {lab=wl}
+N 2720 350 2920 350 {lab=wl}
+C {devices/lab_pin.sym} 2680 400 0 0 {name=l111 lab=nbias}
+N 2720 430 2720 480 {lab=vss}
+C {devices/lab_pin.sym} 2720 480 0 0 {name=l112 lab=vss}
+N 2720 400 2750 400 {lab=vss}
+C {devices/lab_pin.sym} 2750 400 0 0 {name=l113 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 400 0 0 {name=MWS
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {twice the clamp current from n1 holds
+stage 1 at the clamp's edge, so the loop
+has no dead time when the error reverses} 3240 415 0 0 0.15 0.15 {}
+N 3180 400 3120 400 {lab=wl}
+N 3120 400 3120 350 {lab=wl}
+N 3120 350 2980 350 {lab=wl}
+N 3220 370 3220 330 {lab=n1}
+C {devices/lab_pin.sym} 3220 330 0 0 {name=l114 lab=n1}
+N 3220 430 3220 480 {lab=vss}
+C {devices/lab_pin.sym} 3220 480 0 0 {name=l115 lab=vss}
+N 3220 400 3250 400 {lab=vss}
+C {devices/lab_pin.sym} 3250 400 0 0 {name=l116 lab=vss}
+C {devices/lab_wire.sym} 2820 350 0 0 {name=l122 lab=wl}

@@ -285,11 +285,14 @@ margin everywhere, the largest undershoot being 92.9 mV at ff_high_hot_wcs.
 1.5 Later changes
 -----------------
 
-The figures above belong to the circuit of that commit. The anti-windup
-branch, the gate clamp and the return of Cc2 into yd were added after it,
-and the crossing run has not been repeated on them except for the stability
-and psrr benches at ss_high_cold_bcs. There the 5 mA operating point is
-still not found, on the extracted ldo_ea, in four attempts.
+The figures above belong to the circuit of that commit. The gate clamp,
+the return of Cc2 into yd, the start-up hold of stage 1 and the anti-windup
+from the clamp (failure notes, section 1.16) were added after it, and the
+crossing run has not been repeated on them except for the stability and
+psrr benches at ss_high_cold_bcs. There the 5 mA operating point is still
+not found, on the extracted ldo_ea, in four attempts, and a fifth run on
+the circuit with the start-up hold missed it too, while the loads of 0 to
+500 uA converge (margin 54.3 deg or more, lowest phase -168.5 deg).
 
 .. list-table::
    :header-rows: 1

@@ -22,11 +22,14 @@ wide-swing cascode mirror, down. Cc1 returns from vout into the common-gate
 source of stage 1 and Cc2 into the source of the pull-down's output cascode, so
 both act as current buffers. A sense device beside MP adds a copy of the load
 current to the tails of both stages, so bandwidth follows the load while the
-current at no load stays fixed. An anti-windup branch bounds the output of
-stage 1 about 0.2 V above its mirror node and, while it acts, pulls vout
-down through a discharge limited to about 30 uA. A clamp holds the pass gate
-no higher than where MP carries about 0.5 uA, so the loop never has to
-cross the dead zone of MP after an overload. The feedback divider is an rhigh string with
+current at no load stays fixed. A clamp holds the pass gate no higher than
+where MP carries 1.5 to 2 uA, so the loop never has to cross the dead zone
+of MP after an overload. The clamp's current beyond a 0.3 uA dead zone is
+mirrored back into the output of stage 1, which is therefore held at the
+clamp's edge, and the loop has no dead time when the error reverses. While
+the input is too low for stage 2, a switch holds the two outputs of stage 1
+together and the reference filter is held empty. Both are released once the
+input passes 1.5 to 2.0 V, depending on the corner. The feedback divider is an rhigh string with
 a 32-tap ladder selected by a five-level NMOS tree, whose gates come from
 level shifters on the trim pins. An RC filter on the reference gives soft
 start.
@@ -395,7 +398,7 @@ unity-gain frequency.
 The slow input ramp, the gate recovery and the release are rows of the
 project's own, taken from the design reviews. The causes of the missed rows
 and the attempts on them are given in the failure notes, sections 1.11,
-1.13 and 1.14.
+1.13, 1.14 and 1.16.
 
 6 Typical characteristics
 =========================
@@ -450,7 +453,7 @@ OpenROAD flow at the slow and fast Liberty corners with a 5 % derate at
 8 Layout
 ========
 
-ldo_ea measures 129.3 by 157.5 um. It is drawn by a KLayout script from the
+ldo_ea measures 128.4 by 157.8 um. It is drawn by a KLayout script from the
 kit's PCells, with a common-centroid input pair, interdigitated mirrors,
 Cc1, Cc2 and C1 as cap_cmim over the block, and substrate ties within
 20 um of every N+ area. Its DRC is clean and LVS matches.

@@ -404,3 +404,63 @@ faults below.
      - The trim, mismatch, start-up and quiescent benches run in every
        sign-off run with the new sink.
      - vout_trimmed rows, startup rows, quiescent_current.
+
+1.7 Review of the start-up hold and the clamp anti-windup
+---------------------------------------------------------
+
+The change of the failure notes, section 1.16, was given with the
+specification and the plan to a third reviewer, before it was built. It
+holds n1 on n1r through a switch while the reference filter is held empty,
+moves the release above the wake of stage 2 with a resistor in the
+detector, returns the clamp follower's current through a dead zone into a
+mirror that holds n1, removes the earlier anti-windup branch and the output
+discharge, and cuts the gate pull-up MGU. The reviewer ran the scratch copy
+on the stage schematics, with mismatch samples, shortened ramps and two
+crossings, and confirmed the slow-ramp fix, the dead zone, the release
+figures, the MGU and detector currents and the off state of MSH. Its
+findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - The reviewed copy of the tree had the new clr port in its netlists
+       but not in the stability and psrr_paths benches or the model's
+       decks, so those runs stop with too few subcircuit parameters.
+     - serious
+     - The built change carries clr into every instance of ldo_bias and
+       ldo_ea in those benches and decks, and stage 1 loses vout there too.
+     - stability, psrr_paths and model benches.
+   * - S2
+     - The layout still drew the removed devices and lacked MSH, MWZ, MWS
+       and the clr pin, so no extracted row could be judged.
+     - serious
+     - ldo_ea was drawn again from the edited schematics (128.4 by
+       157.8 um), and ``signoff run signoff/ldo_ea.toml`` passes DRC, LVS
+       and its rows on the extracted core.
+     - drc, lvs and the rows of both configurations.
+   * - S3
+     - release_lowest cannot reach 1.188 V by tuning this anti-windup. With
+       the clamp 2.1 uA short of the divider at ss_cold and a no-load
+       crossover of 0.16 MHz, even a loop with no windup dips to about
+       1.179 V.
+     - serious
+     - Confirmed. A 0.15 uA dead zone gives 1.139 V at worst (failure
+       notes, section 1.16, attempt 8). The fixed tail of stage 1 was not
+       raised, because doubling it took the lowest phase at ss_cold to
+       -188 degrees (failure notes, section 1.13). The row stays pending.
+     - release_lowest (pending).
+   * - S4
+     - MP carries 1.5 to 1.8 uA under the clamp, not 0.5 uA, because the
+       replica sits at a smaller Vsd, and the reference filter rises with
+       5 to 8 us, not 4 us.
+     - minor
+     - The figures were corrected in the schematic comment, the datasheet
+       and the failure notes.
+     - release_lowest, startup rows.

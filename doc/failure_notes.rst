@@ -225,7 +225,8 @@ were pulled to ground by the folding cascodes, so the pull-up had no
 current, while the large pull-down mirror conducted as ncb lagged behind
 vin. A small bleed on the da side only made it worse (the output latched at
 vin). A PMOS from vin to the gate with its gate on pbias now holds the gate
-up until the stages are biased and then carries 0.5 uA. The start-up peak
+up until the stages are biased and then carries 0.5 uA (about 60 nA since
+the change of section 1.16). The start-up peak
 is 1.200 V at every corner (``make check``, ldo_ea extracted).
 
 1.13 Overshoot at wake-up and slow recovery of n1
@@ -475,3 +476,114 @@ again, to 200 nA, which brings it to 5.0 mV at ss_hot and 8.6 mV at
 ss_cold. Every row outside the pending list then holds on the extracted
 core in a sign-off run of the spec group.
 
+
+1.16 Stage 1 wound up before stage 2 woke
+-----------------------------------------
+
+Waveforms of the slow-ramp bench on the stage schematics (``signoff sim
+signoff/mystic_rail.toml slow_ramp --corner CORNER --schematic``, in a
+scratch copy with node voltages written out) showed the last cause of the
+overshoot. The reference filter was released at vin = 1.45 V at tt and
+1.63 V at ss_cold, while stage 2 only gains gain near 1.56 and 1.76 V,
+because its NMOS pair takes n1r, one PMOS Vsg below vin, as its common
+mode. Stage 1 is alive from about 1.1 V, and the few millivolts that the
+clamp leaves on vref_f wound n1 0.2 to 0.4 V below n1r. When stage 2 woke,
+it pulled the gate to vss and vout followed vin for the 20 to 40 us that n1
+needed to come back. Forcing stage 1 to the other side does not help alone,
+since the loop then needs 10 to 18 us to reach the conduction edge of MP
+while vref_f rises with its 5 to 8 us time constant, so MP is again slammed on
+at an error of about 0.2 V.
+
+The table below gives the slow-ramp peak of each attempt at tt, ss_cold,
+ss_hot and ff_hot on the stage schematics, continuing the numbering of
+section 1.14.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Peak (V)
+   * - 8
+     - Release moved above the wake of stage 2 by an rhigh resistor in the
+       detector, and n1 pushed up during the clear by an NMOS from ncgr to
+       vss on clr
+     - 1.632, 1.861, 1.614, 1.336
+   * - 9
+     - As 8 with the reference filter resistor raised four and ten times,
+       a timing experiment only
+     - 1.630 and 1.615 at tt, 1.811 and 1.583 at ss_cold
+   * - 10
+     - As 8 with the push limited to 0.5 uA and n1 held by the clamp
+       current (below), with the output discharge kept
+     - 1.604 and 1.502 at tt and ss_cold
+   * - 11
+     - n1 held on n1r by a switch while clr is high, the gate pull-up MGU
+       cut to about 60 nA, n1 held by the clamp current with a 0.3 uA dead
+       zone and no discharge, and the later release
+     - 1.2001, 1.2001, 1.2001, 1.2011
+
+Attempt 11 was built. While vin is low, MSH shorts n1 to n1r, so stage 1
+cannot wind and stage 2 wakes with a balanced input. The release now comes
+at 1.76 V at tt, 2.04 V at ss_cold, 1.78 V at ss_hot and 1.46 V at ff_hot,
+above the wake of stage 2 and below the 2.2 V dwell. The clamp follower MCL
+now returns its current through a 0.3 uA dead zone (MWZ) into the diode
+MWL, and MWS sinks twice the excess from n1. When stage 2 drives the gate
+into the clamp, n1 is therefore held where stage 2 just keeps it there, and
+the loop leaves the clamp as soon as the error reverses. The dead zone keeps
+the follower's leakage at no-load regulation out of n1. That leakage is 30
+to 100 nA at the corners, at two crossings and over 16 mismatch samples at
+ss_cold (design review, section 1.7). The branch of section 1.14 (MWX, MWR, MWP, MWL) and the output
+discharge were removed. MGU was cut because its 0.5 uA moved the clamp's
+release point by about 50 mV of n1 at no load.
+
+The release row was run on the same variants (``release`` bench,
+``--schematic``). The table gives the lowest output at tt, ss_cold, ss_hot
+and ff_hot, continuing the table of section 1.14.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Variant
+     - Lowest output (V)
+   * - 5
+     - n1 held by the clamp current with a mirror ratio of 0.5, discharge
+       mirrored from it and limited to about 30 uA
+     - 0.555, 0.715, 0.544, 0.475
+   * - 6
+     - as 5 with a ratio of 1 and no discharge
+     - 1.129, 1.146, 1.117, 1.082
+   * - 7
+     - as 6 with a ratio of 2 (built)
+     - 1.132, 1.148, 1.120, 1.128
+   * - 8
+     - as 7 with the dead zone cut to 0.15 uA
+     - 1.150, 1.162, 1.145, 1.139
+
+With the discharge, vout is emptied while n1 unwinds from the state in which
+the bench starts. Without it the dip is set by the no-load speed of the
+loop. After vout crosses 1.2 V, MP must rise from the 1.5 to 1.8 uA that
+it carries at the clamp (the replica MCD1 sets 0.5 uA at its own, smaller
+Vsd) to the 3.6 to 7.6 uA of the divider, so the gate must fall by 40 to
+80 mV. With stage 2 near 9 uS at no load and n1 slewing at 10 to 19 mV/us,
+that takes a few microseconds while the divider pulls vout down at 40 to
+95 mV/us. Even a loop with no windup at all would dip by the missing
+current over 2 pi f_u CL, about 21 mV at ss_cold, where the no-load
+crossover is 0.16 MHz, which gives 1.179 V. Attempt 8 and a follower at
+8 um with a 0.1 uA dead zone (1.140 V at worst) were not kept, because their
+dead zones sit closer to the follower's leakage at no load. The row stays
+in the pending list. Meeting it needs a faster no-load loop or a clamp level
+that follows the divider current.
+
+The mismatch row moved with this change, from 2 to 9 of 16 dies outside
+10 mV (19.0 mV worst, ``signoff sim signoff/mystic_rail.toml trim --corner
+tt``, ldo_ea extracted). The circuit is not the cause. The kit draws
+mismatch from one sequence in netlist order, so the new resistor in
+ldo_bias moved every later draw, and in a schematic run of 10 dies a
+shorted dummy resistor in its place gives exactly the figures of the new
+circuit (8 of 10 outside, against 3 of 10 without it). A second set of 16
+dies (``--seed 7``) reads 6 of 16 outside on the previous circuit, with one
+die latched at vin at no load, and 8 of 16 (21.1 mV worst) on the new one.
+The earlier 2 of 16 was therefore a favourable set, and the load-dependent
+offset of section 1.11 fails about half the dies.

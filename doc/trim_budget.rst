@@ -26,9 +26,7 @@ the specification.
        plateaus)
    * - load-dependent offset, 0 to 5 mA, mismatched die
      - none
-     - 19.5 mV worst after the search in the mismatch run, 2 of 16 dies
-       outside 10 mV; the model's dies carry 2.8 mV sigma of offset at no
-       load and 2.2 mV at 5 mA (model bench, tt)
+     - MISMATCH_FIGURE
    * - residual settling at the strobe
      - 0.5 mV
      - strobes 10 us after each trial code
@@ -44,6 +42,10 @@ with ldo_ea extracted. The load-dependent offset was not in the budget. It
 is the mismatch of the stage 1 mirror and folding sinks seen through a gm1
 that rises with load (failure notes, section 1.11), and it is what makes the
 mismatch row miss. It fell from 63.9 mV worst (7 of 16 outside) once the
-gate clamp and the return of Cc2 into yd were built. The mismatch run is
+gate clamp and the return of Cc2 into yd were built. The count of dies
+outside depends on the set of draws, which moves whenever an instance is
+added ahead of stage 1 in the netlist. Two sets of 16 dies read 9 and 8
+outside on the present circuit and 2 and 6 on the previous one (failure
+notes, section 1.16). The mismatch run is
 made at tt only, so drift of a mismatched die over the corners has not been
 simulated.

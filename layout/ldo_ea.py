@@ -24,16 +24,15 @@ TOP     = "ldo_ea"
 ROWS = [
     # kind    side    groups
     ("nmos", "down", ["MKA MKB MKB MKA"]),
-    ("nmos", "up",   ["MKAA MKBA MKBA MKAA", "- MCA MCB MCB MCA -", "MT2A MT2",
-                      "MDIS MDIS MDIS MDIS", "MDISL MDISL"]),
+    ("nmos", "up",   ["MKAA MKBA MKBA MKAA", "- MCA MCB MCB MCA -", "MT2A MT2"]),
     ("nmos", "down", ["MDQA MDQB", "MCS"]),
     ("nmos", "up",   ["- MDA MDB MDB MDA -", "- MNBI MNBO MNBO MNBI -",
-                      "- MNCI MNCO MNCO MNCI -", "MWL MWR"]),
+                      "- MNCI MNCO MNCO MNCI -", "MWL MWS MWZ", "MSH"]),
     ("pmos", "down", ["- MPU MPU MPU MPU MPA MPU MPU MPU MPU -",
                       "- MPD MPD MPD MPD MPB MPD MPD MPD MPD -"]),
     ("pmos", "up",   ["- MLA MLB MLB MLA -", "MT1 MT1A", "MGU", "MCL MCL MCL MCL",
                       "MCD1 MCD1 MCD1 MCD1 MCD1"]),
-    ("pmos", "down", ["- MIA MIB MIB MIA -", "MWX MWP MCD2"]),
+    ("pmos", "down", ["- MIA MIB MIB MIA -", "MCD2"]),
     ("pmos", "up",   ["- MIB MIA MIA MIB -"]),
 ]
 

@@ -2,10 +2,10 @@
 * ldo_ea.spice    error amplifier with nested Miller compensation
 * ----------------------------------------------------------------
 
-.subckt ldo_ea vin vss vfb vref_f vout gate nbias nadapt pbias padapt vcasn
+.subckt ldo_ea vin vss vfb vref_f vout gate nbias nadapt pbias padapt vcasn clr
 
 * stages
-xstage1 vin vss vfb vref_f n1 n1r ncg pbias padapt nbias nadapt vcasn vout ldo_stage1
+xstage1 vin vss vfb vref_f n1 n1r ncg pbias padapt nbias nadapt vcasn clr ldo_stage1
 xstage2 vin vss n1 n1r gate ncb nbias nadapt vcasn pbias yd ldo_stage2
 
 * compensation

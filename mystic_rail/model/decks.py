@@ -68,8 +68,8 @@ def _blocks(settled=True):
     """
     text = """
 * blocks, each on its own vin
-xbias    vin_bias    0 ibias vref vref_f sense pbias vcasn padapt ldo_bias
-xea      vin_ea      0 vfb vref_f vout gate_ea ibias sense pbias padapt vcasn ldo_ea
+xbias    vin_bias    0 ibias vref vref_f sense pbias vcasn padapt clr ldo_bias
+xea      vin_ea      0 vfb vref_f vout gate_ea ibias sense pbias padapt vcasn clr ldo_ea
 xpass    vin_pass    gate vout sense ldo_pass
 xdivider vout vfb vin_divider 0 vddd trim4 trim3 trim2 trim1 trim0 ldo_divider
 cw_vout   vout   0 80f

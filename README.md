@@ -13,11 +13,12 @@ mirror, which is referenced to vss, so both act
 as current buffers. The poles and zeros are placed so that only two poles lie
 below the first zero at every load (doc/loop_analysis.rst). A sense device
 beside the pass transistor adds a copy of the load current to the first
-stage's tail and folding sinks and to the second stage's wide pair. An
-anti-windup branch holds n1 within about 0.2 V above n1r and, while it
-acts, pulls vout down through a limited discharge, and a clamp holds the
-pass gate near the conduction edge of MP, so the loop recovers quickly
-after the pass device has been driven off. The error
+stage's tail and folding sinks and to the second stage's wide pair. A clamp
+holds the pass gate near the conduction edge of MP, and its current beyond
+a small dead zone holds n1 at the clamp's edge, so the loop recovers without
+dead time after the pass device has been driven off. While the input is too
+low for the second stage, n1 is held on n1r and the reference filter is
+held empty, so a slow input ramp cannot wind the loop up. The error
 amplifier ldo_ea, with both stages, Cc1, Cc2 and C1, is drawn by a KLayout
 script and signed off extracted. The feedback divider is an rhigh string
 with a 32-tap ladder, selected by a five-level NMOS tree from level-shifted
