@@ -217,7 +217,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 T {empties Cf while vin rises
-through 0.7 to 1.8 V, so the
+through 0.7 to about 2 V, so the
 soft start begins at 0 V
 at every power-up, even
 with vref already up} 3290 295 0 0 0.15 0.15 {}

@@ -29,7 +29,11 @@ mirrored back into the output of stage 1, which is therefore held at the
 clamp's edge, and the loop has no dead time when the error reverses. While
 the input is too low for stage 2, a switch holds the two outputs of stage 1
 together and the reference filter is held empty. Both are released once the
-input passes 1.5 to 2.0 V, depending on the corner. The feedback divider is an rhigh string with
+input passes 1.5 to 2.0 V, depending on the corner. Below the release the
+output is not regulated. With no load it rests near 0.6 V in the 10 us
+start-up ramp (startup bench, tt, ldo_ea extracted) and at up to about
+0.95 V in slower ramps (scratch runs on the schematic, design review,
+section 1.7), set by the clamp current into the divider. The feedback divider is an rhigh string with
 a 32-tap ladder selected by a five-level NMOS tree, whose gates come from
 level shifters on the trim pins. An RC filter on the reference gives soft
 start.
@@ -162,58 +166,58 @@ a row has several loads, the worst of them is given.
      - Source
    * - output error after trim, code held, 0 and 5 mA (mV)
      - 10
-     - 0.19
-     - 0.03
-     - 0.05
-     - 0.41
+     - 0.34
+     - 0.14
+     - 0.24
+     - 0.65
      - extracted
    * - output error after trim, 16 mismatch dies (mV)
      - 10
-     - 19.5 worst, 2 of 16 outside
+     - 19.0 worst, 9 of 16 outside
      -
      -
      -
      - extracted, missed
    * - output error before trim, code 16 (mV)
      - reported
-     - 0.19
-     - 0.17
-     - 0.17
-     - 0.22
+     - 0.34
+     - 0.32
+     - 0.32
+     - 0.34
      - extracted
    * - phase margin, 0 to 5 mA (deg)
      - 45
-     - 54.8
-     - 50.6
-     - 52.4
-     - 58.0
+     - 54.1
+     - 49.9
+     - 51.8
+     - 57.2
      - extracted
    * - lowest loop phase where the loop gain exceeds 1 (deg)
      - -180
-     - -166.5
-     - -168.6
-     - -163.4
+     - -166.6
+     - -168.3
+     - -163.1
      - -164.0
      - extracted
    * - PSRR at 10 kHz, 5 mA (dB)
      - 40
-     - 63.7
-     - 59.9
-     - 63.3
-     - 67.3
+     - 63.9
+     - 60.2
+     - 63.9
+     - 67.5
      - extracted
    * - PSRR at 1 MHz, 5 mA (dB)
      - 12, stretch 20
-     - 17.9
+     - 17.8
      - 14.7
      - 17.8
-     - 21.4
+     - 21.3
      - extracted
    * - worst PSRR from 1 to 100 MHz, 5 mA (dB)
      - 0
      - 2.9
-     - 5.1
-     - 4.6
+     - 5.0
+     - 4.5
      - 1.4
      - extracted
    * - output noise, 10 Hz to 100 kHz, 5 mA (uV)
@@ -225,56 +229,56 @@ a row has several loads, the worst of them is given.
      - extracted, .noise
    * - load step 0.1 to 5 mA in 1 us, deviation rise / fall (mV)
      - 300
-     - 76 / 42
-     - 65 / 46
-     - 88 / 60
-     - 86 / 41
+     - 86 / 43
+     - 76 / 48
+     - 101 / 61
+     - 94 / 41
      - extracted
    * - load step, distance from final after 10 us (mV)
      - 12
-     - 0.09
      - 0.10
+     - 0.11
      - 0.10
      - 0.04
      - extracted
    * - start-up from a 10 us input ramp, peak (V) / error at 50 us (mV)
      - 1.26 / 12
-     - 1.200 / 0.14
-     - 1.200 / 3.26
-     - 1.200 / 0.63
-     - 1.200 / 0.00
+     - 1.200 / 0.13
+     - 1.200 / 3.89
+     - 1.200 / 0.39
+     - 1.201 / 0.00
      - extracted
    * - slow input ramp into 240 ohm, peak (V)
      - 1.26
-     - 1.359
-     - 1.726
-     - 1.358
-     - 1.350
-     - extracted, missed
+     - 1.200
+     - 1.200
+     - 1.200
+     - 1.201
+     - extracted
    * - recovery from a gate held at vss, error at 50 us (mV)
      - 12
-     - 0.10
-     - 8.65
-     - 5.04
-     - 0.36
+     - 2.38
+     - 3.66
+     - 1.37
+     - 0.63
      - extracted
    * - lowest output after release with vout at 1.35 V (V)
      - 1.188
-     - 0.973
-     - 1.011
-     - 0.915
-     - 0.879
+     - 1.133
+     - 1.149
+     - 1.121
+     - 1.118
      - extracted, missed
    * - quiescent current, no load (uA)
      - 80
-     - 33.1
+     - 32.4
      -
      -
      -
      - extracted
    * - output at codes 0, 16 and 31 (V)
      - +/-40 mV
-     - 1.1603 / 1.2002 / 1.2402
+     - 1.1604 / 1.2003 / 1.2403
      -
      -
      -
@@ -299,17 +303,17 @@ two.
      - Source
    * - PSRR at 10 kHz, model against transistors (dB)
      - 3
-     - 0.05
-     - 0.18
-     - 0.28
-     - 0.01
+     - 0.14
+     - 0.25
+     - 0.44
+     - 0.16
      - model and extracted
    * - PSRR at 1 MHz, 5 mA (dB)
      -
-     - 17.0
-     - 13.9
-     - 16.2
-     - 20.1
+     - 17.1
+     - 14.1
+     - 16.5
+     - 20.3
      - model
    * - output noise, 10 Hz to 100 kHz, 5 mA (uV)
      -
@@ -320,23 +324,25 @@ two.
      - model
    * - trim yield within 10 mV, 500 dies (%)
      -
-     - 99.4
-     - 99.4
-     - 98.8
-     - 99.2
+     - 57.0
+     - 58.8
+     - 53.6
+     - 56.2
      - model
    * - code spread, one sigma (codes)
      -
-     - 2.2
-     - 2.1
-     - 2.4
-     - 2.3
+     - 4.6
+     - 4.6
+     - 5.0
+     - 4.5
      - model
 
-The model's dies carry an offset of 2.8 mV sigma at no load and 2.2 mV at
+The model's dies carry an offset of 6.2 mV sigma at no load and 2.3 mV at
 5 mA at tt (12 mismatch seeds of the block decks), and its trim yield of
-99.4 % agrees with the transistor mismatch run, where 2 of 16 dies lie
-outside 10 mV. Its noise is built from the transistor .noise densities and
+57 % agrees with the transistor mismatch run, where 9 of 16 dies lie
+outside 10 mV. Both sets of draws moved when the detector's resistor was
+added ahead of ldo_ea in the netlist, and before that change they read
+2.8 mV and 99.4 %, with 2 of 16 dies outside (failure notes, section 1.16). Its noise is built from the transistor .noise densities and
 so is not an independent estimate.
 
 The model holds the stage 2 mirror nodes (da, nd, yd), the sense node and
@@ -355,45 +361,45 @@ unity-gain frequency.
      - Unity gain, model (Hz)
      - Unity gain, transistors (Hz)
    * - tt, 0
-     - 107.6
-     - 107.4
-     - 520 k
-     - 535 k
+     - 99.7
+     - 98.1
+     - 621 k
+     - 648 k
    * - tt, 5 mA
      - 70.8
-     - 68.9
-     - 47.9 M
-     - 46.9 M
+     - 68.8
+     - 47.0 M
+     - 46.2 M
    * - ss_cold, 0
-     - 59.8
-     - 60.5
-     - 107 k
-     - 107 k
+     - 101.3
+     - 102.9
+     - 157 k
+     - 160 k
    * - ss_cold, 5 mA
      - 67.5
-     - 66.2
-     - 47.4 M
-     - 47.6 M
+     - 66.3
+     - 46.8 M
+     - 47.2 M
    * - ss_hot, 0
-     - 103.0
-     - 104.3
-     - 141 k
-     - 143 k
+     - 113.0
+     - 112.7
+     - 354 k
+     - 375 k
    * - ss_hot, 5 mA
-     - 71.8
-     - 70.7
-     - 36.6 M
-     - 36.8 M
+     - 71.4
+     - 70.5
+     - 36.0 M
+     - 36.4 M
    * - ff_hot, 0
-     - 85.8
-     - 85.2
-     - 917 k
-     - 920 k
+     - 78.8
+     - 77.8
+     - 994 k
+     - 994 k
    * - ff_hot, 5 mA
-     - 73.5
-     - 70.7
-     - 39.9 M
-     - 39.0 M
+     - 72.2
+     - 69.4
+     - 38.4 M
+     - 37.8 M
 
 The slow input ramp, the gate recovery and the release are rows of the
 project's own, taken from the design reviews. The causes of the missed rows

@@ -158,9 +158,9 @@ acts only in the faded outer path.
 The margins and lowest phases below come from the stability bench of a
 sign-off run of the spec group (``signoff run signoff/mystic_rail.toml
 --only spec``), with ldo_ea extracted from its layout and the other blocks
-as schematics, after Cc2 was returned into yd and the gate clamp was added
-(section 1.4). The lowest phase is the least unwrapped phase wherever
-|T| > 1.
+as schematics, with Cc2 returned into yd, the gate clamp (section 1.4) and
+the clamp anti-windup of the failure notes, section 1.16. The lowest phase
+is the least unwrapped phase wherever |T| > 1.
 
 .. list-table::
    :header-rows: 1
@@ -169,24 +169,28 @@ as schematics, after Cc2 was returned into yd and the gate clamp was added
      - Margin 0 / 50u / 500u / 5m (deg)
      - Lowest phase 0 / 50u / 500u / 5m (deg)
    * - tt
-     - 107.4 / 60.5 / 54.8 / 68.9
-     - -155.9 / -166.5 / -166.5 / -162.8
+     - 98.1 / 58.1 / 54.1 / 68.8
+     - -154.0 / -166.3 / -166.6 / -163.0
    * - ss_cold
-     - 60.5 / 58.7 / 50.6 / 66.2
-     - -161.1 / -168.6 / -167.2 / -163.3
+     - 102.9 / 56.2 / 49.9 / 66.3
+     - -159.4 / -168.3 / -167.2 / -163.3
    * - ss_hot
-     - 104.3 / 59.7 / 52.4 / 70.7
-     - -155.7 / -163.4 / -162.5 / -152.1
+     - 112.7 / 57.3 / 51.8 / 70.5
+     - -153.3 / -163.1 / -162.5 / -152.1
    * - ff_hot
-     - 85.2 / 62.1 / 58.0 / 70.7
-     - -150.0 / -162.1 / -164.0 / -159.9
+     - 77.8 / 59.8 / 57.2 / 69.4
+     - -147.6 / -161.9 / -164.0 / -160.0
 
 The margin at 500 uA is the lowest at every corner and lies under the
-55 degree target of the plan at ss_cold and ss_hot, with 5.6 degrees to
-the 45 degree limit at ss_cold. The 5 mA margin rose from 47.4 to 66.2
+55 degree target of the plan at tt, ss_cold and ss_hot, with 4.9 degrees
+to the 45 degree limit at ss_cold. The 5 mA margin rose from 47.4 to 66.2
 degrees or more, because the inner loop through yd no longer has the ncb
-pole near its crossover. At no load the clamp lifts the margin above 85
-degrees at tt, ss_hot and ff_hot.
+pole near its crossover. At no load the margin is 77.8 degrees or more at
+every corner. At ss_cold it rose from 60.5 to 102.9 degrees, and the
+crossover from 107 to 160 kHz, when the gate pull-up MGU was cut from
+0.5 uA to about 60 nA. Scratch runs of the stability bench at ss_cold on
+the stage schematics give 60.7 degrees with MGU at its old size and 103.8
+degrees with the new one, the rest of the circuit being the same.
 
 1.4 Cc2 into yd and the gate clamp
 ----------------------------------

@@ -32,58 +32,61 @@ drawn ldo_ea.
    * - pass device
      - -65.7
      - -26.3
-     - -11.4
-     - -67.6
-     - -29.8
+     - -11.5
+     - -67.3
+     - -29.4
      - -13.5
    * - stage 2
-     - -74.9
-     - -33.6
-     - -21.4
-     - -75.5
-     - -33.0
-     - -22.1
+     - -81.7
+     - -39.9
+     - -28.9
+     - -90.0
+     - -41.4
+     - -29.5
    * - stage 1
-     - -59.4
-     - -33.9
-     - -17.3
-     - -56.8
-     - -31.7
-     - -20.0
+     - -60.2
+     - -30.8
+     - -15.9
+     - -57.3
+     - -29.3
+     - -18.4
    * - bias cell
-     - -68.8
-     - -31.7
-     - -19.7
-     - -65.9
-     - -31.2
-     - -18.8
+     - -69.0
+     - -32.5
+     - -24.0
+     - -65.5
+     - -33.7
+     - -23.4
    * - divider
      - -58.7
      - -19.5
      - -26.3
      - -56.3
      - -17.0
-     - -31.3
+     - -31.1
    * - all paths
-     - -71.4
+     - -71.5
      - -22.0
-     - -7.1
-     - -63.9
-     - -17.5
-     - -10.1
+     - -6.9
+     - -64.2
+     - -17.6
+     - -9.8
 
 At 1 MHz the divider path sets the figure at both corners. The tree gates
 follow vin through the level shifters, and their gate charge couples the
 ripple into vfb, so the 20 dB stretch row needs a quiet supply for the
-tree drivers. The 12 dB row holds with 5.5 dB to spare at ss_cold on this
+tree drivers. The 12 dB row holds with 5.6 dB to spare at ss_cold on this
 bench, and with 2.7 dB on the extracted core in the psrr bench.
 
 Cc2 returns into yd, the vss-referenced source of the pull-down's output
 cascode. When it returned into ncb, which follows vin through 1/gm of MPB,
 the stage 2 path turned into gain above 10 MHz (+3.1 dB at 20 MHz at tt)
 and the total read +4.9 dB (failure notes, section 1.15). Every path now
-stays below the ripple, and the total is -7.1 dB at tt and -10.1 dB at
-ss_cold near 20 MHz.
+stays below the ripple, and the total is -6.9 dB at tt and -9.8 dB at
+ss_cold near 20 MHz. The stage 2 path is about 7 dB lower than before the
+change of the failure notes, section 1.16, which cut the gate pull-up MGU,
+fed from vin, from 0.5 uA to about 60 nA. The other devices of that change
+carry no current at 5 mA.
 
 2 Output noise by source
 ========================

@@ -22,17 +22,19 @@ the specification.
      - codes 0, 16 and 31 at 1.1603, 1.2002 and 1.2402 V (divider bench, tt)
    * - load regulation, 0 to 5 mA, nominal die
      - 3 mV
-     - 0.19 mV at tt, 0.41 mV at ff_hot (trim bench, larger of the two
+     - 0.34 mV at tt, 0.65 mV at ff_hot (trim bench, larger of the two
        plateaus)
    * - load-dependent offset, 0 to 5 mA, mismatched die
      - none
-     - MISMATCH_FIGURE
+     - 19.0 mV worst after the search in the mismatch run, 9 of 16 dies
+       outside 10 mV; the model's dies carry 6.2 mV sigma of offset at no
+       load and 2.3 mV at 5 mA (model bench, tt)
    * - residual settling at the strobe
      - 0.5 mV
      - strobes 10 us after each trial code
    * - drift from 27 C and 3.3 V to the corner
      - 2 mV
-     - under 0.4 mV at every corner, nominal dies only
+     - under 0.7 mV at every corner, nominal dies only
    * - total without the load-dependent offset
      - 6.9 mV
      -

@@ -71,35 +71,35 @@ in `signoff/pending`.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | state |
 |---|---|---|---|---|---|---|
-| output error after trim, code held, 0 and 5 mA (mV) | 10 | 0.19 | 0.03 | 0.05 | 0.41 | met |
-| output error after trim, mismatch run of 16 dies (mV) | 10 | 19.5 worst, 2 of 16 outside | | | | pending |
-| output error before trim, code 16 (mV) | reported | 0.19 | 0.17 | 0.17 | 0.22 | reported |
-| phase margin, gate-lead probe, worst of 0 to 5 mA (deg) | 45 | 54.8 | 50.6 | 52.4 | 58.0 | met |
-| lowest loop phase where the loop gain exceeds 1 (deg, own row) | -180 | -166.5 | -168.6 | -163.4 | -164.0 | met |
-| PSRR at 10 kHz, 5 mA (dB) | 40 | 63.7 | 59.9 | 63.3 | 67.3 | met |
-| PSRR at 1 MHz, 5 mA (dB) | 12, stretch 20 | 17.9 | 14.7 | 17.8 | 21.4 | met, stretch missed |
-| worst PSRR from 1 to 100 MHz, 5 mA (dB, own row) | 0 | 2.9 | 5.1 | 4.6 | 1.4 | met |
+| output error after trim, code held, 0 and 5 mA (mV) | 10 | 0.34 | 0.14 | 0.24 | 0.65 | met |
+| output error after trim, mismatch run of 16 dies (mV) | 10 | 19.0 worst, 9 of 16 outside | | | | pending |
+| output error before trim, code 16 (mV) | reported | 0.34 | 0.32 | 0.32 | 0.34 | reported |
+| phase margin, gate-lead probe, worst of 0 to 5 mA (deg) | 45 | 54.1 | 49.9 | 51.8 | 57.2 | met |
+| lowest loop phase where the loop gain exceeds 1 (deg, own row) | -180 | -166.6 | -168.3 | -163.1 | -164.0 | met |
+| PSRR at 10 kHz, 5 mA (dB) | 40 | 63.9 | 60.2 | 63.9 | 67.5 | met |
+| PSRR at 1 MHz, 5 mA (dB) | 12, stretch 20 | 17.8 | 14.7 | 17.8 | 21.3 | met, stretch missed |
+| worst PSRR from 1 to 100 MHz, 5 mA (dB, own row) | 0 | 2.9 | 5.0 | 4.5 | 1.4 | met |
 | output noise, 10 Hz to 100 kHz, 5 mA (uV, .noise) | 60, stretch | 91.8 | 83.5 | 114.0 | 103.4 | stretch missed |
-| load step deviation, rise / fall (mV) | 300 | 76 / 42 | 65 / 46 | 88 / 60 | 86 / 41 | met |
-| load step, distance from final after 10 us (mV) | 12 | 0.09 | 0.10 | 0.10 | 0.04 | met |
-| start-up peak (V) and error at 50 us (mV) | 1.26, 12 | 1.200, 0.14 | 1.200, 3.26 | 1.200, 0.63 | 1.200, 0.00 | met |
-| start-up with vref first, late vddd, vin dropout (V, mV, own rows) | 1.26, 12 | 1.200, 0.15 | 1.200, 3.26 | 1.200, 0.63 | 1.200, 0.00 | met |
-| slow input ramp into 240 ohm, peak (V, own row) | 1.26 | 1.359 | 1.726 | 1.358 | 1.350 | pending |
-| slow input ramp, peak to peak over the 2.2 V dwell (mV, own row) | 12 | 0.00 | 0.00 | 0.00 | 0.00 | met |
-| recovery from a gate held at vss, error at 50 us (mV, own row) | 12 | 0.10 | 8.65 | 5.04 | 0.36 | met |
-| lowest output after release with vout at 1.35 V (V, own row) | 1.188 | 0.973 | 1.011 | 0.915 | 0.879 | pending |
-| quiescent current, no load (uA) | 80 | 33.1 | | | | met |
-| output at codes 0, 16 and 31 (V, divider bench) | +/-40 mV | 1.1603 / 1.2002 / 1.2402 | | | | met |
-| PSRR at 10 kHz, model against transistors (dB, model bench) | 3 | 0.05 | 0.18 | 0.28 | 0.01 | met |
+| load step deviation, rise / fall (mV) | 300 | 86 / 43 | 76 / 48 | 101 / 61 | 94 / 41 | met |
+| load step, distance from final after 10 us (mV) | 12 | 0.10 | 0.11 | 0.10 | 0.04 | met |
+| start-up peak (V) and error at 50 us (mV) | 1.26, 12 | 1.200, 0.13 | 1.200, 3.89 | 1.200, 0.39 | 1.201, 0.00 | met |
+| start-up with vref first, late vddd, vin dropout (V, mV, own rows) | 1.26, 12 | 1.200, 0.22 | 1.200, 3.89 | 1.200, 0.38 | 1.202, 0.00 | met |
+| slow input ramp into 240 ohm, peak (V, own row) | 1.26 | 1.200 | 1.200 | 1.200 | 1.201 | met |
+| slow input ramp, peak to peak over the 2.2 V dwell (mV, own row) | 12 | 0.00 | 0.04 | 0.00 | 0.00 | met |
+| recovery from a gate held at vss, error at 50 us (mV, own row) | 12 | 2.38 | 3.66 | 1.37 | 0.63 | met |
+| lowest output after release with vout at 1.35 V (V, own row) | 1.188 | 1.133 | 1.149 | 1.121 | 1.118 | pending |
+| quiescent current, no load (uA) | 80 | 32.4 | | | | met |
+| output at codes 0, 16 and 31 (V, divider bench) | +/-40 mV | 1.1604 / 1.2003 / 1.2403 | | | | met |
+| PSRR at 10 kHz, model against transistors (dB, model bench) | 3 | 0.14 | 0.25 | 0.44 | 0.16 | met |
 | model output at codes 0 and 31 (V, own rows) | 1.17, 1.23 | 1.160 / 1.240 | 1.161 / 1.240 | 1.161 / 1.240 | 1.160 / 1.241 | met |
-| model trim yield within 10 mV, 500 dies (%, model) | reported | 99.4 | 99.4 | 98.8 | 99.2 | reported |
+| model trim yield within 10 mV, 500 dies (%, model) | reported | 57.0 | 58.8 | 53.6 | 56.2 | reported |
 | trim logic bench failures: every code, beyond both ends, chattering compare | 0 | 0 | | | | met |
 | trim logic output bits X or Z after reset (Icarus) | 0 | 0 | | | | met |
 | trim logic worst setup / hold slack, slow and fast Liberty, 5 % derate, 1 MHz (ns) | 0 | 498.19 / 0.096 | | | | met |
 | trim logic violations after detailed routing | 0 | 0 | | | | met |
 
-The stretch rows gate nothing. The mismatch row, the slow-ramp peak and the
-release row are open, with their causes and attempts in
+The stretch rows gate nothing. The mismatch row and the release row are
+open, with their causes and attempts in
 doc/failure_notes.rst. The crossings of process, supply, temperature and
 passives outside the locked corners are recorded in doc/crossings.rst.
 
