@@ -586,4 +586,8 @@ circuit (8 of 10 outside, against 3 of 10 without it). A second set of 16
 dies (``--seed 7``) reads 6 of 16 outside on the previous circuit, with one
 die latched at vin at no load, and 8 of 16 (21.1 mV worst) on the new one.
 The earlier 2 of 16 was therefore a favourable set, and the load-dependent
-offset of section 1.11 fails about half the dies.
+offset of section 1.11 fails about half the dies. Operating points of
+three of the new dies at code 16 (scratch decks from their trim runs, ldo_ea
+extracted, loads from 0 to 5 mA) show the output moving by -19.4, +18.0 and
++11.5 mV from 0 to 5 mA, about half of it below 100 uA, as the 1/gm1 law of
+section 1.11 gives.
