@@ -33,7 +33,7 @@ tt_low_hot        tt           2.5 V  85 C         typical   1.2 V
 1.2 Run
 -------
 
-Every figure in this document comes from one run of the crossing
+The figures of sections 1.3 and 1.4 come from one run of the crossing
 configuration on the sources of commit 2a1310a::
 
     signoff run -j 4 -v signoff/crossings/mystic_rail.toml
@@ -287,12 +287,11 @@ margin everywhere, the largest undershoot being 92.9 mV at ff_high_hot_wcs.
 
 The figures above belong to the circuit of that commit. The gate clamp,
 the return of Cc2 into yd, the start-up hold of stage 1 and the anti-windup
-from the clamp (failure notes, section 1.16) were added after it, and the
-crossing run has not been repeated on them except for the stability and
-psrr benches at ss_high_cold_bcs. There the 5 mA operating point is still
+from the clamp (failure notes, section 1.16) were added after it. Before
+the whole run was repeated (section 1.6), the stability and psrr benches
+were run at ss_high_cold_bcs on the way. There the 5 mA operating point is
 not found, on the extracted ldo_ea, in four attempts, and a fifth run on
-the circuit with the start-up hold missed it too, while the loads of 0 to
-500 uA converge (margin 54.3 deg or more, lowest phase -168.5 deg).
+the circuit with the start-up hold missed it too (section 1.6).
 
 .. list-table::
    :header-rows: 1
@@ -318,3 +317,38 @@ nodes (n1, sense and nd, all fitted on the locked corners) must also lie
 far from the solution at this slow, cold and high-supply point. The load
 step bench, whose transient starts from the same node sets, regulates
 there.
+
+1.6 Run on the present circuit
+------------------------------
+
+The crossing configuration was run again, whole, on the sources of commit
+5002147, which hold the start-up hold of stage 1 and the anti-windup from
+the gate clamp (``make crossings CROSSINGS_JOBS=8``, 1 min 46 s of wall
+time, ldo_ea extracted). The table below gives the figures, with the margin
+and the lowest phase as the worst over the four loads.
+
+==========================  =========  =========  =========  =========  =========  =========
+Row                         ff_low     ff_low     ss_high    ss_low     ff_high    tt_low
+                            hot bcs    cold wcs   cold bcs   cold bcs   hot wcs    hot
+==========================  =========  =========  =========  =========  =========  =========
+phase margin (deg)          56.7       52.2       54.3       53.0       54.5       54.4
+lowest phase (deg)          -163.5     -168.9     -168.5     -168.4     -163.6     -163.1
+psrr_10k (dB)               69.8       59.8       none       66.0       63.0       67.1
+psrr_1m (dB)                21.4       14.3       none       18.7       17.7       19.4
+psrr_hf (dB)                1.8        4.3        none       3.2        3.2        3.2
+load step rise / fall (mV)  90 / 47    71 / 43    79 / 39    73 / 42    100 / 46   96 / 54
+startup peak (V)            1.2007     1.2003     1.2003     1.2003     1.2005     1.2005
+startup settle (mV)         0.003      3.709      0.011      0.011      0.750      0.091
+gate_recovery (mV)          0.286      7.509      0.526      0.218      39.16      0.413
+==========================  =========  =========  =========  =========  =========  =========
+
+At ss_high_cold_bcs the margin and lowest phase cover 0 to 500 uA, since the
+stability bench at 5 mA and the psrr bench still find no operating point
+there. psrr_hf now holds at every crossing that gave a figure, and
+gate_recovery misses only at ff_high_hot_wcs. There vout falls from 3.6 V
+through the wcs divider alone (about 26 us), crosses 1.2 V at 40.5 us and
+dips to 1.123 V at 46 us, the dip of the release row, so it still reads
+1.161 V at the strobe (scratch copy of the deck with the waveform written
+out). The output discharge that once shortened that fall was removed
+(failure notes, section 1.16). Both cases are in the pending list.
+
