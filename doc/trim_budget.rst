@@ -19,7 +19,7 @@ the specification.
      - Measured
    * - search resolution, half the largest step
      - 1.4 mV
-     - codes 0, 16 and 31 at 1.1603, 1.2002 and 1.2402 V (divider bench, tt)
+     - codes 0, 16 and 31 at 1.1604, 1.2003 and 1.2403 V (divider bench, tt)
    * - load regulation, 0 to 5 mA, nominal die
      - 3 mV
      - 0.34 mV at tt, 0.65 mV at ff_hot (trim bench, larger of the two
