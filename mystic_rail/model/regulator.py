@@ -191,8 +191,9 @@ def network(elements):
     """The regulator's nodal network from one load's elements {name: (g, c)}.
 
     A transconductance that lags, with c of the opposite sign to g, passes
-    through a node that the model does not hold (a tail, xd or sx). It is given that node's pole, tau = -c/g, in place of a
-    capacitance, because g + sC would grow without bound above the pole. An
+    through a node that the model does not hold (a tail, xd or sx). It is
+    given that node's pole, tau = -c/g, in place of a capacitance, because
+    g + sC would grow without bound above the pole. An
     entry whose lag exceeds 45 degrees at the fitting frequency is taken as a
     capacitive coupling.
     """
