@@ -113,11 +113,22 @@ build/ldo_ea.spice: layout/lvs_netlist.py $(EA_SOURCES)
 	python3 layout/lvs_netlist.py $@
 
 layout-rules: build/layout/ldo_ea.gds
-	$(LAYOUT_PYTHON) layout/rules.py build/layout/ldo_ea.gds
+	$(LAYOUT_PYTHON) layout/rules.py build/layout/ldo_ea.gds --not-drawn TopMetal2
 
 layout-picture: build/layout/ldo_ea.gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd gds=build/layout/ldo_ea.gds \
 	    -rd png=doc/ldo_ea_layout.png -r layout/picture.py
+
+# ---------------------------------------------------------------- second mismatch set
+# Another fixed set of 16 draws of the trim bench on the extracted core, run by
+# hand, never by CI; its count and worst figure are recorded in doc/trim_budget.rst.
+MISMATCH_SEED ?= 7
+
+.PHONY: mismatch-second
+
+mismatch-second: all
+	signoff sim -j 8 --out build/mismatch_seed$(MISMATCH_SEED) --seed $(MISMATCH_SEED) \
+	    signoff/mystic_rail.toml trim --corner tt --samples 16
 
 # ---------------------------------------------------------------- corner crossings
 # Run by hand, never by CI, which takes only signoff/*.toml.

@@ -9,11 +9,11 @@
 
 * The regulator is built from its blocks so that each block's vin is a net
 * of its own. Stage 1 and stage 2 are the schematics, not the drawn ldo_ea.
-xbias    vin_b  0 ibias vref vref_f sense pbias vcasn padapt clr ldo_bias
-xstage1  vin_s1 0 vfb vref_f n1 n1r ncg pbias padapt ibias sense vcasn clr ldo_stage1
+xbias    vin_b  0 ibias vref vref_f sense pbias vcasn clr ldo_bias
+xstage1  vin_s1 0 vfb vref_f n1 n1r ncg ibias sense vcasn clr ldo_stage1
 xstage2  vin_s2 0 n1 n1r gate ncb ibias sense vcasn pbias yd ldo_stage2
-xcc1     vout ncg cap_cmim w=31.6e-6 l=31.6e-6 m=1
-xcc2     vout yd cap_cmim w=41.6e-6 l=41.6e-6 m=1
+xcc1     vout ncg cap_cmim w=36.5e-6 l=36.5e-6 m=1
+xcc2     vout yd cap_cmim w=47.6e-6 l=47.6e-6 m=1
 xpass    vin_p  gate vout sense ldo_pass
 xdivider vout vfb vin_d 0 vddd trim4 trim3 trim2 trim1 trim0 ldo_divider
 cw_vout  vout 0 80f
@@ -36,7 +36,6 @@ bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 .nodeset v(gate)={1.142*vdd - 0.879 - 0.427*(iload/1m)**(1/3)}
 .nodeset v(ibias)={1.086 - 0.099*vdd}
 .nodeset v(sense)={0.726 - 0.084*vdd + 0.258*(iload/1m)**(1/3)}
-.nodeset v(n1)={1.107*vdd - 1.137 - 0.114*sqrt(iload/1m)}
 .nodeset v(xstage2.nd)=1.22
 .option itl1=3000
 .nodeset v(xdivider.latch4_p)={vdd} v(xdivider.latch4_n)=0

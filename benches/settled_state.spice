@@ -2,7 +2,7 @@
 * settled_state.spice    node sets of the regulator instance xdut
 * ------------------------------------------------------------------------------
 
-* Supplies, bias, gate, sense and n1 start from fits in vdd and iload to the
+* Supplies, bias, gate and sense start from fits in vdd and iload to the
 * transient operating points of the four corners, from which Newton's method
 * reaches the operating point directly. It needs more than the default 100
 * iterations at most corners and loads, so the limit is raised. vfb is left
@@ -12,7 +12,6 @@
 .nodeset v(xdut.gate)={1.142*vdd - 0.879 - 0.427*(iload/1m)**(1/3)}
 .nodeset v(ibias)={1.086 - 0.099*vdd}
 .nodeset v(xdut.sense)={0.726 - 0.084*vdd + 0.258*(iload/1m)**(1/3)}
-.nodeset v(xdut.xea.n1)={1.107*vdd - 1.137 - 0.114*sqrt(iload/1m)}
 .option itl1=3000
 * The gate of the pull-down mirror in stage 2 is set too, because Newton's
 * method from the other node sets alone wandered for thousands of iterations

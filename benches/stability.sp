@@ -4,8 +4,8 @@
 .param iload=0
 
 * device under test, with the gate lead and the vfb lead opened for the probes
-xbias vin 0 ibias vref vref_f sense pbias vcasn padapt clr ldo_bias
-xea vin 0 vfb vref_f vout gate_ea ibias sense pbias padapt vcasn clr ldo_ea
+xbias vin 0 ibias vref vref_f sense pbias vcasn clr ldo_bias
+xea vin 0 vfb vref_f vout gate_ea ibias sense pbias vcasn clr ldo_ea
 xpass vin gate vout sense ldo_pass
 xdivider vout vfb_div vin 0 vddd trim4 trim3 trim2 trim1 trim0 ldo_divider
 cw_vout vout 0 80f
@@ -24,7 +24,7 @@ iprobe_fb 0 vfb dc 0 ac 0
 bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 
 * settled state
-* Supplies, bias, gate, sense and n1 start from fits in vdd and iload to the
+* Supplies, bias, gate and sense start from fits in vdd and iload to the
 * transient operating points of the four corners, from which Newton's method
 * reaches the operating point directly. It needs more than the default 100
 * iterations at most corners and loads, so the limit is raised. vfb is left
@@ -34,7 +34,6 @@ bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 .nodeset v(gate)={1.142*vdd - 0.879 - 0.427*(iload/1m)**(1/3)}
 .nodeset v(ibias)={1.086 - 0.099*vdd}
 .nodeset v(sense)={0.726 - 0.084*vdd + 0.258*(iload/1m)**(1/3)}
-.nodeset v(xea.n1)={1.107*vdd - 1.137 - 0.114*sqrt(iload/1m)}
 .option itl1=3000
 * The gate of the pull-down mirror in stage 2 is set too, because Newton's
 * method from the other node sets alone wandered for thousands of iterations

@@ -16,7 +16,6 @@ C {devices/opin.sym} 4240 160 0 0 {name=p5 lab=vref_f}
 C {devices/iopin.sym} 1500 -60 0 0 {name=p6 lab=sense}
 C {devices/opin.sym} 520 150 0 0 {name=p7 lab=pbias}
 C {devices/opin.sym} 1000 160 0 0 {name=p8 lab=vcasn}
-C {devices/opin.sym} 2000 0 0 0 {name=p9 lab=padapt}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 320 0 1 {name=MB0
 l=4u
 w=4u
@@ -118,57 +117,53 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 T {sense diode, 10 uA at 5 mA.
-unit for the adaptive NMOS} 1410 295 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 320 0 0 {name=MA1
-l=1u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-T {copies the sense
-current to padapt} 1890 295 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 0 0 1 {name=MA2
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-T {padapt diode.
-unit for the adaptive PMOS} 1710 -25 0 1 0.15 0.15 {}
+unit for the adaptive NMOS devices} 1410 295 0 1 0.15 0.15 {}
 N 1500 350 1500 460 {lab=vss}
 N 1500 320 1470 320 {lab=vss}
 N 1470 320 1470 460 {lab=vss}
-N 1800 350 1800 460 {lab=vss}
-N 1800 320 1830 320 {lab=vss}
-N 1830 320 1830 460 {lab=vss}
-N 1800 -30 1800 -120 {lab=vin}
-N 1800 0 1770 0 {lab=vin}
-N 1770 0 1770 -120 {lab=vin}
 N 1500 -60 1500 260 {lab=sense}
 N 1500 260 1500 290 {lab=sense}
 N 1540 320 1580 320 {lab=sense}
 N 1580 320 1650 320 {lab=sense}
 N 1650 320 1760 320 {lab=sense}
+N 1760 320 1760 350 {lab=sense}
 N 1580 320 1580 260 {lab=sense}
 N 1580 260 1500 260 {lab=sense}
 C {devices/capa.sym} 1650 380 0 0 {name=C_wire_sense
 m=1
 value=50f}
 N 1650 350 1650 320 {lab=sense}
+C {sg13g2_pr/cap_cmim.sym} 1760 380 0 0 {name=CSN
+model=cap_cmim
+w=25.8e-6
+l=25.8e-6
+m=1
+spiceprefix=X}
+N 1760 410 1760 460 {lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 100 0 1 {name=MSK
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {about 0.1 uA from pbias keeps the sense diode
+biased while MP is off, so the adaptive tails
+are ready when a held gate is released} 1710 40 0 1 0.15 0.15 {}
+C {devices/lab_pin.sym} 1840 100 0 1 {name=l6 lab=pbias}
+C {devices/lab_pin.sym} 1800 70 0 0 {name=l7 lab=vin}
+C {devices/lab_pin.sym} 1800 100 0 0 {name=l8 lab=vin}
+N 1800 130 1800 320 {lab=sense}
+N 1760 320 1800 320 {lab=sense}
+T {1 pF keeps the loop signal on the gate out of
+the adaptive tails: at no load the sense diode
+carries nA, and without it the sense path closes
+a fast local loop that took the vfb margin to 26 deg} 1800 360 0 0 0.15 0.15 {}
 N 1650 410 1650 460 {lab=vss}
 T {wire estimate: sense line
 from the pass device,
 about 300 um} 1670 415 0 0 0.15 0.15 {}
-N 1800 30 1800 60 {lab=padapt}
-N 1800 60 1800 290 {lab=padapt}
-N 1840 0 1880 0 {lab=padapt}
-N 1880 0 2000 0 {lab=padapt}
-N 1880 0 1880 60 {lab=padapt}
-N 1880 60 1800 60 {lab=padapt}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2420 0 0 1 {name=MD1
 l=2u
 w=2u

@@ -42,15 +42,17 @@ N 0 0 160 0 {lab=gate}
 N 0 0 0 100 {lab=gate}
 C {sg13g2_pr/sg13_hv_pmos.sym} -180 200 0 1 {name=MSC
 l=0.45u
-w=10u
-ng=1
+w=40u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 T {gate on vout cuts the sense current
 when vout nears vin, so a pass gate
-held low cannot latch the adaptive bias} -290 175 0 1 0.15 0.15 {}
+held low cannot latch the adaptive bias.
+40 um lowers its Vsg so that MS keeps
+its Vds at 2.5 V and 5 mA} -290 175 0 1 0.15 0.15 {}
 N -200 30 -200 170 {lab=sx}
 C {devices/lab_wire.sym} -200 100 0 0 {name=l1 lab=sx}
 N -200 200 -230 200 {lab=vin}

@@ -6,8 +6,11 @@ S {}
 E {}
 T {----------------------------------------------------------------
 ldo_stage1.sch    folded-cascode first stage, PMOS input
-----------------------------------------------------------------} -400 -300 0 0 0.2 0.2 {}
-T {MOS junction areas are left to the kit's model, which computes them from w and ng.} -400 -220 0 0 0.15 0.15 {}
+----------------------------------------------------------------} -700 -300 0 0 0.2 0.2 {}
+T {MOS junction areas are left to the kit's model, which computes them from w and ng.} -700 -220 0 0 0.15 0.15 {}
+T {Tail, folds and mirror all follow one summed bias (psum, nsum), and the pair, sinks and
+mirror share one inversion coefficient, so gm of each against gm1 stays put from no load
+to 5 mA and the offset that the trim code cancels does not move with the load.} -700 -190 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -80 -120 0 1 {name=p1 lab=vin}
 C {devices/iopin.sym} -80 560 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} -80 140 0 0 {name=p3 lab=vfb}
@@ -15,35 +18,114 @@ C {devices/ipin.sym} 660 140 0 1 {name=p4 lab=vref_f}
 C {devices/opin.sym} 1840 90 0 0 {name=p5 lab=n1}
 C {devices/opin.sym} 1840 150 0 0 {name=p6 lab=n1r}
 C {devices/iopin.sym} 1840 310 0 0 {name=p7 lab=ncg}
-C {devices/ipin.sym} -80 0 0 0 {name=p8 lab=pbias}
-C {devices/ipin.sym} 660 0 0 1 {name=p9 lab=padapt}
-C {devices/ipin.sym} 1190 500 0 0 {name=p10 lab=nbias}
-C {devices/ipin.sym} 700 450 0 1 {name=p11 lab=nadapt}
-C {devices/ipin.sym} 1190 280 0 0 {name=p12 lab=vcasn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT1
-l=4u
+C {devices/ipin.sym} -600 450 0 0 {name=p8 lab=nbias}
+C {devices/ipin.sym} -200 450 0 1 {name=p9 lab=nadapt}
+C {devices/ipin.sym} 1190 280 0 0 {name=p10 lab=vcasn}
+C {devices/ipin.sym} 2000 200 0 0 {name=p11 lab=clr}
+N -80 -120 1800 -120 {lab=vin}
+N -80 560 1800 560 {lab=vss}
+
+T {summed bias} -700 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 450 0 0 {name=MSF
+l=12u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {fixed share, 1/12 of ibias:
+0.17 uA tail, gm1 near 3.5 uS
+at no load} -470 480 0 0 0.15 0.15 {}
+N -600 450 -520 450 {lab=nbias}
+C {devices/lab_pin.sym} -480 420 0 1 {name=l10 lab=psum}
+C {devices/lab_pin.sym} -480 480 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} -480 450 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 450 0 1 {name=MSS
+l=1u
 w=0.75u
 ng=1
 m=1
-model=sg13_hv_pmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
-T {0.15 uA at no load: gm1 near 2 uS
-puts the lower zero near 100 kHz with Cc1} 110 -25 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 580 0 0 1 {name=MT1A
-l=1u
-w=2u
+T {sensed share, 0.375 of the sense
+diode: 3.75 uA at 5 mA, gm1 up
+tenfold with load} -420 520 0 1 0.15 0.15 {}
+N -200 450 -280 450 {lab=nadapt}
+C {devices/lab_pin.sym} -320 420 0 0 {name=l13 lab=psum}
+C {devices/lab_pin.sym} -320 480 0 0 {name=l14 lab=vss}
+C {devices/lab_pin.sym} -320 450 0 0 {name=l15 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 250 0 0 {name=MPS
+l=4u
+w=8u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {half the sense current, 5 uA at 5 mA,
-so gm1 rises tenfold with load} 470 -25 0 1 0.15 0.15 {}
+T {summed bias diode,
+as MT1} -620 180 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -480 220 0 1 {name=l16 lab=vin}
+C {devices/lab_pin.sym} -480 250 0 1 {name=l17 lab=vin}
+N -480 280 -480 330 {lab=psum}
+N -520 250 -560 250 {lab=psum}
+N -560 250 -560 330 {lab=psum}
+N -560 330 -480 330 {lab=psum}
+C {devices/lab_pin.sym} -480 330 0 1 {name=l18 lab=psum}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 250 0 1 {name=MPF
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {half the summed bias
+into the fold diode} -290 180 0 1 0.15 0.15 {}
+C {devices/lab_pin.sym} -280 250 0 1 {name=l19 lab=psum}
+C {devices/lab_pin.sym} -320 220 0 0 {name=l20 lab=vin}
+C {devices/lab_pin.sym} -320 250 0 0 {name=l21 lab=vin}
+C {devices/lab_pin.sym} -320 280 0 0 {name=l22 lab=nsum}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 450 0 1 {name=MNS
+l=6u
+w=40u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {a quarter of MKA at its current
+density, so each sink takes twice
+the tail} -80 520 0 1 0.15 0.15 {}
+C {devices/lab_pin.sym} -120 420 0 0 {name=l23 lab=nsum}
+C {devices/lab_pin.sym} -80 450 0 1 {name=l24 lab=nsum}
+C {devices/lab_pin.sym} -120 480 0 0 {name=l25 lab=vss}
+C {devices/lab_pin.sym} -120 450 0 0 {name=l26 lab=vss}
+
+T {tail and input pair} -80 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 270 0 0 0 {name=MT1
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {equal to MPS: the tail is the summed bias} 380 -25 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 250 0 0 0 {name=l27 lab=psum}
+C {devices/lab_pin.sym} 290 -30 0 1 {name=l41 lab=vin}
+C {devices/lab_pin.sym} 290 0 0 1 {name=l28 lab=vin}
+N 290 30 290 70 {lab=tail}
+N 20 70 290 70 {lab=tail}
+N 290 70 560 70 {lab=tail}
+N 20 70 20 110 {lab=tail}
+N 560 70 560 110 {lab=tail}
+C {devices/lab_wire.sym} 150 70 0 0 {name=l1 lab=tail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 140 0 0 {name=MIB
 l=2u
-w=10u
-ng=1
+w=40u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -51,113 +133,52 @@ spiceprefix=X
 T {vfb on the mirror side} 110 115 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 140 0 1 {name=MIA
 l=2u
-w=10u
-ng=1
+w=40u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {20 um2: 3 sigma offset near 3 mV,
-gate load keeps the vfb pole above 20 MHz} 470 115 0 1 0.15 0.15 {}
-N -80 0 -20 0 {lab=pbias}
-N 660 0 600 0 {lab=padapt}
+T {80 um2 in four common-centroid fingers:
+0.71 mV sigma for the pair. W/L 20 sets the
+inversion coefficient the folds follow. The
+well is tied to the tail: on vin its gate to
+body capacitance coupled ripple into vfb} 470 115 0 1 0.15 0.15 {}
 N -80 140 -20 140 {lab=vfb}
 N 660 140 600 140 {lab=vref_f}
-N 20 -30 20 -120 {lab=vin}
-N 20 0 50 0 {lab=vin}
-N 50 0 50 -120 {lab=vin}
-N 560 -30 560 -120 {lab=vin}
-N 560 0 530 0 {lab=vin}
-N 530 0 530 -120 {lab=vin}
-N 20 30 20 70 {lab=tail}
-N 20 70 20 110 {lab=tail}
-N 560 30 560 70 {lab=tail}
-N 560 70 560 110 {lab=tail}
-N 20 70 560 70 {lab=tail}
-C {devices/lab_wire.sym} 300 70 0 0 {name=l1 lab=tail}
-N 20 140 50 140 {lab=vin}
-N 50 140 50 0 {lab=vin}
-N 560 140 530 140 {lab=vin}
-N 530 140 530 0 {lab=vin}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 450 0 1 {name=MKBA
-l=8u
-w=16u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-T {as MKAA} 510 425 0 1 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 140 0 1 {name=l29 lab=tail}
+C {devices/lab_pin.sym} 560 140 0 0 {name=l30 lab=tail}
+
+T {folding sinks} 950 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 450 0 1 {name=MKB
-l=16u
-w=16u
-ng=1
+l=6u
+w=160u
+ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 T {as MKA} 950 425 0 1 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1320 450 0 0 {name=MKA
-l=16u
-w=16u
-ng=1
+l=6u
+w=160u
+ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {2 uA keeps the Cc1 buffer pole above
-4 MHz at no load. 256 um2 because its
-offset over gm1 moves with load,
-which trim cannot follow} 1430 425 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1720 450 0 0 {name=MKAA
-l=8u
-w=16u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-T {one sense current, twice
-the adaptive tail share.
-128 um2 for the reason of MKA} 1830 425 0 0 0.15 0.15 {}
-N 640 450 700 450 {lab=nadapt}
-C {devices/lab_pin.sym} 1660 450 0 0 {name=l2 lab=nadapt}
-N 1660 450 1700 450 {lab=nadapt}
-N 1080 450 1190 450 {lab=nbias}
-N 1190 450 1300 450 {lab=nbias}
-N 1190 450 1190 500 {lab=nbias}
-N 600 480 600 560 {lab=vss}
-N 600 450 570 450 {lab=vss}
-N 570 450 570 560 {lab=vss}
-N 1040 480 1040 560 {lab=vss}
-N 1040 450 1010 450 {lab=vss}
-N 1010 450 1010 560 {lab=vss}
-N 1340 480 1340 560 {lab=vss}
-N 1340 450 1370 450 {lab=vss}
-N 1370 450 1370 560 {lab=vss}
-N 1740 480 1740 560 {lab=vss}
-N 1740 450 1770 450 {lab=vss}
-N 1770 450 1770 560 {lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1060 0 0 1 {name=MLB
-l=4u
-w=16u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-T {mirror diode} 950 -25 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 0 0 0 {name=MLA
-l=4u
-w=16u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-T {long L for output resistance. W/L 4
-keeps Vsg near 1 V at 8 uA, so stage 2
-keeps its tail headroom at 2.5 V} 1430 -25 0 0 0.15 0.15 {}
+T {twice the tail at the pair's inversion
+coefficient (W/L 27 = 4 x 20 / 3 for the
+NMOS specific current), so gm/gm1 = 4 at
+every load. 960 um2 for 1.2 mV at vfb} 1430 425 0 0 0.15 0.15 {}
+N 1080 450 1300 450 {lab=nsum}
+C {devices/lab_wire.sym} 1190 450 0 0 {name=l2 lab=nsum}
+C {devices/lab_pin.sym} 1040 480 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 1040 450 0 0 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 1340 480 0 1 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 1340 450 0 1 {name=l34 lab=vss}
+
+T {cascodes} 950 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 230 0 1 {name=MCB
 l=1u
 w=16u
@@ -175,23 +196,49 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {output side, ncg takes Cc1.
-16 um keeps ncg near 0.4 V at 8 uA} 1430 205 0 0 0.15 0.15 {}
-N 1040 -30 1040 -120 {lab=vin}
-N 1040 0 1010 0 {lab=vin}
-N 1010 0 1010 -120 {lab=vin}
-N 1340 -30 1340 -120 {lab=vin}
-N 1340 0 1370 0 {lab=vin}
-N 1370 0 1370 -120 {lab=vin}
+T {output side, ncg takes Cc1. Weak
+inversion keeps gm/Cc1 near 1.3 MHz
+at no load} 1430 205 0 0 0.15 0.15 {}
+N 1080 230 1190 230 {lab=vcasn}
+N 1190 230 1300 230 {lab=vcasn}
+N 1190 230 1190 280 {lab=vcasn}
+C {devices/lab_pin.sym} 1040 230 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 1340 230 0 1 {name=l36 lab=vss}
+
+T {mirror load} 950 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 0 0 1 {name=MLB
+l=1.2u
+w=72u
+ng=6
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {mirror diode} 950 -25 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 0 0 0 {name=MLA
+l=1.2u
+w=72u
+ng=6
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {three times the pair current at its
+inversion coefficient (W/L 60), so
+gm/gm1 = 3 at every load. Short, so
+its gate and drain load on n1 and n1r
+stays small: 2.1 mV at vfb} 1430 -25 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1040 -30 0 0 {name=l37 lab=vin}
+C {devices/lab_pin.sym} 1040 0 0 0 {name=l38 lab=vin}
+C {devices/lab_pin.sym} 1340 -30 0 1 {name=l39 lab=vin}
+C {devices/lab_pin.sym} 1340 0 0 1 {name=l40 lab=vin}
 N 1080 0 1120 0 {lab=n1r}
 N 1120 0 1300 0 {lab=n1r}
 N 1120 0 1120 60 {lab=n1r}
 N 1120 60 1040 60 {lab=n1r}
-N 1080 230 1190 230 {lab=vcasn}
-N 1190 230 1300 230 {lab=vcasn}
-N 1190 230 1190 280 {lab=vcasn}
-C {devices/lab_pin.sym} 1040 230 0 0 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 1340 230 0 1 {name=l4 lab=vss}
+N 1040 30 1040 60 {lab=n1r}
+N 1040 60 1040 150 {lab=n1r}
+N 1040 150 1040 200 {lab=n1r}
 C {sg13g2_pr/cap_cmim.sym} 1220 120 0 0 {name=C1
 model=cap_cmim
 w=73e-6
@@ -201,49 +248,27 @@ spiceprefix=X}
 T {8 pF holds the upper zero under the no-load
 crossover. Returned to n1r, not vin, so the
 load shift of n1 needs no charge} 1060 165 0 0 0.15 0.15 {}
-N 1040 30 1040 60 {lab=n1r}
-N 1040 60 1040 150 {lab=n1r}
-N 1040 150 1040 200 {lab=n1r}
 N 1220 150 1040 150 {lab=n1r}
 N 1220 150 1840 150 {lab=n1r}
 C {devices/lab_wire.sym} 1130 150 0 0 {name=l5 lab=n1r}
-N 1040 260 1040 340 {lab=ncgr}
-N 1040 340 1040 420 {lab=ncgr}
-N 600 420 600 340 {lab=ncgr}
-N 20 170 20 340 {lab=ncgr}
-N 20 340 600 340 {lab=ncgr}
-N 600 340 1040 340 {lab=ncgr}
-C {devices/lab_wire.sym} 300 340 0 0 {name=l6 lab=ncgr}
 N 1340 30 1340 90 {lab=n1}
 N 1340 90 1340 200 {lab=n1}
 N 1220 90 1340 90 {lab=n1}
 N 1340 90 1840 90 {lab=n1}
+
+T {folding nodes} 300 380 0 0 0.2 0.2 {}
+N 1040 260 1040 340 {lab=ncgr}
+N 1040 340 1040 420 {lab=ncgr}
+N 20 170 20 340 {lab=ncgr}
+N 20 340 1040 340 {lab=ncgr}
+C {devices/lab_wire.sym} 300 340 0 0 {name=l6 lab=ncgr}
 N 1340 260 1340 310 {lab=ncg}
 N 1340 310 1340 420 {lab=ncg}
-N 1740 420 1740 310 {lab=ncg}
 N 560 170 560 310 {lab=ncg}
 N 560 310 1340 310 {lab=ncg}
-N 1340 310 1740 310 {lab=ncg}
-N 1740 310 1840 310 {lab=ncg}
-N -80 -120 20 -120 {lab=vin}
-N 20 -120 50 -120 {lab=vin}
-N 50 -120 530 -120 {lab=vin}
-N 530 -120 560 -120 {lab=vin}
-N 560 -120 1010 -120 {lab=vin}
-N 1010 -120 1040 -120 {lab=vin}
-N 1040 -120 1340 -120 {lab=vin}
-N 1340 -120 1370 -120 {lab=vin}
-N 1370 -120 1800 -120 {lab=vin}
-N -80 560 570 560 {lab=vss}
-N 570 560 600 560 {lab=vss}
-N 600 560 1010 560 {lab=vss}
-N 1010 560 1040 560 {lab=vss}
-N 1040 560 1340 560 {lab=vss}
-N 1340 560 1370 560 {lab=vss}
-N 1370 560 1740 560 {lab=vss}
-N 1740 560 1770 560 {lab=vss}
-N 1770 560 1800 560 {lab=vss}
-C {devices/ipin.sym} 2000 200 0 0 {name=p13 lab=clr}
+N 1340 310 1840 310 {lab=ncg}
+
+T {start-up hold} 2000 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 200 0 0 {name=MSH
 l=1u
 w=1u
@@ -262,3 +287,22 @@ N 2120 230 2120 310 {lab=n1r}
 C {devices/lab_pin.sym} 2120 310 0 0 {name=l102 lab=n1r}
 N 2120 200 2150 200 {lab=vss}
 C {devices/lab_pin.sym} 2150 200 0 0 {name=l103 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 420 0 0 {name=MNK
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {ties nsum to the ibias diode while clr is high.
+The sink gates hold about 4 pF, which the fold
+diode alone charges in tens of us at no load, and
+a dead stage 1 lets the clamp's anti-windup pull
+n1 down and the output follow vin} 2140 435 0 0 0.15 0.15 {}
+N 2000 420 2080 420 {lab=clr}
+C {devices/lab_pin.sym} 2000 420 0 0 {name=l104 lab=clr}
+C {devices/lab_pin.sym} 2120 390 0 0 {name=l105 lab=nsum}
+C {devices/lab_pin.sym} 2120 450 0 0 {name=l106 lab=nbias}
+N 2120 420 2150 420 {lab=vss}
+C {devices/lab_pin.sym} 2150 420 0 0 {name=l107 lab=vss}

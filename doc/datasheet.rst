@@ -22,7 +22,11 @@ wide-swing cascode mirror, down. Cc1 returns from vout into the common-gate
 source of stage 1 and Cc2 into the source of the pull-down's output cascode, so
 both act as current buffers. A sense device beside MP adds a copy of the load
 current to the tails of both stages, so bandwidth follows the load while the
-current at no load stays fixed. A clamp holds the pass gate no higher than
+current at no load stays fixed. In stage 1 the tail, the folding sinks and
+the mirror all follow one summed bias, and the input pair, sinks and mirror
+share one inversion coefficient, so the offset that the trim code cancels
+does not move with the load. The input pair sits in a well of its own, tied
+to its tail. A clamp holds the pass gate no higher than
 where MP carries 1.5 to 2 uA, so the loop never has to cross the dead zone
 of MP after an overload. The clamp's current beyond a 0.3 uA dead zone is
 mirrored back into the output of stage 1, which is therefore held at the
@@ -459,10 +463,17 @@ OpenROAD flow at the slow and fast Liberty corners with a 5 % derate at
 8 Layout
 ========
 
-ldo_ea measures 128.4 by 157.8 um. It is drawn by a KLayout script from the
-kit's PCells, with a common-centroid input pair, interdigitated mirrors,
-Cc1, Cc2 and C1 as cap_cmim over the block, and substrate ties within
-20 um of every N+ area. Its DRC is clean and LVS matches.
+ldo_ea measures 293.7 by 162.7 um. It is drawn by a KLayout script from the
+kit's PCells, with the input pair, the folding sinks and the stage 2 fixed
+pair in common-centroid arrays across two rows, interdigitated mirrors, end
+dummies on every matched row, and substrate ties within 20 um of every N+
+area. Cc1, Cc2 and C1 are cap_cmim stacked left of the trunk bus, so no
+plate lies over a transistor, and every pin sits on the top edge of the
+block except vout, which is pinned on TopMetal1 at the left edge of Cc1. Its
+DRC is clean and LVS matches. The project's matching check
+(layout/matching.py) reads the drawn GDS and finds the centroids of every
+matched group within 0.05 um, one orientation balance, and equal metal and
+MIM coverage (signoff run signoff/ldo_ea.toml, matching rows).
 
 .. figure:: ldo_ea_layout.png
 

@@ -591,3 +591,127 @@ three of the new dies at code 16 (scratch decks from their trim runs, ldo_ea
 extracted, loads from 0 to 5 mA) show the output moving by -19.4, +18.0 and
 +11.5 mV from 0 to 5 mA, about half of it below 100 uA, as the 1/gm1 law of
 section 1.11 gives.
+
+1.17 Sense node without its gate load
+-------------------------------------
+
+The load-independent first stage of the offset budget, section 1.2, takes
+its sensed share through one small device, MSS, instead of the two 128 um2
+sinks that the previous stage hung on the sense diode. On the stage
+schematics (``signoff sim signoff/mystic_rail.toml stability --schematic``
+at every corner) the margin with the loop broken at vfb fell to 26 to 32
+degrees at no load, the gate-lead margin at 500 uA to 43 degrees, and at
+ff_hot, 5 mA, the loop gain showed a notch near 20 MHz that dipped below
+0 dB with the phase near -150 degrees. Changes to the stage's fold ratio,
+pair size, tail current and C1 moved none of these, but 1.5 pF from the
+sense node to vss removed the notch and raised the vfb margin to 40 to 59
+degrees. MS carries the loop signal on the gate, and without the old gate
+load the path from the gate through MS, the sense diode and the adaptive
+tails closed a fast local loop. The sense node now holds CSN, a 1 pF MIM in
+ldo_bias, and Cc1 was raised from 1.5 to 2.0 pF, which took the vfb margin
+to 50 degrees or more at every corner and load on the schematics.
+
+1.18 First stage unbiased during start-up
+-----------------------------------------
+
+With the summed bias, the start-up bench at ss_cold (stage schematics) read
+a 3.30 V peak and 1041 mV at 50 us: vout followed vin. The fold diode MNS
+charges about 4 pF of sink gates with half the summed bias, 85 nA at no
+load, so nsum was still at 0.16 V when the clear ended at vin = 2.1 V, and
+the wide mirror sits only about 0.3 V below vin, where the hold switch MSH
+(an NMOS with its gate at vin) no longer conducts. With stage 1 dead, the
+clamp's anti-windup pulled n1 below n1r and stage 2 pulled the gate down.
+MNK now ties nsum to the ibias diode while clr is high, so the sinks are
+biased when the clear ends. The start-up rows read 1.2001 V and 0.2 to
+4.2 mV at 50 us on the schematics.
+
+1.19 Slow recovery through the sense filter
+-------------------------------------------
+
+After CSN was added, gate_recovery read 21.6 mV at tt and 11.8 mV at ss_hot
+on the schematics. While the gate is held at vss, MSC cuts the sense current
+and the sense node falls to 0.23 V. MS returns only a few nA at no load, so
+CSN took 20 to 30 us to recharge, and the adaptive tails of both stages came
+back with it. MSK, a PMOS from pbias, now keeps about 0.1 uA in the sense
+diode at all times. gate_recovery reads 0.04 mV at tt, and release_lowest,
+which had stayed pending under the previous stage, reads 1.192 to 1.197 V
+at every corner on the schematics. A keep-alive of half that current left
+release_lowest at 1.183 V. The gate-lead margin at no load falls as the
+keep-alive grows, because stage 2 carries seven times the sense current:
+64 degrees with 60 nA and 55 degrees with 0.1 uA at ff_hot.
+
+1.20 Supply ripple through the body of the input pair
+-----------------------------------------------------
+
+The psrr_paths bench at ss_cold, 5 mA, on the stage schematics gave the
+stage 1 path as -50.7 dB at 10 kHz and -19.4 dB at 1 MHz, 7 and 10 dB worse
+than the previous stage, and the psrr row read 12.4 dB at 1 MHz against the
+12 dB limit. The 40/2 um pair has four times the gate area of the previous
+one, and its well on vin coupled the ripple into vfb, which the divider
+holds through about 60 kohm, through the gate-to-body capacitance. The pair
+now sits in a well of its own tied to the tail. The stage 1 path reads
+-82.7 dB at 10 kHz and -41.3 dB at 1 MHz, and the psrr row 17.5 dB at
+ss_cold on the schematics. The divider path sets the figure again.
+
+1.21 Saturation margin of the pull-down mirror
+----------------------------------------------
+
+The headroom bench prints the lowest Vds less the model's Vdsat over the
+tails, cascodes, pairs, mirrors, MS, MSC and the pull-down mirror, and the
+project's own row asks for 50 mV at no load and 5 mA at every corner. On
+the stage schematics it is missed in three places: the pull-down mirror
+MNBI/MNBO at 5 mA (-153 mV at ss_cold, -312 mV at ff_hot), the cascode MNCI
+at no load at ff_hot (-58 mV), and MS and the fixed stage 2 tail MT2 at
+ss_cold, 5 mA (+14 and +37 mV). The first stage meets it with 280 mV or
+more. Widening MSC from 10 to 40 um took MS from -54 to +14 mV at ss_cold.
+
+The table below gives the attempts on the pull-down mirror, with the worst
+margin of MNBI at 5 mA and of MNCI at no load over the four corners, on the
+stage schematics (headroom bench, scratch runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - MNBI, 5 mA (mV)
+     - MNCI, no load (mV)
+   * - present
+     - vcasn from MB4 1/8 um, MNBI/MNBO 20/1 um, MNCI/MNCO 20/0.5 um
+     - -312 (ff_hot)
+     - -58 (ff_hot)
+   * - 1
+     - MB4 0.5/8 um, so vcasn rises about 0.2 V
+     - -16 (ff_hot)
+     - -217 (ff_hot)
+   * - 2
+     - MB4 0.7/8 um, the four pull-down devices twice as wide
+     - +69 (ff_hot)
+     - -171 (ff_hot)
+   * - 3
+     - MB4 1/8 um, the four pull-down devices twice as wide
+     - -47 (ff_hot)
+     - -109 (ff_hot)
+
+No fixed vcasn can serve both loads. The bottom device needs vcasn less
+Vgs of MNCI above its own Vdsat plus 50 mV, and the cascode needs Vgs of
+MNBI less that difference above its Vdsat plus 50 mV, so vcasn less Vgs of
+MNCI must lie between about 0.15 and 0.45 V at no load and between 0.39 and
+0.67 V at 5 mA, while Vgs of MNCI itself moves by 0.35 V over the load. The
+cascode bias of the pull-down mirror has to follow its current, for example
+a diode at MNCI's current density fed from a copy of the ncb current and
+lifted by a fixed 0.4 V. That change was not built, so the attempts were
+not kept and the row stays pending with its best figure, -171 mV (attempt
+2).
+
+1.22 Planted layout slip too slow to extract
+--------------------------------------------
+
+The planted layout fault that sent every Metal2 drop to the first track of
+its net anywhere in the block was caught by LVS on the earlier block. On the
+redrawn block, whose channels and rails are longer, the shorts it makes kept
+Magic's extraction running for more than 10 minutes of one core, which the
+30-minute aim of CI cannot carry. It was replaced by a slip of the same
+routing step that LVS catches in seconds: the trunk bus lands only the
+first Metal3 track of each net on its trunk, so the net's tracks in other
+channels float.

@@ -27,37 +27,35 @@ gates), ncg (gm of the common-gate device over Cc1) and da.
 
 The first cut had all three low poles under a sharp pair of zeros, so the
 phase fell to -217 degrees while |T| was still 40 dB (design review of the
-first cut, R11). The loop is now placed in the order
+first cut, R11). With the load-independent first stage (offset budget,
+section 1.2) the loop is placed in the order
 
 .. code-block:: text
 
-   p1 < p2 < z_b < p3 < (z_a, gm_lb/C1) < wc < buffer poles
+   p1 < p2 < z_b < gm_lb/C1 < z_a < p3 < wc < buffer poles
 
-at every load. With only two poles below the first zero, the phase cannot
-reach -180 degrees while |T| > 1. Four changes set this order.
+at no load, and p1 < p2 < z_b < gm_lb/C1 < p3 < z_a < wc at 5 mA. Only two
+poles lie below the first zero at every load, so the phase cannot reach
+-180 degrees while |T| > 1, and the two left-half-plane zeros z_b and z_a
+lie between the second pole p2 and the crossover wc. The n1r return of C1
+adds a third zero at gm_lb/C1, where gm_lb is the stage 1 mirror diode.
 
-- The gate pole p3 is raised above z_b by the stage 2 output current
-  (B = 8 on a fixed 1.6 uA tail gives 6.4 uA in each output device at no
-  load), not by a bleed, so stage 2 keeps its full swing.
-- gm1 is held near 3 uS at no load (0.15 uA tail) with Cc1 = 1.5 pF, which
-  puts z_b near 150 kHz.
-- gm_d at no load comes from a long pair (1 um by 30 um, Vov near 0.6 V),
-  and the adaptive tail feeds a separate wide pair, so z_a stays under the
-  no-load crossover while the ncb diode current grows with the load.
-- C1 = 8 pF returns to n1r instead of vin. n1 and n1r move together by
-  about 0.3 V between no load and 5 mA, and a return to vin had to be
-  charged through the starved first stage on every load step (see the
-  failure notes, section 1.10). The n1r return adds a zero at gm_lb/C1 in
-  the outer path, where gm_lb is the stage 1 mirror diode.
+With both Miller loops closed, the regulation loop seen at vfb is an
+integrator, beta gm1 / (s Cc1), up to the poles of the inner loops, so its
+crossover lies at z_b itself. That crossover is held below the inner loops
+by gm1 of about 3.5 uS at no load (a 0.17 uA tail) and Cc1 = 2.0 pF.
 
 1.2 Values at the operating point
 ---------------------------------
 
 The table below gives the values that set each pole, zero and crossover,
-read with ngspice's ``show`` command from copies of the stability deck
-at iload 0 and 5m, on the schematic of both stages (not a committed run).
-C2 is the gate capacitance of MP plus 0.15 pF of drains and wire, CL is
-100 pF, C1 8 pF, Cc1 1.5 pF and Cc2 0.15 pF. Frequencies are in kHz.
+read from the operating point of the stage schematics (a scratch copy of the
+headroom bench that prints gm, gds and Cgg, not committed), at iload 0 and
+5m. C2 is Cgg of MP plus 0.15 pF of drains and wire, CL is 100 pF, C1 8 pF,
+Cc1 2.0 pF and Cc2 2.6 pF. gm_d is the stage 2 input pair on one side,
+both pairs together. g2 is the gate conductance of MPU, the cascoded
+pull-down, MGU and the clamp. gL is gds of MP plus the divider. Frequencies
+are in kHz.
 
 .. list-table::
    :header-rows: 1
@@ -67,130 +65,130 @@ C2 is the gate capacitance of MP plus 0.15 pF of drains and wire, CL is
      - gL
      - g2
      - C2
-     - B
      - gm1
      - gm_d
+     - gm_lb
      - p2
      - z_b
-     - p3
      - gm_lb/C1
      - z_a
+     - p3
      - wc
-     - ncb
      - ncg
    * - ss_cold, 0
      - 0.107 mS
-     - 3.5 uS
-     - 0.56 uS
+     - 3.8 uS
+     - 0.88 uS
      - 0.41 pF
-     - 8.5
-     - 3.0 uS
-     - 3.2 uS
-     - 5.6
-     - 161
-     - 219
-     - 418
-     - 629
-     - 539
-     - 8500
-     - 4950
+     - 3.5 uS
+     - 18.8 uS
+     - 10.7 uS
+     - 6.1
+     - 140
+     - 212
+     - 288
+     - 345
+     - 1090
+     - 990
    * - ss_cold, 5 mA
      - 17.4 mS
-     - 177 uS
-     - 6.4 uS
+     - 174 uS
+     - 18.0 uS
      - 0.69 pF
-     - 8.1
-     - 25.2 uS
-     - 288 uS
-     - 281
-     - 1340
-     - 1470
-     - 878
-     - 57300
-     - 48500
-     - 73700
-     - 12300
+     - 42.8 uS
+     - 306 uS
+     - 128 uS
+     - 277
+     - 1700
+     - 2550
+     - 4680
+     - 4150
+     - 104000
+     - 10000
    * - ff_hot, 0
      - 0.156 mS
-     - 7.1 uS
-     - 0.85 uS
+     - 7.4 uS
+     - 1.40 uS
      - 0.43 pF
-     - 9.1
-     - 2.5 uS
-     - 5.2 uS
-     - 11.2
-     - 132
+     - 2.8 uS
+     - 20.6 uS
+     - 8.7 uS
+     - 11.8
+     - 113
+     - 172
      - 315
-     - 362
-     - 1030
-     - 786
-     - 7490
-     - 4280
+     - 516
+     - 1490
+     - 840
    * - ff_hot, 5 mA
      - 16.1 mS
-     - 110 uS
-     - 10.3 uS
+     - 104 uS
+     - 29.0 uS
      - 0.71 pF
-     - 8.3
-     - 24.0 uS
-     - 331 uS
-     - 175
-     - 1270
-     - 2290
-     - 868
-     - 65800
-     - 44600
-     - 78200
-     - 12950
+     - 34.4 uS
+     - 337 uS
+     - 104 uS
+     - 165
+     - 1370
+     - 2060
+     - 5160
+     - 6500
+     - 93800
+     - 8840
 
-At no load the order holds as planned, with z_b under p3 at both corners.
-The formula for z_a gives a value near the crossover. It assumes that C1
-returns to an AC ground, while the n1r return puts a zero at gm_lb/C1
-(360 to 420 kHz), which takes the role of the upper zero. At 5 mA the outer
-path fades above gm_lb/C1, since C1 then holds n1 to n1r and stage 2 sees
-no difference, and the crossover is the inner loop's alone, about 45 MHz by
-the formula. The ncb pole lies 1.5 to 1.8 times above it and the ncg pole
-acts only in the faded outer path.
+z_b = beta gm1/Cc1, z_a = gm_d Cc1/(Cc2 C1), wc = Cc2 gm_MP/(C2 CL) and
+ncg = gm_MCA/Cc1, the current buffer of Cc1. At no load the gate pole p3
+now lies above both zeros, because stage 2 carries the sense keep-alive
+(seven times 0.1 uA in its adaptive tail, failure notes, section 1.19), and
+the inner crossover is the highest singularity below the buffer poles. At
+5 mA the formula for wc gives about twice the measured gate-lead crossover,
+as it did before, since the Cc2 return through yd is not a perfect current
+buffer (section 1.4).
 
 1.3 Measured loop
 -----------------
 
-The margins and lowest phases below come from the stability bench of a
-sign-off run of the spec group (``signoff run signoff/mystic_rail.toml
---only spec``), with ldo_ea extracted from its layout and the other blocks
-as schematics, with Cc2 returned into yd, the gate clamp (section 1.4) and
-the clamp anti-windup of the failure notes, section 1.16. The lowest phase
-is the least unwrapped phase wherever |T| > 1.
+The margins and crossovers below come from the stability bench on the stage
+schematics (``signoff sim signoff/mystic_rail.toml stability --schematic``
+at each corner), with both breaks. The figures of the sign-off run, with
+ldo_ea extracted, are in the README and the datasheet.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Margin 0 / 50u / 500u / 5m (deg)
-     - Lowest phase 0 / 50u / 500u / 5m (deg)
+     - Gate lead, margin 0 / 50u / 500u / 5m (deg)
+     - Gate lead, crossover 0 / 5m (MHz)
+     - vfb, margin 0 / 50u / 500u / 5m (deg)
+     - vfb, crossover 0 / 5m (kHz)
    * - tt
-     - 98.1 / 58.1 / 54.1 / 68.8
-     - -154.0 / -166.3 / -166.6 / -163.0
+     - 63.8 / 70.7 / 59.7 / 69.7
+     - 0.81 / 40.2
+     - 72.9 / 81.1 / 80.3 / 67.1
+     - 126 / 1508
    * - ss_cold
-     - 102.9 / 56.2 / 49.9 / 66.3
-     - -159.4 / -168.3 / -167.2 / -163.3
+     - 71.6 / 68.5 / 55.5 / 67.5
+     - 0.52 / 44.1
+     - 68.4 / 80.4 / 78.3 / 61.4
+     - 123 / 1444
    * - ss_hot
-     - 112.7 / 57.3 / 51.8 / 70.5
-     - -153.3 / -163.1 / -162.5 / -152.1
+     - 67.7 / 70.4 / 57.7 / 73.5
+     - 0.52 / 32.4
+     - 74.4 / 82.7 / 82.8 / 72.2
+     - 85 / 1026
    * - ff_hot
-     - 77.8 / 59.8 / 57.2 / 69.4
-     - -147.6 / -161.9 / -164.0 / -160.0
+     - 55.7 / 73.1 / 63.8 / 59.5
+     - 1.05 / 28.5
+     - 75.7 / 81.8 / 82.0 / 72.9
+     - 122 / 1479
 
-The margin at 500 uA is the lowest at every corner and lies under the
-55 degree target of the plan at tt, ss_cold and ss_hot, with 4.9 degrees
-to the 45 degree limit at ss_cold. The 5 mA margin rose from 47.4 to 66.2
-degrees or more, because the inner loop through yd no longer has the ncb
-pole near its crossover. At no load the margin is 77.8 degrees or more at
-every corner. At ss_cold it rose from 60.5 to 102.9 degrees, and the
-crossover from 107 to 160 kHz, when the gate pull-up MGU was cut from
-0.5 uA to about 60 nA. Scratch runs of the stability bench at ss_cold on
-the stage schematics give 60.7 degrees with MGU at its old size and 103.8
-degrees with the new one, the rest of the circuit being the same.
+The vfb crossover lies within 15 % of z_b at both loads and both corners of
+section 1.2 (123 against 140 kHz at ss_cold, no load, 1.48 against 1.37 MHz
+at ff_hot, 5 mA), as the integrator above gives. The vfb margin at no load
+was 38.8 degrees at ss_cold on the previous first stage and fell to 26
+degrees when the stage was first rebuilt; the sense filter and Cc1 of
+2.0 pF raised it (failure notes, section 1.17). The lowest gate-lead margin
+is at ff_hot, no load, where the keep-alive current makes stage 2 faster.
 
 1.4 Cc2 into yd and the gate clamp
 ----------------------------------
@@ -210,9 +208,7 @@ ss_cold. yd has its own pole near 170 MHz at 5 mA and 6.7 MHz at no load,
 both far above the crossover. These values come from the single-device
 runs and hand estimates of the review of the Cc2 return (design review,
 section 1.6), made for 2.2 pF. Because yd is referenced to vss, the supply
-ripple no longer enters the inner loop (failure notes, section 1.15). The
-values of section 1.2 were read with the return into ncb and have not been
-read again.
+ripple no longer enters the inner loop (failure notes, section 1.15).
 
 The gate clamp's follower conducts about 0.1 uA at no load, where MP
 carries only the divider current. Its gm of a few uS at the gate is larger

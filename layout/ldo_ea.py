@@ -23,25 +23,29 @@ TOP     = "ldo_ea"
 # divides ng and have one finger each otherwise.
 ROWS = [
     # kind    side    groups
-    ("nmos", "down", ["MKA MKB MKB MKA"]),
-    ("nmos", "up",   ["MKAA MKBA MKBA MKAA", "- MCA MCB MCB MCA -", "MT2A MT2"]),
-    ("nmos", "down", ["MDQA MDQB", "MCS"]),
-    ("nmos", "up",   ["- MDA MDB MDB MDA -", "- MNBI MNBO MNBO MNBI -",
-                      "- MNCI MNCO MNCO MNCI -", "MWL MWS MWZ", "MSH"]),
+    ("nmos", "down", ["- MKA MKB MKB MKA -", "MNS"]),
+    ("nmos", "up",   ["- MKB MKA MKA MKB -", "- MCA MCB MCB MCA -", "MSF MSS", "MT2A MT2"]),
+    ("nmos", "down", ["- MDQA MDQB -", "MCS"]),
+    ("nmos", "up",   ["- MDQB MDQA -", "- MDA MDB MDB MDA -", "- MNBI MNBO MNBO MNBI -",
+                      "- MNCI MNCO MNCO MNCI -", "MWL MWS MWZ", "MSH MNK"]),
     ("pmos", "down", ["- MPU MPU MPU MPU MPA MPU MPU MPU MPU -",
                       "- MPD MPD MPD MPD MPB MPD MPD MPD MPD -"]),
-    ("pmos", "up",   ["- MLA MLB MLB MLA -", "MT1 MT1A", "MGU", "MCL MCL MCL MCL",
-                      "MCD1 MCD1 MCD1 MCD1 MCD1"]),
-    ("pmos", "down", ["- MIA MIB MIB MIA -", "MCD2"]),
-    ("pmos", "up",   ["- MIB MIA MIA MIB -"]),
+    ("pmos", "up",   ["- MLA MLB MLB MLA -", "MT1 MPS MPF", "MGU", "MCL MCL MCL MCL",
+                      "MCD1 MCD1 MCD1 MCD1 MCD1", "MCD2"]),
+    ("pair", "down", ["- MIA MIB MIB MIA -"]),
+    ("pair", "up",   ["- MIB MIA MIA MIB -"]),
 ]
 
-# MIM capacitors stacked from the bottom over the trunk bus; plates that share
-# a top net must be neighbours
+# MIM capacitors stacked from the bottom left of the trunk bus, off every
+# transistor row; plates that share a top net must be neighbours
 CAPS = ["C1", "cc1", "cc2"]
 
-RAILS = {"nmos": "vss", "pmos": "vin"}
-PCELLS = {"nmos": ("nmosHV", "sg13_hv_nmos"), "pmos": ("pmosHV", "sg13_hv_pmos")}
+# The input pair sits in a well of its own, tied to its tail, so that vin
+# ripple does not reach vfb through the gate-to-body capacitance.
+RAILS = {"nmos": "vss", "pmos": "vin", "pair": "xstage1_tail"}
+PCELLS = {"nmos": ("nmosHV", "sg13_hv_nmos"), "pmos": ("pmosHV", "sg13_hv_pmos"),
+          "pair": ("pmosHV", "sg13_hv_pmos")}
+NWELL_KINDS = ("pmos", "pair")
 
 # ------------------------------------------------------------------------------
 # Dimensions (um)
@@ -60,12 +64,16 @@ RAIL_W      = 1.00
 RAIL_SPACE  = 0.60
 TAP_W       = 0.80
 WELL_GAP    = 3.00    # substrate rail to well rail
+WELL_SPLIT  = 4.00    # well rail to the rail of a well on another net (NW.b1)
 WELL_MARGIN = 1.00    # N-well beyond its taps
 RING_MARGIN = 1.50    # ring bar to the nearest unit
 TRUNK_W     = 0.30
 TRUNK_PITCH = 0.90
 BUS_MARGIN  = 2.00
 CAP_GAP     = 4.00    # M5 plate to M5 plate
+CAP_SIDE_GAP = 3.00   # M5 plate to the leftmost trunk
+STRAP_W     = 2.00    # plate strap to its trunk
+STRAP_INSET = 1.00    # plate edge to its strap
 MIM_M5      = 0.60    # M5 beyond the MIM
 TM1_INSET   = 0.31    # PCell's TopMetal1 inside the MIM
 VIA         = 0.19
@@ -373,7 +381,9 @@ def stack(rows):
             y += RAIL_SPACE
         if above:
             if not shared:
-                y += WELL_GAP if below else 0.0
+                if below:
+                    wells = below["kind"] in NWELL_KINDS and above["kind"] in NWELL_KINDS
+                    y += WELL_SPLIT if wells else WELL_GAP
                 add(above["rail"], RAIL_W, {above_index: 0.0})
                 taps.append((above["kind"], tracks[-1][1]))
                 y += RAIL_SPACE
@@ -419,13 +429,14 @@ def build(layout, top):
                 ends.append((unit.nets[terminal], point.x, point.y, index))
 
     # ------------------------------------------------------------------ Metal2 drops onto the tracks
-    spans = {}
+    spans, drops = {}, []
     for net, x, y, index in ends:
         track = next((t for t in tracks if t[0] == net and index in t[3]), None)
         if track is None:
             raise LayoutError(f"no track for {net} beside row {index}")
         ty = track[1] + track[3].get(index, 0.0)
         canvas.box("m2", x - 0.1, min(y, ty) - 0.145, x + 0.1, max(y, ty) + 0.145)
+        drops.append((x, min(y, ty), max(y, ty)))
         canvas.via("m2", "m3", x, ty)
         span = spans.setdefault(id(track), [x, x])
         span[0], span[1] = min(span[0], x), max(span[1], x)
@@ -450,7 +461,8 @@ def build(layout, top):
         net, ty, width = track[:3]
         span = spans.get(id(track), [x_units, x_units])
         left = trunks[net][0] - trunks[net][1] / 2 if net in trunks else span[0] - 0.2
-        kind = next(k for k, r in RAILS.items() if r == net) if net in rails else None
+        railed = [rows[i]["kind"] for i in track[3] if rows[i]["rail"] == net]
+        kind = railed[0] if railed else None
         canvas.box("m3", left, ty - width / 2, right[kind] if kind else span[1] + 0.2, ty + width / 2)
         if net in trunks:
             tx, tw, extent = trunks[net]
@@ -464,7 +476,7 @@ def build(layout, top):
         draw_tap(canvas, kind, 0.0, ty - TAP_W / 2, right[kind], ty + TAP_W / 2)
         x = 0.6
         while x < right[kind] - 0.6:
-            if all(abs(x - e[1]) > 0.7 for e in ends):
+            if all(abs(x - dx) > 0.7 or not low - 0.5 <= ty <= high + 0.5 for dx, low, high in drops):
                 canvas.via("m1", "m2", x, ty)
                 canvas.via("m2", "m3", x, ty)
                 canvas.square("m2", x, ty, 0.40)
@@ -476,7 +488,7 @@ def build(layout, top):
         bottom, upper = min(strips) - TAP_W / 2, max(strips) + TAP_W / 2
         draw_tap(canvas, kind, 0.0, bottom, TAP_W, upper, strips)
         draw_tap(canvas, kind, right[kind] - TAP_W, bottom, right[kind], upper, strips)
-        if kind == "pmos":
+        if kind in NWELL_KINDS:
             canvas.box("nwell", -WELL_MARGIN, bottom - WELL_MARGIN, right[kind] + WELL_MARGIN, upper + WELL_MARGIN)
 
     # thick oxide over each row, and the PMOS implant past the PCells' own
@@ -484,35 +496,40 @@ def build(layout, top):
         x1, x2 = x_units, x_units + row["width"]
         y1, y2 = row["y"], row["y"] + row["depth"]
         canvas.box("tgo", x1 - 0.7, y1 - 0.7, x2 + 0.7, y2 + 0.7)
-        if row["kind"] == "pmos":
+        if row["kind"] in NWELL_KINDS:
             canvas.box("psd", x1 - 0.6, y1 - 0.6, x2 + 0.6, y2 + 0.6)
 
     # ------------------------------------------------------------------ capacitors
+    # Plates are stacked left of the trunk bus, so no matched group lies under
+    # a plate; each plate reaches its trunks through straps across the bus.
     plates, y = [], 0.0
+    cap_right = bus_left - CAP_SIDE_GAP
     for name in CAPS:
         device = devices[name]
         if device["model"] != "cap_cmim":
             raise LayoutError(f"{name} is {device['model']}, not a cap_cmim")
         cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{device['w']:.2f}u", "l": f"{device['l']:.2f}u"})
-        origin = pya.DVector(bus_left + MIM_M5, y + MIM_M5)
+        origin = pya.DVector(cap_right - MIM_M5 - device["w"], y + MIM_M5)
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(origin)))
         mim = pya.DBox(origin.x, origin.y, origin.x + device["w"], origin.y + device["l"])
         plates.append((device["nodes"], mim))
         y = mim.top + MIM_M5 + CAP_GAP
     height = max(height, y - CAP_GAP)
+    block_left = min(mim.left for _, mim in plates) - MIM_M5
 
-    # bottom plates drop onto their trunks
+    # bottom plates: a Metal5 strap along the lower edge to the trunk
     for (_, bottom), mim in plates:
         if bottom not in trunks:
             raise LayoutError(f"no transistor reaches {bottom}, the bottom plate's net")
-        tx, _, extent = trunks[bottom]
-        y1, y2 = mim.bottom + 0.5, mim.top - 0.5
-        steps = max(1, int(y2 - y1))
-        for k in range(steps + 1):
-            canvas.via("m4", "m5", tx, y1 + k * (y2 - y1) / steps)
-        extent += [y1, y2]
+        tx, tw, extent = trunks[bottom]
+        y1, y2 = mim.bottom + STRAP_INSET, mim.bottom + STRAP_INSET + STRAP_W
+        canvas.box("m5", mim.right, y1, tx + tw / 2 + 0.5, y2)
+        for dy in (0.5, STRAP_W - 0.5):
+            canvas.via("m4", "m5", tx, y1 + dy)
+        extent += [y1 + 0.5, y2 - 0.5]
 
-    # top plates of one net are joined; an inner net lands on its trunk through Metal5
+    # top plates of one net are joined; a net with a trunk takes a TopMetal1
+    # strap along the upper edge, and a net without one is pinned at the left edge
     for net in dict.fromkeys(nodes[0] for nodes, _ in plates):
         members = [i for i, (nodes, _) in enumerate(plates) if nodes[0] == net]
         if members != list(range(members[0], members[-1] + 1)):
@@ -523,20 +540,24 @@ def build(layout, top):
         if net in trunks:
             tx, _, extent = trunks[net]
             mim = mims[-1]
-            landing = mim.top + MIM_M5 + CAP_GAP / 2
-            height = max(height, landing + 1.0)
-            canvas.box("tm1", tx - 1.0, mim.top - 1.0, tx + 1.0, landing + 1.0)
+            y1, y2 = mim.top - STRAP_INSET - STRAP_W, mim.top - STRAP_INSET
+            landing = (y1 + y2) / 2
+            canvas.box("tm1", mim.right - TM1_INSET - 1.0, y1, tx + 1.0, y2)
             canvas.square("m5", tx, landing, 1.6)
             canvas.square("tv1", tx, landing, 0.42)
             canvas.via("m4", "m5", tx, landing - 0.5)
             canvas.via("m4", "m5", tx, landing + 0.5)
             extent += [landing - 0.5, landing + 0.5]
         else:
-            canvas.label("tm1", net, mims[-1].center().x, mims[-1].center().y)
+            mim = mims[0]
+            canvas.label("tm1", net, mim.left + TM1_INSET + 0.5, mim.center().y)
 
     # ------------------------------------------------------------------ trunks and ports
+    # Port trunks run to the top edge of the block and are pinned there.
     for net, (tx, tw, extent) in trunks.items():
         y1, y2 = min(extent) - 0.5, max(extent) + 0.5
+        if net in ports:
+            y2 = height
         canvas.box("m4", tx - tw / 2, y1, tx + tw / 2, y2)
         if net in ports:
             canvas.label("m4", net, tx, y2 - 0.3)
@@ -545,7 +566,7 @@ def build(layout, top):
     if bare:
         raise LayoutError(f"ports with no metal: {' '.join(bare)}")
     units = sum(len(r["units"]) for r in rows)
-    return units, max(right.values()) - bus_left, height
+    return units, max(right.values()) - block_left, height
 
 
 # ------------------------------------------------------------------------------

@@ -44,6 +44,13 @@ def extremes(time, values, start, stop):
     return float(candidates.min()), float(candidates.max())
 
 
+def excursion(time, values, edge, stop):
+    """Largest distance in either direction from the level at `edge`."""
+    level = value_at(time, values, edge)
+    low, high = extremes(time, values, edge, stop)
+    return max(level - low, high - level)
+
+
 def mean(time, values, start, stop):
     window_time, window_values = window(time, values, start, stop)
     area = np.sum(0.5 * (window_values[1:] + window_values[:-1]) * np.diff(window_time))
@@ -69,10 +76,10 @@ def load_step(time, voltage, rise, fall, end, settle=SETTLE, average=AVERAGE):
     end = min(end, time[-1])
 
     # deviation on each edge
-    low, _ = extremes(time, voltage, rise, fall)
-    _, high = extremes(time, voltage, fall, end)
-    undershoot = value_at(time, voltage, rise) - low
-    overshoot = high - value_at(time, voltage, fall)
+    # The largest excursion either way from the level at the edge, so that a
+    # response of the wrong sign reads its true size instead of zero.
+    undershoot = excursion(time, voltage, rise, fall)
+    overshoot = excursion(time, voltage, fall, end)
 
     # distance from final after the settling time
     final_rise = mean(time, voltage, fall - average, fall)

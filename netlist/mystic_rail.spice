@@ -4,8 +4,8 @@
 
 .subckt mystic_rail vin vss vout vref ibias trim4 trim3 trim2 trim1 trim0 vddd
 
-xbias vin vss ibias vref vref_f sense pbias vcasn padapt clr ldo_bias
-xea vin vss vfb vref_f vout gate ibias sense pbias padapt vcasn clr ldo_ea
+xbias vin vss ibias vref vref_f sense pbias vcasn clr ldo_bias
+xea vin vss vfb vref_f vout gate ibias sense pbias vcasn clr ldo_ea
 xpass vin gate vout sense ldo_pass
 xdivider vout vfb vin vss vddd trim4 trim3 trim2 trim1 trim0 ldo_divider
 

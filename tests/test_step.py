@@ -13,12 +13,12 @@ DIP, TAU_RISE = 50e-3, 2e-6
 BUMP, TAU_FALL = 30e-3, 1.5e-6
 
 
-def response(time):
+def response(time, dip=DIP, bump=BUMP):
     """vout drops by SHIFT at RISE and recovers it at FALL, each with a u exp(-u) transient."""
     u = np.clip((time - RISE) / TAU_RISE, 0, None)
     w = np.clip((time - FALL) / TAU_FALL, 0, None)
-    rise = (time > RISE) * (SHIFT * (1 - np.exp(-u)) + DIP * u * np.exp(-u))
-    fall = (time > FALL) * (SHIFT * (1 - np.exp(-w)) + BUMP * w * np.exp(-w))
+    rise = (time > RISE) * (SHIFT * (1 - np.exp(-u)) + dip * u * np.exp(-u))
+    fall = (time > FALL) * (SHIFT * (1 - np.exp(-w)) + bump * w * np.exp(-w))
     return LEVEL - rise + fall
 
 
@@ -47,12 +47,29 @@ def test_both_edges():
     assert figures["settle_fall_mv"] == pytest.approx(1000 * settle_fall, rel=0.01)
 
 
+@pytest.mark.parametrize("dip, bump", [(30e-3, 50e-3), (50e-3, 30e-3)])
+def test_unequal_edges(dip, bump):
+    time = grid()
+    figures = step.load_step(time, response(time, dip, bump), RISE, FALL, END)
+    assert figures["undershoot_mv"] == pytest.approx(1000 * peak(SHIFT, dip), rel=0.01)
+    assert figures["overshoot_mv"] == pytest.approx(1000 * peak(SHIFT, bump), rel=0.01)
+
+
 def test_inverted_waveform():
-    # rising on the load step and falling on its release: no deviation counts
+    # rising on the load step and falling on its release: each edge still reads its excursion
     time = grid()
     figures = step.load_step(time, 2 * LEVEL - response(time), RISE, FALL, END)
-    assert figures["undershoot_mv"] == pytest.approx(0, abs=1e-9)
-    assert figures["overshoot_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["undershoot_mv"] == pytest.approx(1000 * peak(SHIFT, DIP), rel=0.01)
+    assert figures["overshoot_mv"] == pytest.approx(1000 * peak(SHIFT, BUMP), rel=0.01)
+
+
+def test_level_shift_without_transient():
+    # a plain step of 5 mV on each edge, no ringing
+    time = grid()
+    vout = LEVEL - SHIFT * ((time > RISE) & (time <= FALL))
+    figures = step.load_step(time, vout, RISE, FALL, END)
+    assert figures["undershoot_mv"] == pytest.approx(1000 * SHIFT, rel=1e-6)
+    assert figures["overshoot_mv"] == pytest.approx(1000 * SHIFT, rel=1e-6)
 
 
 def test_truncated():

@@ -34,12 +34,13 @@ def simulate(folder, header, netlist, root):
     contents = {"corner": os.environ.get("SIGNOFF_CORNER"), "loads": {}}
 
     # admittances at each load
+    settled_at = {}
     for load in parameters.LOADS:
         place = folder / f"admittance_{load}"
         place.mkdir(exist_ok=True)
         decks.run(place, "settle", decks.settle_deck(header, netlist, root, load))
         names, table = parameters.raw_ascii(place / "settled.raw")
-        settled = decks.node_sets(names, table[0])
+        settled = settled_at[load] = decks.node_sets(names, table[0])
         log = decks.run(place, "admittance", decks.admittance_deck(header, netlist, root, load, settled))
         where = f"admittance at {load}"
         point = parameters.operating(decks.printed(log, decks.operating_names(), where), where)
@@ -60,14 +61,11 @@ def simulate(folder, header, netlist, root):
         place = folder / f"mismatch_{seed}"
         place.mkdir(exist_ok=True)
         (place / "header.spice").write_text(decks.mismatch_header(header, seed))
-        log = decks.run(place, "mismatch", decks.mismatch_deck(place / "header.spice", netlist, root,
-                                                                MISMATCH_LOADS))
-        sections = log.split("load = ")[1:]
-        if len(sections) != len(MISMATCH_LOADS):
-            raise ModelError(f"mismatch seed {seed}: {len(sections)} of {len(MISMATCH_LOADS)} loads printed")
-        for load, section in zip(MISMATCH_LOADS, sections):
+        for load in MISMATCH_LOADS:
             where = f"mismatch seed {seed} at {load}"
-            point = parameters.operating(decks.printed(section, decks.operating_names(), where), where)
+            log = decks.run(place, f"mismatch_{load}", decks.mismatch_deck(place / "header.spice", netlist, root,
+                                                                          load, settled_at[load]))
+            point = parameters.operating(decks.printed(log, decks.operating_names(), where), where)
             dies["offset"][load].append(point["offset"])
             if load == "0":
                 dies["taps"].append(point["taps"])

@@ -68,8 +68,8 @@ def _blocks(settled=True):
     """
     text = """
 * blocks, each on its own vin
-xbias    vin_bias    0 ibias vref vref_f sense pbias vcasn padapt clr ldo_bias
-xea      vin_ea      0 vfb vref_f vout gate_ea ibias sense pbias padapt vcasn clr ldo_ea
+xbias    vin_bias    0 ibias vref vref_f sense pbias vcasn clr ldo_bias
+xea      vin_ea      0 vfb vref_f vout gate_ea ibias sense pbias vcasn clr ldo_ea
 xpass    vin_pass    gate vout sense ldo_pass
 xdivider vout vfb vin_divider 0 vddd trim4 trim3 trim2 trim1 trim0 ldo_divider
 cw_vout   vout   0 80f
@@ -92,7 +92,6 @@ bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 .nodeset v(gate)={1.142*vdd - 0.879 - 0.427*(iload/1m)**(1/3)}
 .nodeset v(ibias)={1.086 - 0.099*vdd}
 .nodeset v(sense)={0.726 - 0.084*vdd + 0.258*(iload/1m)**(1/3)}
-.nodeset v(xea.n1)={1.107*vdd - 1.137 - 0.114*sqrt(iload/1m)}
 .option itl1=3000
 .nodeset v(xdivider.latch4_p)={vdd} v(xdivider.latch4_n)=0
 .nodeset v(xdivider.latch3_p)=0 v(xdivider.latch3_n)={vdd} v(xdivider.latch2_p)=0 v(xdivider.latch2_n)={vdd}
@@ -218,16 +217,17 @@ def mismatch_header(header, seed):
     return text
 
 
-def mismatch_deck(header, netlist, root, loads):
-    """Offset and taps of one mismatched die, at each load."""
-    lines = [f"* mystic_rail model: offset and ladder of one die", _includes(header, netlist, root),
-             f".param iload={loads[0]}", _blocks(), ".control", "optran 1 1 1 50n 200u 0"]
-    for number, load in enumerate(loads):
-        if number:
-            lines += [f"alterparam iload={load}", "reset"]
-        lines += ["op", f"echo load = {load}", _operating_prints()]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+def mismatch_deck(header, netlist, root, load, settled):
+    """Offset and taps of one mismatched die at one load.
+
+    The die starts from the nominal die's settled state at that load: from the
+    bench's node sets alone, Newton's method and the transient fallback found
+    a state with vcasn collapsed at 5 mA on some dies.
+    """
+    return "\n".join([f"* mystic_rail model: offset and ladder of one die at {load} A",
+                      _includes(header, netlist, root), f".param iload={load}", _blocks(settled=False),
+                      settled, ".option itl1=3000", ".control", "optran 1 1 1 50n 200u 0", "op",
+                      _operating_prints(), ".endc", ".end", ""])
 
 
 # ---------------------------------------------------------------- running

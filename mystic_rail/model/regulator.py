@@ -60,10 +60,10 @@ ELEMENTS = {
         "n1r":      "mirror_coupling",
         "ncb":      "wire_coupling",
         "vout":     "cc1",               # -sCc1
-        "sense":    "adaptive_sinks",    # MKAA
+        "sense":    "summed_bias",       # MSS into psum and nsum
         "vcasn":    "mca_gate",
-        "pbias":    "tail_bias",         # MT1 through the tail
-        "vin_bias": "bias_supply",       # padapt through MT1A
+        "pbias":    "pbias_coupling",
+        "vin_bias": "bias_supply",
         "vin_ea":   "stage1_supply",
     },
     "n1": {
@@ -72,7 +72,7 @@ ELEMENTS = {
         "n1r":      "mirror",            # gm of MLA, less sC1
         "da":       "mda_cgd",
         "vcasn":    "mca_gate",
-        "pbias":    "wire_coupling",
+        "pbias":    "pbias_coupling",
         "vin_ea":   "stage1_supply",     # MLA and MLB from vin
     },
     "n1r": {
@@ -82,9 +82,9 @@ ELEMENTS = {
         "n1r":      "diode",             # gm of MLB, C1
         "ncb":      "mdb_cgd",
         "da":       "wire_coupling",
-        "sense":    "adaptive_sinks",    # MKBA
+        "sense":    "summed_bias",
         "vcasn":    "mcb_gate",
-        "pbias":    "tail_bias",
+        "pbias":    "pbias_coupling",
         "vin_bias": "bias_supply",
         "vin_ea":   "stage1_supply",
     },

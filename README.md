@@ -112,8 +112,9 @@ regulator's configuration ends in SIGNOFF OPEN, with every open item in
 
 Two commands set up a fresh machine and use it. The first builds the
 netlists, the co-simulation library and the layout of ldo_ea, then runs the
-nominal regulator at tt (ten benches in parallel, no mismatch run) and
-prints one table of its figures, exiting 0 when every run worked:
+nominal regulator at tt (the ten benches named in TYPICAL_BENCHES of the
+Makefile, four at a time, no mismatch run) and prints one table of their
+figures, exiting 0 when every run worked:
 
     bash .ci/setup && make typical
 
