@@ -13,7 +13,7 @@ xbias    vin_b  0 ibias vref vref_f sense pbias vcasn clr ldo_bias
 xstage1  vin_s1 0 vfb vref_f n1 n1r ncg ibias sense vcasn clr ldo_stage1
 xstage2  vin_s2 0 n1 n1r gate ncb ibias sense vcasn pbias yd ldo_stage2
 xcc1     vout ncg cap_cmim w=36.5e-6 l=36.5e-6 m=1
-xcc2     vout yd cap_cmim w=47.6e-6 l=47.6e-6 m=1
+xcc2     vout yd cap_cmim w=49.0e-6 l=49.0e-6 m=1
 xpass    vin_p  gate vout sense ldo_pass
 xdivider vout vfb vin_d 0 vddd trim4 trim3 trim2 trim1 trim0 ldo_divider
 cw_vout  vout 0 80f

@@ -207,27 +207,28 @@ C {devices/lab_pin.sym} 1340 230 0 1 {name=l36 lab=vss}
 
 T {mirror load} 950 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1060 0 0 1 {name=MLB
-l=1.2u
-w=72u
-ng=6
+l=2.2u
+w=130u
+ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 T {mirror diode} 950 -25 0 1 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1320 0 0 0 {name=MLA
-l=1.2u
-w=72u
-ng=6
+l=2.2u
+w=130u
+ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 T {three times the pair current at its
 inversion coefficient (W/L 60), so
-gm/gm1 = 3 at every load. Short, so
-its gate and drain load on n1 and n1r
-stays small: 2.1 mV at vfb} 1430 -25 0 0 0.15 0.15 {}
+gm/gm1 = 3 at every load. 286 um2 for
+1.1 mV at vfb. Smaller, it lets supply
+ripple through less near 20 MHz but
+lets a light-load step ring more} 1430 -25 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1040 -30 0 0 {name=l37 lab=vin}
 C {devices/lab_pin.sym} 1040 0 0 0 {name=l38 lab=vin}
 C {devices/lab_pin.sym} 1340 -30 0 1 {name=l39 lab=vin}

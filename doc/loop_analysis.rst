@@ -34,8 +34,7 @@ section 1.2) the loop is placed in the order
 
    p1 < p2 < z_b < gm_lb/C1 < z_a < p3 < wc < buffer poles
 
-at no load, and p1 < p2 < z_b < gm_lb/C1 < p3 < z_a < wc at 5 mA. Only two
-poles lie below the first zero at every load, so the phase cannot reach
+at both loads. Only two poles lie below the first zero at every load, so the phase cannot reach
 -180 degrees while |T| > 1, and the two left-half-plane zeros z_b and z_a
 lie between the second pole p2 and the crossover wc. The n1r return of C1
 adds a third zero at gm_lb/C1, where gm_lb is the stage 1 mirror diode.
@@ -52,7 +51,7 @@ The table below gives the values that set each pole, zero and crossover,
 read from the operating point of the stage schematics (a scratch copy of the
 headroom bench that prints gm, gds and Cgg, not committed), at iload 0 and
 5m. C2 is Cgg of MP plus 0.15 pF of drains and wire, CL is 100 pF, C1 8 pF,
-Cc1 2.0 pF and Cc2 2.6 pF. gm_d is the stage 2 input pair on one side,
+Cc1 2.0 pF and Cc2 3.4 pF. gm_d is the stage 2 input pair on one side,
 both pairs together. g2 is the gate conductance of MPU, the cascoded
 pull-down, MGU and the clamp. gL is gds of MP plus the divider. Frequencies
 are in kHz.
@@ -86,9 +85,9 @@ are in kHz.
      - 6.1
      - 140
      - 212
-     - 288
+     - 220
      - 345
-     - 1090
+     - 1430
      - 990
    * - ss_cold, 5 mA
      - 17.4 mS
@@ -97,13 +96,13 @@ are in kHz.
      - 0.69 pF
      - 42.8 uS
      - 306 uS
-     - 128 uS
+     - 130 uS
      - 277
      - 1700
-     - 2550
-     - 4680
+     - 2580
+     - 3580
      - 4150
-     - 104000
+     - 136000
      - 10000
    * - ff_hot, 0
      - 0.156 mS
@@ -116,9 +115,9 @@ are in kHz.
      - 11.8
      - 113
      - 172
-     - 315
+     - 241
      - 516
-     - 1490
+     - 1950
      - 840
    * - ff_hot, 5 mA
      - 16.1 mS
@@ -127,13 +126,13 @@ are in kHz.
      - 0.71 pF
      - 34.4 uS
      - 337 uS
-     - 104 uS
+     - 105 uS
      - 165
      - 1370
-     - 2060
-     - 5160
+     - 2100
+     - 3940
      - 6500
-     - 93800
+     - 123000
      - 8840
 
 z_b = beta gm1/Cc1, z_a = gm_d Cc1/(Cc2 C1), wc = Cc2 gm_MP/(C2 CL) and

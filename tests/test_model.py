@@ -220,3 +220,27 @@ def test_parameter_file_missing_entry(tmp_path):
     path.write_text(json.dumps({"format": parameters.FORMAT, "corner": "tt", "loads": {}}))
     with pytest.raises(ModelError, match="no loads.0"):
         parameters.read(path)
+
+
+# ------------------------------------------------------------------ settling retries
+def test_settled_run_tries_the_next_step(monkeypatch):
+    tried = []
+
+    def fake_run(folder, name, text):
+        tried.append(text)
+        if text != "deck 20n":
+            raise ModelError(f"{text} failed")
+        return "log"
+
+    monkeypatch.setattr(decks, "run", fake_run)
+    assert decks.run_settled("folder", "settle", lambda step: f"deck {step}") == "log"
+    assert tried == ["deck 50n", "deck 20n"]
+
+
+def test_settled_run_raises_the_last_failure(monkeypatch):
+    def fake_run(folder, name, text):
+        raise ModelError(f"{text} failed")
+
+    monkeypatch.setattr(decks, "run", fake_run)
+    with pytest.raises(ModelError, match="deck 10n failed"):
+        decks.run_settled("folder", "settle", lambda step: f"deck {step}")

@@ -38,7 +38,7 @@ def simulate(folder, header, netlist, root):
     for load in parameters.LOADS:
         place = folder / f"admittance_{load}"
         place.mkdir(exist_ok=True)
-        decks.run(place, "settle", decks.settle_deck(header, netlist, root, load))
+        decks.run_settled(place, "settle", lambda step: decks.settle_deck(header, netlist, root, load, step))
         names, table = parameters.raw_ascii(place / "settled.raw")
         settled = settled_at[load] = decks.node_sets(names, table[0])
         log = decks.run(place, "admittance", decks.admittance_deck(header, netlist, root, load, settled))
@@ -63,8 +63,8 @@ def simulate(folder, header, netlist, root):
         (place / "header.spice").write_text(decks.mismatch_header(header, seed))
         for load in MISMATCH_LOADS:
             where = f"mismatch seed {seed} at {load}"
-            log = decks.run(place, f"mismatch_{load}", decks.mismatch_deck(place / "header.spice", netlist, root,
-                                                                          load, settled_at[load]))
+            log = decks.run_settled(place, f"mismatch_{load}", lambda step: decks.mismatch_deck(
+                place / "header.spice", netlist, root, load, settled_at[load], step))
             point = parameters.operating(decks.printed(log, decks.operating_names(), where), where)
             dies["offset"][load].append(point["offset"])
             if load == "0":

@@ -108,10 +108,15 @@ def _operating_prints():
 
 
 # ---------------------------------------------------------------- decks
-def settle_deck(header, netlist, root, load):
+# Time steps of ngspice's transient operating point, tried in turn: at some
+# corners and dies the first stops with 'timestep too small'.
+SETTLE_STEPS = ("50n", "20n", "10n")
+
+
+def settle_deck(header, netlist, root, load, step=SETTLE_STEPS[0]):
     """The blocks without pins, to find the operating point for the pinned deck."""
     return "\n".join([f"* mystic_rail model: operating point at {load} A", _includes(header, netlist, root),
-                      f".param iload={load}", _blocks(), ".control", "optran 1 1 1 50n 200u 0", "op",
+                      f".param iload={load}", _blocks(), ".control", f"optran 1 1 1 {step} 200u 0", "op",
                       "set filetype=ascii", "write settled.raw", ".endc", ".end", ""])
 
 
@@ -217,7 +222,7 @@ def mismatch_header(header, seed):
     return text
 
 
-def mismatch_deck(header, netlist, root, load, settled):
+def mismatch_deck(header, netlist, root, load, settled, step=SETTLE_STEPS[0]):
     """Offset and taps of one mismatched die at one load.
 
     The die starts from the nominal die's settled state at that load: from the
@@ -226,11 +231,25 @@ def mismatch_deck(header, netlist, root, load, settled):
     """
     return "\n".join([f"* mystic_rail model: offset and ladder of one die at {load} A",
                       _includes(header, netlist, root), f".param iload={load}", _blocks(settled=False),
-                      settled, ".option itl1=3000", ".control", "optran 1 1 1 50n 200u 0", "op",
+                      settled, ".option itl1=3000", ".control", f"optran 1 1 1 {step} 200u 0", "op",
                       _operating_prints(), ".endc", ".end", ""])
 
 
 # ---------------------------------------------------------------- running
+def run_settled(folder, name, make_deck):
+    """Run a deck that settles through the transient operating point.
+
+    make_deck(step) gives the deck for one time step; each of SETTLE_STEPS is
+    tried until one converges, and the last failure is raised.
+    """
+    for step in SETTLE_STEPS:
+        try:
+            return run(folder, name, make_deck(step))
+        except ModelError as error:
+            failure = error
+    raise failure
+
+
 def run(folder, name, text):
     """Write and run one deck in `folder`; return its log. Any failure raises."""
     folder = Path(folder)

@@ -13,7 +13,12 @@ mirror, which is referenced to vss, so both act
 as current buffers. The poles and zeros are placed so that only two poles lie
 below the first zero at every load (doc/loop_analysis.rst). A sense device
 beside the pass transistor adds a copy of the load current to the first
-stage's tail and folding sinks and to the second stage's wide pair. A clamp
+stage's summed bias and to the second stage's wide pair. In the first stage
+the tail, the folding sinks and the mirror all follow that one summed bias,
+and the input pair, sinks and mirror share one inversion coefficient, so the
+offset that the trim code cancels does not move with the load
+(doc/offset_budget.rst). The input pair sits in a well of its own, tied to
+its tail, and the sense node is filtered and kept biased at no load. A clamp
 holds the pass gate near the conduction edge of MP, and its current beyond
 a small dead zone holds n1 at the clamp's edge, so the loop recovers without
 dead time after the pass device has been driven off. While the input is too
@@ -128,9 +133,11 @@ layout rule check, pytest, and `signoff run` on each configuration in
 The tools ngspice, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD,
 KLayout, Magic, Netgen and signoff must be on the machine, with the IHP
 SG13G2 kit under `PDK_ROOT` and OpenROAD-flow-scripts under `FLOW_HOME`.
-`make crossings` runs the crossing corners by hand, outside CI, and `make
-datasheet` redraws the datasheet plots from typical runs (it needs matplotlib,
-which the CI setup does not install).
+`make crossings` runs the crossing corners by hand, outside CI, `make
+mismatch-second` runs a second fixed set of 16 mismatch dies (seed 7) of the
+trim bench on the extracted core, also outside CI, and `make datasheet`
+redraws the datasheet plots from typical runs (it needs matplotlib, which
+the CI setup does not install).
 
 The trim logic has two command benches, which `signoff run` calls and
 `make all` does not need. `make logic` runs the Icarus bench and reset test
@@ -146,7 +153,7 @@ The sources are laid out as follows.
 |---|---|
 | design/ | xschem leaf cells; ldo_divider.sch is written by gen_ldo_divider.py |
 | netlist/ | hand-written SPICE of ldo_ea and the macro mystic_rail |
-| layout/ | KLayout script of ldo_ea, the LVS netlist writer, the own rule check and the picture script |
+| layout/ | KLayout script of ldo_ea, the LVS netlist writer, the own rule check, the matching check of the drawn groups and the picture script |
 | rtl/ | trim search and its co-simulation wrapper |
 | tb/ | SystemVerilog bench of the trim search around a regulator and tester model, Icarus reset test, their runner |
 | flow/ | ORFS configuration, SDC, track and routing settings, run script and per-corner check of the trim search |
@@ -154,7 +161,7 @@ The sources are laid out as follows.
 | mystic_rail/ | Python extraction of phase margin, lowest phase, PSRR and load-step figures; the nodal model (mystic_rail/model); datasheet plots |
 | tests/ | pytest cases; tests/cases holds small decks, tests/faults the planted faults |
 | signoff/ | configurations, the copies of the locked limits, pending list; signoff/crossings is run by hand |
-| doc/ | datasheet and its plots, trim procedure, loop analysis, supply and noise budget, crossings, design review table, trim budget, failure notes, layout pictures |
+| doc/ | datasheet and its plots, trim procedure, loop analysis, offset budget, supply and noise budget, crossings, design review table, trim budget, failure notes, layout pictures |
 
 Estimated wire loads in the schematics are plain capacitors named as wire
 estimates, each with the route length it stands for; the drawn ldo_ea has
