@@ -34,10 +34,11 @@ clamp's edge, and the loop has no dead time when the error reverses. While
 the input is too low for stage 2, a switch holds the two outputs of stage 1
 together and the reference filter is held empty. Both are released once the
 input passes 1.5 to 2.0 V, depending on the corner. Below the release the
-output is not regulated. With no load it rests near 0.6 V in the 10 us
-start-up ramp (startup bench, tt, ldo_ea extracted) and at up to about
+output is not regulated. With no load it rests near 0.65 V in the 10 us
+start-up ramp (startup bench, tt, ldo_ea extracted), set by the clamp
+current into the divider. On the previous first stage it rose to about
 0.95 V in slower ramps (scratch runs on the schematic, design review,
-section 1.7), set by the clamp current into the divider. The feedback divider is an rhigh string with
+section 1.7); the slow-ramp row reads a 1.200 V peak on the present one. The feedback divider is an rhigh string with
 a 32-tap ladder selected by a five-level NMOS tree, whose gates come from
 level shifters on the trim pins. An RC filter on the reference gives soft
 start.
@@ -170,122 +171,136 @@ a row has several loads, the worst of them is given.
      - Source
    * - output error after trim, code held, 0 and 5 mA (mV)
      - 10
-     - 0.34
-     - 0.14
-     - 0.24
-     - 0.65
+     - 0.06
+     - 0.08
+     - 0.04
+     - 0.13
      - extracted
    * - output error after trim, 16 mismatch dies (mV)
      - 10
-     - 19.0 worst, 9 of 16 outside
-     -
-     -
-     -
-     - extracted, missed
+     - 1.51 worst, 0 of 16 outside
+     - 
+     - 
+     - 
+     - extracted
    * - output error before trim, code 16 (mV)
      - reported
-     - 0.34
-     - 0.32
-     - 0.32
-     - 0.34
+     - 0.05
+     - 0.03
+     - 0.03
+     - 0.08
      - extracted
    * - phase margin, 0 to 5 mA (deg)
      - 45
-     - 54.1
-     - 49.9
-     - 51.8
-     - 57.2
+     - 52.0
+     - 48.7
+     - 50.8
+     - 55.1
+     - extracted
+   * - phase margin, loop broken at vfb, 0 to 5 mA (deg)
+     - 45
+     - 66.4
+     - 60.2
+     - 71.5
+     - 72.7
      - extracted
    * - lowest loop phase where the loop gain exceeds 1 (deg)
      - -180
-     - -166.6
-     - -168.3
-     - -163.1
-     - -164.0
+     - -172.0
+     - -176.0
+     - -161.1
+     - -165.9
      - extracted
    * - PSRR at 10 kHz, 5 mA (dB)
      - 40
-     - 63.9
-     - 60.2
-     - 63.9
-     - 67.5
+     - 60.8
+     - 58.2
+     - 62.8
+     - 65.5
      - extracted
    * - PSRR at 1 MHz, 5 mA (dB)
      - 12, stretch 20
-     - 17.8
-     - 14.7
-     - 17.8
-     - 21.3
+     - 18.8
+     - 15.4
+     - 16.6
+     - 21.6
      - extracted
    * - worst PSRR from 1 to 100 MHz, 5 mA (dB)
      - 0
-     - 2.9
-     - 5.0
-     - 4.5
-     - 1.4
+     - 2.4
+     - 4.0
+     - 2.4
+     - 0.5
      - extracted
    * - output noise, 10 Hz to 100 kHz, 5 mA (uV)
      - stretch 60
-     - 91.8
-     - 83.5
-     - 114.0
-     - 103.4
+     - 68.3
+     - 62.7
+     - 83.1
+     - 76.0
      - extracted, .noise
    * - load step 0.1 to 5 mA in 1 us, deviation rise / fall (mV)
      - 300
-     - 86 / 43
-     - 76 / 48
-     - 101 / 61
-     - 94 / 41
+     - 76 / 35
+     - 89 / 38
+     - 147 / 50
+     - 78 / 34
      - extracted
    * - load step, distance from final after 10 us (mV)
      - 12
-     - 0.10
-     - 0.11
-     - 0.10
-     - 0.04
+     - 0.40
+     - 0.52
+     - 0.51
+     - 0.17
      - extracted
    * - start-up from a 10 us input ramp, peak (V) / error at 50 us (mV)
      - 1.26 / 12
-     - 1.200 / 0.13
-     - 1.200 / 3.89
-     - 1.200 / 0.39
-     - 1.201 / 0.00
+     - 1.200 / 0.20
+     - 1.200 / 4.13
+     - 1.200 / 0.94
+     - 1.200 / 0.00
      - extracted
    * - slow input ramp into 240 ohm, peak (V)
      - 1.26
      - 1.200
      - 1.200
      - 1.200
-     - 1.201
+     - 1.200
      - extracted
    * - recovery from a gate held at vss, error at 50 us (mV)
      - 12
-     - 2.38
-     - 3.66
-     - 1.37
-     - 0.63
+     - 0.04
+     - 0.03
+     - 0.02
+     - 0.13
      - extracted
    * - lowest output after release with vout at 1.35 V (V)
      - 1.188
-     - 1.133
-     - 1.149
-     - 1.121
-     - 1.118
-     - extracted, missed
+     - 1.194
+     - 1.193
+     - 1.193
+     - 1.197
+     - extracted
+   * - lowest saturation margin, no load and 5 mA (mV)
+     - 50
+     - -245
+     - -158
+     - -285
+     - -320
+     - stage schematics, missed
    * - quiescent current, no load (uA)
      - 80
-     - 32.4
-     -
-     -
-     -
+     - 38.8
+     - 
+     - 
+     - 
      - extracted
    * - output at codes 0, 16 and 31 (V)
      - +/-40 mV
-     - 1.1604 / 1.2003 / 1.2403
-     -
-     -
-     -
+     - 1.1601 / 1.2000 / 1.2400
+     - 
+     - 
+     - 
      - extracted
 
 The model bench (``signoff sim signoff/mystic_rail.toml model --corner
@@ -307,108 +322,55 @@ two.
      - Source
    * - PSRR at 10 kHz, model against transistors (dB)
      - 3
-     - 0.14
-     - 0.25
-     - 0.44
-     - 0.16
+     - 0.51
+     - 0.23
+     - 0.29
+     - 1.34
      - model and extracted
-   * - PSRR at 1 MHz, 5 mA (dB)
-     -
-     - 17.1
-     - 14.1
-     - 16.5
-     - 20.3
-     - model
    * - output noise, 10 Hz to 100 kHz, 5 mA (uV)
-     -
-     - 92.2
-     - 83.8
-     - 114.4
-     - 104.0
+     - 
+     - 68.6
+     - 63.0
+     - 83.4
+     - 76.4
      - model
    * - trim yield within 10 mV, 500 dies (%)
-     -
-     - 57.0
-     - 58.8
-     - 53.6
-     - 56.2
+     - 
+     - 100
+     - 100
+     - 100
+     - 100
      - model
    * - code spread, one sigma (codes)
-     -
-     - 4.6
-     - 4.6
-     - 5.0
-     - 4.5
+     - 
+     - 1.6
+     - 1.6
+     - 1.6
+     - 1.6
      - model
 
-The model's dies carry an offset of 6.2 mV sigma at no load and 2.3 mV at
-5 mA at tt (12 mismatch seeds of the block decks), and its trim yield of
-57 % agrees with the transistor mismatch run, where 9 of 16 dies lie
-outside 10 mV. Both sets of draws moved when the detector's resistor was
-added ahead of ldo_ea in the netlist, and before that change they read
-2.8 mV and 99.4 %, with 2 of 16 dies outside (failure notes, section 1.16). Its noise is built from the transistor .noise densities and
-so is not an independent estimate.
+The model's dies carry an offset of 1.89 mV sigma at vfb at no load and
+1.81 mV at 5 mA at tt (12 mismatch seeds of the block decks), close to the
+1.95 and 1.84 mV of the hand budget (offset budget, section 1.2). Its trim
+yield of 100 % agrees with the transistor mismatch runs, where none of 32
+dies in two fixed sets lies outside 10 mV. Its noise is built from the
+transistor .noise densities and so is not an independent estimate.
 
 The model holds the stage 2 mirror nodes (da, nd, yd), the sense node and
-the cascode and tail bias lines (vcasn, pbias), so its return ratio at the
-gate lead follows the transistors through the 5 mA crossover. The table
-below compares the model with the Tian probe of the stability bench, ldo_ea
-extracted. The model must agree within 5 degrees of margin and 20 % of
-unity-gain frequency.
+the cascode and tail bias lines (vcasn, pbias), but none of the summed bias
+of the present first stage (psum, nsum and its tail). Its return ratio at no
+load agrees with the Tian probe within 6 degrees (model against extracted
+transistors: 71.2 against 69.9 degrees at tt, 77.6 against 77.8 at
+ss_cold, 75.2 against 75.2 at ss_hot, 65.4 against 65.3 at ff_hot), but at
+5 mA it reads no valid margin and its supply rejection at 1 MHz reads -1 to
+-6 dB against 15 to 22 dB on the transistors, so those figures are not
+given here. The model is listed in signoff/pending until it holds those
+nodes.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, load
-     - Margin, model (deg)
-     - Margin, transistors (deg)
-     - Unity gain, model (Hz)
-     - Unity gain, transistors (Hz)
-   * - tt, 0
-     - 99.7
-     - 98.1
-     - 621 k
-     - 648 k
-   * - tt, 5 mA
-     - 70.8
-     - 68.8
-     - 47.0 M
-     - 46.2 M
-   * - ss_cold, 0
-     - 101.3
-     - 102.9
-     - 157 k
-     - 160 k
-   * - ss_cold, 5 mA
-     - 67.5
-     - 66.3
-     - 46.8 M
-     - 47.2 M
-   * - ss_hot, 0
-     - 113.0
-     - 112.7
-     - 354 k
-     - 375 k
-   * - ss_hot, 5 mA
-     - 71.4
-     - 70.5
-     - 36.0 M
-     - 36.4 M
-   * - ff_hot, 0
-     - 78.8
-     - 77.8
-     - 994 k
-     - 994 k
-   * - ff_hot, 5 mA
-     - 72.2
-     - 69.4
-     - 38.4 M
-     - 37.8 M
-
-The slow input ramp, the gate recovery and the release are rows of the
-project's own, taken from the design reviews. The causes of the missed rows
-and the attempts on them are given in the failure notes, sections 1.11,
-1.13, 1.14 and 1.16.
+The slow input ramp, the gate recovery, the release and the saturation
+margin are rows of the project's own, taken from the design reviews. The
+causes of the missed row and the attempts on it are given in the failure
+notes, section 1.21.
 
 6 Typical characteristics
 =========================
@@ -463,17 +425,18 @@ OpenROAD flow at the slow and fast Liberty corners with a 5 % derate at
 8 Layout
 ========
 
-ldo_ea measures 293.7 by 162.7 um. It is drawn by a KLayout script from the
-kit's PCells, with the input pair, the folding sinks and the stage 2 fixed
-pair in common-centroid arrays across two rows, interdigitated mirrors, end
-dummies on every matched row, and substrate ties within 20 um of every N+
-area. Cc1, Cc2 and C1 are cap_cmim stacked left of the trunk bus, so no
-plate lies over a transistor, and every pin sits on the top edge of the
-block except vout, which is pinned on TopMetal1 at the left edge of Cc1. Its
-DRC is clean and LVS matches. The project's matching check
-(layout/matching.py) reads the drawn GDS and finds the centroids of every
-matched group within 0.05 um, one orientation balance, and equal metal and
-MIM coverage (signoff run signoff/ldo_ea.toml, matching rows).
+ldo_ea measures about 294 by 170 um (49,557 um2 as signoff reports). It is
+drawn by a KLayout script from the kit's PCells, with the input pair, the
+folding sinks and the stage 2 fixed pair in common-centroid arrays across
+two rows, interdigitated mirrors, end dummies on every matched row, and
+substrate ties within 20 um of every N+ area. Cc1, Cc2 and C1 are cap_cmim
+stacked left of the trunk bus, so no plate lies over a transistor, and every
+pin sits on the top edge of the block except vout, which is pinned on
+TopMetal1 at the left edge of Cc1. Its DRC is clean and LVS matches. The
+project's matching check (layout/matching.py) reads the drawn GDS and finds
+the centroids of every matched group within 0.05 um, one orientation
+balance, and equal metal and MIM coverage (signoff run signoff/ldo_ea.toml,
+matching rows).
 
 .. figure:: ldo_ea_layout.png
 

@@ -490,7 +490,9 @@ signoff/pending.
      - serious
      - Stage 1 rebuilt on one summed bias, with the pair, sinks and mirror
        at one inversion coefficient (offset budget, section 1.2). The
-       load-dependent part is 0.14 mV sigma at vfb at tt by hand.
+       load-dependent part is 0.14 mV sigma at vfb at tt by hand; the
+       lock's 16 dies read 1.51 mV worst and the second set 1.46 mV, none
+       outside, on the extracted core.
      - vout_trimmed_mismatch; the second set of 16 dies (``make
        mismatch-second``), trim budget, section 1.
    * - R20
@@ -498,8 +500,9 @@ signoff/pending.
        ss_cold, no load, and no row held it.
      - serious
      - Own row phase_margin_vfb at 45 degrees, every load and corner. Cc1
-       2.0 pF and the sense filter CSN (failure notes, section 1.17). Loop
-       analysis renewed from the present circuit.
+       2.0 pF and the sense filter CSN (failure notes, section 1.17); the
+       row reads 60.2 degrees worst on the extracted core. Loop analysis
+       renewed from the present circuit.
      - phase_margin_vfb.
    * - R21
      - The stage 2 fixed tail, the pull-down mirror at 5 mA and MS at
@@ -513,8 +516,8 @@ signoff/pending.
      - release_lowest read 1.118 to 1.149 V against 1.188 V.
      - serious
      - The sense keep-alive MSK (failure notes, section 1.19) holds the
-       adaptive tails ready, and the row reads 1.192 V or more on the
-       schematics. The loop-driven discharge and the replica clamp level
+       adaptive tails ready, and the row reads 1.193 V or more on the
+       extracted core. The loop-driven discharge and the replica clamp level
        were not built.
      - release_lowest; the discharge and the fast-ramp row stay pending.
    * - R23
@@ -560,7 +563,9 @@ signoff/pending.
      - The load-step extraction read an inverted step as 0 mV.
      - serious
      - Each figure is now the largest excursion either way from the level
-       at the edge.
+       at the edge. On the present circuit the rise figure counts an
+       upward swing of the light-load step (failure notes, section 1.23),
+       147 mV at ss_hot.
      - tests/test_step.py (unequal edges in both orders, inverted step,
        plain level shift).
    * - R30

@@ -715,3 +715,73 @@ Magic's extraction running for more than 10 minutes of one core, which the
 routing step that LVS catches in seconds: the trunk bus lands only the
 first Metal3 track of each net on its trunk, so the net's tracks in other
 channels float.
+
+1.23 Supply gain near 18 MHz on the extracted core
+--------------------------------------------------
+
+With the first stage of the offset budget, section 1.2, the sign-off run
+read the lowest supply rejection from 1 to 100 MHz at -4.4 dB at ff_hot and
+below 0 dB at tt and ss_hot, with ldo_ea extracted, against +0.7 to +5.8 dB
+on the schematics. The dip lies at 14 to 18 MHz, just under the 5 mA
+crossover. The psrr_paths bench at ff_hot on the stage schematics gave the
+stage 1 path as -9.8 dB at 20 MHz with the 150/2.5 um mirror and -20.4 dB
+with a 72/1.2 um mirror of the same W/L: the wide mirror's capacitance from
+n1 and n1r to vin lets the ripple through as a difference at the stage 2
+input. A larger Cc2 holds the output down there through the inner loop, at
+the cost of the margin at 500 uA. A smaller mirror, however, let the
+light-load step ring: on the 0.1 to 5 mA edge the output rose by up to
+235 mV before its dip at ss_hot, since with 0.5 uA of fold current at
+0.1 mA the Cc1 buffer slews while vout moves fast. The load-step figures now
+count the largest excursion either way from the level before the edge.
+
+The table below gives each trial on the extracted core (psrr, stability
+and load_step benches with the layout rebuilt, scratch runs); the row kept
+is the last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror MLA/MLB (um)
+     - Cc2 (pF)
+     - Lowest PSRR 1 to 100 MHz (dB)
+     - Margin, ss_cold, 500 uA (deg)
+     - Load step rise, ss_hot (mV)
+   * - 150/2.5
+     - 2.6
+     - -4.4 (ff_hot)
+     - 57.1
+     - 122
+   * - 72/1.2
+     - 3.0
+     - -1.1 (ff_hot)
+     - 54.1
+     - not run
+   * - 72/1.2
+     - 3.4
+     - +0.4 (ff_hot)
+     - 50.8
+     - 276
+   * - 150/2.5
+     - 3.4
+     - -0.8 (ff_hot)
+     - 49.8
+     - 115
+   * - 150/2.5
+     - 3.8
+     - +0.4 (ff_hot)
+     - 46.9
+     - 114
+   * - 108/1.8
+     - 3.4
+     - +0.6 (ff_hot)
+     - 51.0
+     - 205
+   * - 130/2.2
+     - 3.6
+     - +0.5 (ff_hot)
+     - 48.7
+     - 147
+
+The kept sizes leave 0.5 dB on the supply row, 3.7 degrees on the margin
+row and 150 mV on the load-step row. More fold current at light load would
+remove the slew of the Cc1 buffer, but it raises gm1 at no load with it.

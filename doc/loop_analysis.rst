@@ -51,7 +51,8 @@ The table below gives the values that set each pole, zero and crossover,
 read from the operating point of the stage schematics (a scratch copy of the
 headroom bench that prints gm, gds and Cgg, not committed), at iload 0 and
 5m. C2 is Cgg of MP plus 0.15 pF of drains and wire, CL is 100 pF, C1 8 pF,
-Cc1 2.0 pF and Cc2 3.4 pF. gm_d is the stage 2 input pair on one side,
+Cc1 2.0 pF and Cc2 3.6 pF. gm_lb was read with a 150/2.5 um mirror, of the
+same W/L and current as the kept 130/2.2 um one. gm_d is the stage 2 input pair on one side,
 both pairs together. g2 is the gate conductance of MPU, the cascoded
 pull-down, MGU and the clamp. gL is gds of MP plus the divider. Frequencies
 are in kHz.
@@ -85,9 +86,9 @@ are in kHz.
      - 6.1
      - 140
      - 212
-     - 220
+     - 208
      - 345
-     - 1430
+     - 1520
      - 990
    * - ss_cold, 5 mA
      - 17.4 mS
@@ -100,9 +101,9 @@ are in kHz.
      - 277
      - 1700
      - 2580
-     - 3580
+     - 3390
      - 4150
-     - 136000
+     - 144000
      - 10000
    * - ff_hot, 0
      - 0.156 mS
@@ -115,9 +116,9 @@ are in kHz.
      - 11.8
      - 113
      - 172
-     - 241
+     - 228
      - 516
-     - 1950
+     - 2070
      - 840
    * - ff_hot, 5 mA
      - 16.1 mS
@@ -130,64 +131,65 @@ are in kHz.
      - 165
      - 1370
      - 2100
-     - 3940
+     - 3720
      - 6500
-     - 123000
+     - 130000
      - 8840
 
 z_b = beta gm1/Cc1, z_a = gm_d Cc1/(Cc2 C1), wc = Cc2 gm_MP/(C2 CL) and
 ncg = gm_MCA/Cc1, the current buffer of Cc1. At no load the gate pole p3
 now lies above both zeros, because stage 2 carries the sense keep-alive
 (seven times 0.1 uA in its adaptive tail, failure notes, section 1.19), and
-the inner crossover is the highest singularity below the buffer poles. At
-5 mA the formula for wc gives about twice the measured gate-lead crossover,
-as it did before, since the Cc2 return through yd is not a perfect current
-buffer (section 1.4).
+the inner crossover is the highest singularity below the buffer poles.
 
 1.3 Measured loop
 -----------------
 
-The margins and crossovers below come from the stability bench on the stage
-schematics (``signoff sim signoff/mystic_rail.toml stability --schematic``
-at each corner), with both breaks. The figures of the sign-off run, with
-ldo_ea extracted, are in the README and the datasheet.
+The margins and crossovers below come from the stability bench of the
+sign-off run (``signoff run signoff/mystic_rail.toml``), with ldo_ea
+extracted from its layout and the other blocks as schematics, at both
+breaks.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Gate lead, margin 0 / 50u / 500u / 5m (deg)
+     - Gate lead, margin 0 / 5m (deg)
      - Gate lead, crossover 0 / 5m (MHz)
-     - vfb, margin 0 / 50u / 500u / 5m (deg)
+     - vfb, margin 0 / 5m (deg)
      - vfb, crossover 0 / 5m (kHz)
    * - tt
-     - 63.8 / 70.7 / 59.7 / 69.7
-     - 0.81 / 40.2
-     - 72.9 / 81.1 / 80.3 / 67.1
-     - 126 / 1508
+     - 69.9 / 64.6
+     - 0.80 / 48.3
+     - 71.0 / 66.4
+     - 125 / 1509
    * - ss_cold
-     - 71.6 / 68.5 / 55.5 / 67.5
-     - 0.52 / 44.1
-     - 68.4 / 80.4 / 78.3 / 61.4
-     - 123 / 1444
+     - 77.8 / 62.2
+     - 0.52 / 48.2
+     - 66.3 / 60.2
+     - 122 / 1443
    * - ss_hot
-     - 67.7 / 70.4 / 57.7 / 73.5
-     - 0.52 / 32.4
-     - 74.4 / 82.7 / 82.8 / 72.2
-     - 85 / 1026
+     - 75.2 / 68.8
+     - 0.52 / 37.9
+     - 72.4 / 71.5
+     - 85 / 1028
    * - ff_hot
-     - 55.7 / 73.1 / 63.8 / 59.5
-     - 1.05 / 28.5
-     - 75.7 / 81.8 / 82.0 / 72.9
-     - 122 / 1479
+     - 65.3 / 68.1
+     - 1.04 / 44.2
+     - 74.1 / 72.7
+     - 122 / 1482
 
-The vfb crossover lies within 15 % of z_b at both loads and both corners of
-section 1.2 (123 against 140 kHz at ss_cold, no load, 1.48 against 1.37 MHz
-at ff_hot, 5 mA), as the integrator above gives. The vfb margin at no load
-was 38.8 degrees at ss_cold on the previous first stage and fell to 26
-degrees when the stage was first rebuilt; the sense filter and Cc1 of
-2.0 pF raised it (failure notes, section 1.17). The lowest gate-lead margin
-is at ff_hot, no load, where the keep-alive current makes stage 2 faster.
+The worst gate-lead margin over all four loads is 48.7 degrees, at
+ss_cold and 500 uA, and the worst vfb margin 60.2 degrees, at ss_cold and
+5 mA (README, section 2). The vfb crossover lies within 15 % of z_b at both
+loads and both corners of section 1.2 (122 against 140 kHz at ss_cold, no
+load, 1.48 against 1.37 MHz at ff_hot, 5 mA), as the integrator above
+gives. The vfb margin at no load was 38.8 degrees at ss_cold on the
+previous first stage and fell to 26 degrees when the stage was first
+rebuilt; the sense filter and Cc1 of 2.0 pF raised it (failure notes,
+section 1.17). At 5 mA the formula for wc gives about three times the
+measured gate-lead crossover, since the Cc2 return through yd is not a
+perfect current buffer (section 1.4).
 
 1.4 Cc2 into yd and the gate clamp
 ----------------------------------
@@ -199,9 +201,10 @@ pull-down mirror, instead of into ncb. The inner term of T becomes
 
    s Cc2 k   with   k = gm_MNCO / (gm_MNCO + gds_MNBO)
 
-in place of B s Cc2. With no mirror gain, Cc2 grows from 0.15 to 2.6 pF.
+in place of B s Cc2. With no mirror gain, Cc2 grew from 0.15 to 2.6 pF,
+and to 3.6 pF with the present first stage (failure notes, section 1.23).
 At light load MNBO is saturated and k is near 1, so the inner loop is about
-twice as strong as B Cc2 = 1.2 pF was. At 5 mA MNBO sits on its triode
+three times as strong as B Cc2 = 1.2 pF was. At 5 mA MNBO sits on its triode
 knee (yd near 0.23 V at tt) and k falls to about 0.71 at tt and 0.58 at
 ss_cold. yd has its own pole near 170 MHz at 5 mA and 6.7 MHz at no load,
 both far above the crossover. These values come from the single-device

@@ -83,7 +83,10 @@ coefficient: the sinks take W/L = 4 x 20 / 3 for an NMOS specific current
 about three times the PMOS one (a gm/Id sweep of both devices at W/L = 1),
 and the mirror W/L = 3 x 20. gm/Id of the three groups then moves together
 from 27 to 15 per volt between no load and 5 mA, and gm_x/gm1 follows the
-current ratios.
+current ratios. The gm ratios below were read with a 150/2.5 um mirror; the
+kept 130/2.2 um mirror has the same W/L and current, and its sigma is taken
+from its own area (failure notes, section 1.23, gives the reason for the
+size).
 
 The table below gives the pairs at tt and ss_cold from the operating point
 on the stage schematics (scratch copy of the headroom bench that prints gm,
@@ -115,28 +118,28 @@ loads.
      - 1.41 / 1.27
      - 0.14 / 0.17
    * - MLA/MLB
-     - 150/2.5 um
-     - 0.33
+     - 130/2.2 um
+     - 0.38
      - 3.04 / 3.00
      - 3.04 / 2.99
-     - 1.00 / 0.99
-     - 0.01 / 0.02
+     - 1.14 / 1.13
+     - 0.02 / 0.02
    * - total
      -
      -
      -
      -
-     - 1.87 / 1.76
+     - 1.95 / 1.84
      - 0.14 / 0.17
 
-The offset before trim is 3.7 mV sigma at vout, 11 mV at 3 sigma, inside
+The offset before trim is 3.9 mV sigma at vout, 11.7 mV at 3 sigma, inside
 the 12 mV that the trim budget gives the error amplifier. The part that
 changes with the load is 0.14 mV sigma at vfb at tt and 0.17 mV at ss_cold,
 0.8 and 1.0 mV at 3 sigma at vout, against the 4 mV line of the trim budget.
 
 The same scratch deck moved the threshold of one device at a time by 1 mV
-and read vout at no load. MIA moved vout by 2.02 mV, MKA by 8.76 mV and MLA
-by 6.16 mV at tt, which is 2 gm_x/gm1 within 2 %, so the table's
+and read vout at no load, with the 150/2.5 um mirror. MIA moved vout by
+2.02 mV, MKA by 8.76 mV and MLA by 6.16 mV at tt, which is 2 gm_x/gm1 within 2 %, so the table's
 multipliers hold. At 5 mA the perturbed operating points of the stage 1
 devices did not converge in that deck, so the 5 mA column rests on the gm
 ratios alone.

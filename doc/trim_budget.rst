@@ -19,35 +19,68 @@ the specification.
      - Measured
    * - search resolution, half the largest step
      - 1.4 mV
-     - codes 0, 16 and 31 at 1.1604, 1.2003 and 1.2403 V (divider bench, tt)
+     - codes 0, 16 and 31 at 1.1601, 1.2000 and 1.2400 V (divider bench, tt)
    * - load regulation, 0 to 5 mA, nominal die
-     - 3 mV
-     - 0.34 mV at tt, 0.65 mV at ff_hot (trim bench, larger of the two
+     - 1 mV
+     - 0.06 mV at tt, 0.13 mV at ff_hot (trim bench, larger of the two
        plateaus)
-   * - load-dependent offset, 0 to 5 mA, mismatched die
-     - none
-     - 19.0 mV worst after the search in the mismatch run, 9 of 16 dies
-       outside 10 mV; the model's dies carry 6.2 mV sigma of offset at no
-       load and 2.3 mV at 5 mA (model bench, tt)
+   * - offset change between 0 and 5 mA under mismatch, 3 sigma at vout
+     - 4 mV
+     - 0.8 mV at tt and 1.0 mV at ss_cold by hand (offset budget,
+       section 1.2)
    * - residual settling at the strobe
      - 0.5 mV
      - strobes 10 us after each trial code
    * - drift from 27 C and 3.3 V to the corner
      - 2 mV
-     - under 0.7 mV at every corner, nominal dies only
-   * - total without the load-dependent offset
+     - under 0.2 mV at every corner, nominal dies only
+   * - total
      - 6.9 mV
      -
 
 The measured column comes from ``signoff run signoff/mystic_rail.toml``
-with ldo_ea extracted. The load-dependent offset was not in the budget. It
-is the mismatch of the stage 1 mirror and folding sinks seen through a gm1
-that rises with load (failure notes, section 1.11), and it is what makes the
-mismatch row miss. It fell from 63.9 mV worst (7 of 16 outside) once the
-gate clamp and the return of Cc2 into yd were built. The count of dies
-outside depends on the set of draws, which moves whenever an instance is
-added ahead of stage 1 in the netlist. Two sets of 16 dies read 9 and 8
-outside on the present circuit and 2 and 6 on the previous one (failure
-notes, section 1.16). The mismatch run is
-made at tt only, so drift of a mismatched die over the corners has not been
-simulated.
+with ldo_ea extracted. The load-dependent offset, which made the mismatch
+row miss on the previous first stage (19.0 mV worst, 9 of 16 dies outside
+10 mV), is now held under the budget by the summed bias of stage 1 (offset
+budget, section 1.2). The mismatch runs below are all at tt; drift of a
+mismatched die over the corners has not been simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Dies
+     - Worst after trim
+     - Outside 10 mV
+     - Before trim
+     - Codes
+   * - lock's set, ``signoff run`` (extracted)
+     - 16
+     - 1.51 mV
+     - 0
+     - up to 12.3 mV
+     - 11 to 18
+   * - second set, ``make mismatch-second``, seed 7 (extracted)
+     - 16
+     - 1.46 mV
+     - 0
+     - up to 16.6 mV, 3.8 mV sigma
+     - 14 to 22
+   * - lock's set, stage schematics, while sizing (scratch run)
+     - 16
+     - 1.60 mV
+     - 0
+     - 3.2 mV sigma
+     - 13 to 18
+   * - seed 7, stage schematics, while sizing (scratch run)
+     - 16
+     - 1.71 mV
+     - 0
+     -
+     -
+
+The two scratch runs were made with a 150/2.5 um stage 1 mirror and Cc2 of
+2.6 pF, before the sizes of the failure notes, section 1.23. The model's
+500 dies give 100 % within 10 mV at every corner, with 1.89 mV sigma of
+offset at vfb at no load (model bench, tt); the model's dies are a Gaussian
+fitted to 12 seeds, which signoff/pending lists.

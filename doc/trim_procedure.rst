@@ -43,13 +43,13 @@ The die is powered and loaded as in the table below while the search runs.
 ----------------
 
 1. Ramp vin to 3.3 V with vref, ibias and vddd present. The output is within
-   0.13 mV of its final value 50 us after the ramp starts (start-up bench,
+   0.20 mV of its final value 50 us after the ramp starts (start-up bench,
    tt), so the first strobe must come no earlier than 75 us after power-up.
 2. Pulse rst_n low (the reset is asynchronous), then assert start for one
    clock. The search starts from code 16 with bit 4 on trial.
 3. Wait 10 us after each trial code before the strobe. The trim bench
    strobes at 75, 85, 95, 105 and 115 us, and its code held afterwards
-   gives 0.34 mV of error at tt, so the output has settled well within a
+   gives 0.06 mV of error at tt, so the output has settled well within a
    step at the strobe.
 4. At each strobe, compare vout with the threshold and drive cmp high when
    vout is above it.
@@ -60,8 +60,8 @@ The die is powered and loaded as in the table below while the search runs.
 ----------------------------------
 
 The threshold is 1.2 V plus half a step, 1.20125 V, so that the search ends
-within half a step of 1.2 V. Codes 0, 16 and 31 give 1.1604, 1.2003 and
-1.2403 V (divider bench, tt), a mean step of 2.58 mV, and the plan's
+within half a step of 1.2 V. Codes 0, 16 and 31 give 1.1601, 1.2000 and
+1.2400 V (divider bench, tt), a mean step of 2.58 mV, and the plan's
 ladder law gives 2.42 mV at code 0 and 2.75 mV at code 31. The compare,
 including its offset and the drop on the vout probe, must be accurate to
 0.5 mV, about a fifth of the smallest step, so that a wrong decision can
@@ -74,14 +74,14 @@ macro's pin with no load current in the probe.
 The trim logic keeps the code in its registers until rst_n is asserted or
 start is given again, and drives it onto the trim pins at vddd. The pins
 draw no DC current, so the code held through 1 kohm gives the same output as
-the code driven during the search (trim bench, 0.34 mV at tt, at most
-0.65 mV at ff_hot, 0 and 5 mA). Before the logic is reset or the chip is
+the code driven during the search (trim bench, 0.06 mV at tt, at most
+0.13 mV at ff_hot, 0 and 5 mA). Before the logic is reset or the chip is
 powered down, the code must be stored in the chip's own non-volatile
 memory and driven onto the pins again at every power-up. The macro itself
 stores no code.
 
 A die whose search ends at code 0 or code 31 may lie outside the trim range
-(-39.6 to +40.3 mV about 1.2 V, divider bench). The tester then measures
+(-39.9 to +40.0 mV about 1.2 V, divider bench). The tester then measures
 vout with the end code held, at no load and at 5 mA. The die passes if both
 readings lie within 5 mV of 1.2 V, which keeps half of the 10 mV limit for
 drift over temperature and supply, and is rejected otherwise. A die that

@@ -47,7 +47,7 @@ def simulate(folder, header, netlist, root):
         contents["loads"][load] = {"elements": parameters.admittances(place), "operating": point}
 
     # noise by block, referred to the reference source
-    decks.run(folder, "noise", decks.noise_deck(header, netlist, root))
+    decks.run_settled(folder, "noise", lambda step: decks.noise_deck(header, netlist, root, settled_at["5m"], step))
     frequency, power, gain = parameters.noise_densities(folder / "noise.raw")
     contents["noise"] = {
         "frequency": frequency.tolist(),
@@ -75,7 +75,7 @@ def simulate(folder, header, netlist, root):
 
 
 def transistor_psrr(folder, header, netlist, root):
-    decks.run(folder, "psrr", decks.psrr_deck(header, netlist, root))
+    decks.run_settled(folder, "psrr", lambda step: decks.psrr_deck(header, netlist, root, step))
     try:
         frequency, (response,) = waves.read(folder / "psrr.dat", 1, "complex", minimum=10)
         return psrr.psrr_db(frequency, response, 10e3)

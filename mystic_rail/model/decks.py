@@ -44,6 +44,10 @@ SUPPLY_SOURCES = {
 }
 TAPS = 32
 
+# Time steps of ngspice's transient operating point, tried in turn: at some
+# corners and dies the first stops with 'timestep too small'.
+SETTLE_STEPS = ("50n", "20n", "10n")
+
 
 def nets(netlist):
     """NETS as named in `netlist`, the schematic or the extracted ldo_ea."""
@@ -108,9 +112,7 @@ def _operating_prints():
 
 
 # ---------------------------------------------------------------- decks
-# Time steps of ngspice's transient operating point, tried in turn: at some
-# corners and dies the first stops with 'timestep too small'.
-SETTLE_STEPS = ("50n", "20n", "10n")
+
 
 
 def settle_deck(header, netlist, root, load, step=SETTLE_STEPS[0]):
@@ -168,7 +170,7 @@ def admittance_deck(header, netlist, root, load, settled=""):
     return "\n".join(lines + control)
 
 
-def psrr_deck(header, netlist, root):
+def psrr_deck(header, netlist, root, step=SETTLE_STEPS[0]):
     """The psrr bench's circuit, the macro at 5 mA."""
     return f"""* mystic_rail model: transistor supply rejection at 5 mA
 {_includes(header, netlist, root)}.include {root}/netlist/mystic_rail.spice
@@ -178,7 +180,7 @@ xdut vin 0 vout vref ibias trim4 trim3 trim2 trim1 trim0 vddd mystic_rail
 bload vout 0 i = {{iload}} * tanh(max(v(vout), 0) / 0.1)
 .include {root}/benches/settled_state.spice
 .control
-optran 1 1 1 50n 200u 0
+optran 1 1 1 {step} 200u 0
 set wr_singlescale
 set wr_vecnames
 op
@@ -189,15 +191,17 @@ wrdata psrr.dat v(vout)
 """
 
 
-def noise_deck(header, netlist, root):
+def noise_deck(header, netlist, root, settled, step=SETTLE_STEPS[0]):
     """.noise of the blocks at 5 mA, every device's output density kept."""
     low, high = NOISE_BAND
     return f"""* mystic_rail model: output noise by device at 5 mA
 {_includes(header, netlist, root)}.param iload=5m
 .param vref_ac=1
-{_blocks().replace("vlead     gate gate_ea dc 0 ac 0", "vgate     gate_ea gate 0")}
+{_blocks(settled=False).replace("vlead     gate gate_ea dc 0 ac 0", "vgate     gate_ea gate 0")}
+{settled}
+.option itl1=3000
 .control
-optran 1 1 1 50n 200u 0
+optran 1 1 1 {step} 200u 0
 op
 noise v(vout) vref_src dec 10 {low} {high:g} 1
 setplot noise1

@@ -76,37 +76,47 @@ in `signoff/pending`.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | state |
 |---|---|---|---|---|---|---|
-| output error after trim, code held, 0 and 5 mA (mV) | 10 | 0.34 | 0.14 | 0.24 | 0.65 | met |
-| output error after trim, mismatch run of 16 dies (mV) | 10 | 19.0 worst, 9 of 16 outside | | | | pending |
-| output error before trim, code 16 (mV) | reported | 0.34 | 0.32 | 0.32 | 0.34 | reported |
-| phase margin, gate-lead probe, worst of 0 to 5 mA (deg) | 45 | 54.1 | 49.9 | 51.8 | 57.2 | met |
-| lowest loop phase where the loop gain exceeds 1 (deg, own row) | -180 | -166.6 | -168.3 | -163.1 | -164.0 | met |
-| PSRR at 10 kHz, 5 mA (dB) | 40 | 63.9 | 60.2 | 63.9 | 67.5 | met |
-| PSRR at 1 MHz, 5 mA (dB) | 12, stretch 20 | 17.8 | 14.7 | 17.8 | 21.3 | met, stretch missed |
-| worst PSRR from 1 to 100 MHz, 5 mA (dB, own row) | 0 | 2.9 | 5.0 | 4.5 | 1.4 | met |
-| output noise, 10 Hz to 100 kHz, 5 mA (uV, .noise) | 60, stretch | 91.8 | 83.5 | 114.0 | 103.4 | stretch missed |
-| load step deviation, rise / fall (mV) | 300 | 86 / 43 | 76 / 48 | 101 / 61 | 94 / 41 | met |
-| load step, distance from final after 10 us (mV) | 12 | 0.10 | 0.11 | 0.10 | 0.04 | met |
-| start-up peak (V) and error at 50 us (mV) | 1.26, 12 | 1.200, 0.13 | 1.200, 3.89 | 1.200, 0.39 | 1.201, 0.00 | met |
-| start-up with vref first, late vddd, vin dropout (V, mV, own rows) | 1.26, 12 | 1.200, 0.22 | 1.200, 3.89 | 1.200, 0.38 | 1.202, 0.00 | met |
-| slow input ramp into 240 ohm, peak (V, own row) | 1.26 | 1.200 | 1.200 | 1.200 | 1.201 | met |
+| output error after trim, code held, 0 and 5 mA (mV) | 10 | 0.06 | 0.08 | 0.04 | 0.13 | met |
+| output error after trim, mismatch run of 16 dies (mV) | 10 | 1.51 worst, 0 of 16 outside | | | | met |
+| output error before trim, code 16 (mV) | reported | 0.05 | 0.03 | 0.03 | 0.08 | reported |
+| phase margin, gate-lead probe, worst of 0 to 5 mA (deg) | 45 | 52.0 | 48.7 | 50.8 | 55.1 | met |
+| phase margin, loop broken at vfb, worst of 0 to 5 mA (deg, own row) | 45 | 66.4 | 60.2 | 71.5 | 72.7 | met |
+| lowest loop phase where the loop gain exceeds 1 (deg, own row) | -180 | -172.0 | -176.0 | -161.1 | -165.9 | met |
+| PSRR at 10 kHz, 5 mA (dB) | 40 | 60.8 | 58.2 | 62.8 | 65.5 | met |
+| PSRR at 1 MHz, 5 mA (dB) | 12, stretch 20 | 18.8 | 15.4 | 16.6 | 21.6 | met, stretch missed |
+| worst PSRR from 1 to 100 MHz, 5 mA (dB, own row) | 0 | 2.4 | 4.0 | 2.4 | 0.5 | met |
+| output noise, 10 Hz to 100 kHz, 5 mA (uV, .noise) | 60, stretch | 68.3 | 62.7 | 83.1 | 76.0 | stretch missed |
+| load step deviation, rise / fall (mV) | 300 | 76 / 35 | 89 / 38 | 147 / 50 | 78 / 34 | met |
+| load step, distance from final after 10 us (mV) | 12 | 0.40 | 0.52 | 0.51 | 0.17 | met |
+| start-up peak (V) and error at 50 us (mV) | 1.26, 12 | 1.200, 0.20 | 1.200, 4.13 | 1.200, 0.94 | 1.200, 0.00 | met |
+| start-up with vref first, late vddd, vin dropout (V, mV, own rows) | 1.26, 12 | 1.200, 0.21 | 1.200, 4.20 | 1.200, 0.94 | 1.200, 0.00 | met |
+| slow input ramp into 240 ohm, peak (V, own row) | 1.26 | 1.200 | 1.200 | 1.200 | 1.200 | met |
 | slow input ramp, peak to peak over the 2.2 V dwell (mV, own row) | 12 | 0.00 | 0.04 | 0.00 | 0.00 | met |
-| recovery from a gate held at vss, error at 50 us (mV, own row) | 12 | 2.38 | 3.66 | 1.37 | 0.63 | met |
-| lowest output after release with vout at 1.35 V (V, own row) | 1.188 | 1.133 | 1.149 | 1.121 | 1.118 | pending |
-| quiescent current, no load (uA) | 80 | 32.4 | | | | met |
-| output at codes 0, 16 and 31 (V, divider bench) | +/-40 mV | 1.1604 / 1.2003 / 1.2403 | | | | met |
-| PSRR at 10 kHz, model against transistors (dB, model bench) | 3 | 0.14 | 0.25 | 0.44 | 0.16 | met |
+| recovery from a gate held at vss, error at 50 us (mV, own row) | 12 | 0.04 | 0.03 | 0.02 | 0.13 | met |
+| lowest output after release with vout at 1.35 V (V, own row) | 1.188 | 1.194 | 1.193 | 1.193 | 1.197 | met |
+| lowest saturation margin, no load and 5 mA, stage schematics (mV, own row) | 50 | -245 | -158 | -285 | -320 | pending |
+| quiescent current, no load (uA) | 80 | 38.8 | | | | met |
+| output at codes 0, 16 and 31 (V, divider bench) | +/-40 mV | 1.1601 / 1.2000 / 1.2400 | | | | met |
+| PSRR at 10 kHz, model against transistors (dB, model bench) | 3 | 0.51 | 0.23 | 0.29 | 1.34 | met |
 | model output at codes 0 and 31 (V, own rows) | 1.17, 1.23 | 1.160 / 1.240 | 1.161 / 1.240 | 1.161 / 1.240 | 1.160 / 1.241 | met |
-| model trim yield within 10 mV, 500 dies (%, model) | reported | 57.0 | 58.8 | 53.6 | 56.2 | reported |
+| model trim yield within 10 mV, 500 dies (%, model) | reported | 100 | 100 | 100 | 100 | reported |
 | trim logic bench failures: every code, beyond both ends, chattering compare | 0 | 0 | | | | met |
 | trim logic output bits X or Z after reset (Icarus) | 0 | 0 | | | | met |
 | trim logic worst setup / hold slack, slow and fast Liberty, 5 % derate, 1 MHz (ns) | 0 | 498.19 / 0.096 | | | | met |
 | trim logic violations after detailed routing | 0 | 0 | | | | met |
 
-The stretch rows gate nothing. The mismatch row and the release row are
-open, with their causes and attempts in
-doc/failure_notes.rst. The crossings of process, supply, temperature and
-passives outside the locked corners are recorded in doc/crossings.rst.
+`signoff run signoff/ldo_ea.toml` also judges the project's own matching
+rows on the drawn GDS (layout/matching.py): the centroids of every matched
+group coincide (0 um against 0.05 um), each device of a group has the same
+share of area in each orientation, and no matched device lies under a MIM
+plate or under more metal than its partner.
+
+The stretch rows gate nothing. The headroom row is open, with its cause and
+attempts in doc/failure_notes.rst, section 1.21. The second fixed set of 16
+mismatch dies (`make mismatch-second`, seed 7, ldo_ea extracted) reads
+1.46 mV worst, 0 of 16 outside. The crossings of process, supply,
+temperature and passives outside the locked corners are recorded in
+doc/crossings.rst; they were not repeated on the present circuit.
 
 ## 3 Using it
 
