@@ -785,3 +785,19 @@ is the last.
 The kept sizes leave 0.5 dB on the supply row, 3.7 degrees on the margin
 row and 150 mV on the load-step row. More fold current at light load would
 remove the slew of the Cc1 buffer, but it raises gm1 at no load with it.
+
+1.24 Model decks that lost their operating point
+------------------------------------------------
+
+On the present circuit the model bench stopped at two corners. One
+mismatched die at tt and one at ss_cold found no operating point at 5 mA
+from the bench's node sets, and with ngspice's transient fallback given a
+supply ramp, the die settled in a state with vcasn at 0.74 V and the
+folding nodes near vss. In a faulted copy (the short ladder unit) the
+settling deck at ss_cold, 500 uA, and the noise deck at tt stopped with
+'timestep too small'. Each mismatched die is now simulated at each load
+from the nominal die's settled state at that load, the noise deck starts
+from the settled state at 5 mA, and every settling deck is tried with
+transient steps of 50, 20 and 10 ns in turn (mystic_rail/model/decks.py).
+The model bench then completes at every corner, with and without the
+fault.
