@@ -352,3 +352,37 @@ dips to 1.123 V at 46 us, the dip of the release row, so it still reads
 out). The output discharge that once shortened that fall was removed
 (failure notes, section 1.16). Both cases are in the pending list.
 
+
+1.7 Run on the load-independent first stage
+-------------------------------------------
+
+The crossing configuration was run again, whole, on the sources of commit
+c371524, which hold the first stage of the offset budget, section 1.2, the
+sense filter and keep-alive, and Cc1 and Cc2 of 2.0 and 3.6 pF (``make
+crossings CROSSINGS_JOBS=8``, 1 min 35 s of wall time, ldo_ea extracted).
+The table below gives the figures, with the margin and the lowest phase as
+the worst over the loads that gave a value.
+
+==========================  =========  =========  =========  =========  =========  =========
+Row                         ff_low     ff_low     ss_high    ss_low     ff_high    tt_low
+                            hot bcs    cold wcs   cold bcs   cold bcs   hot wcs    hot
+==========================  =========  =========  =========  =========  =========  =========
+phase margin (deg)          54.5       49.9       51.9       51.3       52.5       52.5
+lowest phase (deg)          -162.3     -178.2     -171.9     -176.7     -165.3     -161.8
+psrr_10k (dB)               67.5       57.2       none       63.2       60.5       64.9
+psrr_1m (dB)                20.3       15.1       none       20.0       18.0       18.4
+psrr_hf (dB)                0.7        3.8        none       2.8        2.2        1.6
+load step rise / fall (mV)  92 / 40    67 / 35    60 / 30    70 / 33    117 / 38   120 / 45
+startup peak (V)            1.2001     1.2000     1.2001     1.2001     1.2001     1.2001
+startup settle (mV)         0.001      3.769      0.013      0.013      0.822      0.060
+gate_recovery (mV)          0.079      0.028      0.072      0.053      0.013      0.045
+==========================  =========  =========  =========  =========  =========  =========
+
+Every row that gave a figure is met at every crossing. gate_recovery now
+holds at ff_high_hot_wcs as well (0.013 mV against 39.2 mV before), since
+the sense keep-alive has the adaptive tails ready when the gate is released
+(failure notes, section 1.19). At ss_high_cold_bcs the stability bench finds
+no operating point at 50 uA and 5 mA and the psrr bench none at 5 mA, so the
+margin and lowest phase there cover no load and 500 uA only. The decks no
+longer set n1, but the node sets of the gate, sense and nd are still the
+fits to the locked corners, and the crossing stays in the pending list.

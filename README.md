@@ -116,7 +116,10 @@ attempts in doc/failure_notes.rst, section 1.21. The second fixed set of 16
 mismatch dies (`make mismatch-second`, seed 7, ldo_ea extracted) reads
 1.46 mV worst, 0 of 16 outside. The crossings of process, supply,
 temperature and passives outside the locked corners are recorded in
-doc/crossings.rst; they were not repeated on the present circuit.
+doc/crossings.rst. On the present circuit every row that gave a figure is
+met at every crossing; at ss, 3.6 V, -20 C with bcs passives the stability
+bench at 50 uA and 5 mA and the psrr bench find no operating point, which
+signoff/pending lists.
 
 ## 3 Using it
 
