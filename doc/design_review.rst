@@ -510,7 +510,9 @@ signoff/pending.
      - serious
      - Own row headroom at 50 mV. MS and MT2 are now saturated; the
        pull-down mirror needs a cascode bias that follows its current
-       (failure notes, section 1.21), which was not built.
+       (failure notes, section 1.21). One was built and fixed the mirror,
+       but was not kept, since no Cc2 then held both the 500 uA margin and
+       the supply row on the extracted core.
      - headroom (pending).
    * - R22
      - release_lowest read 1.118 to 1.149 V against 1.188 V.

@@ -692,6 +692,11 @@ stage schematics (headroom bench, scratch runs).
      - MB4 1/8 um, the four pull-down devices twice as wide
      - -47 (ff_hot)
      - -109 (ff_hot)
+   * - 4
+     - own cascode bias for MNCI and MNCO: a diode MNV (1/2.4 um) fed by a
+       sixteenth of the mirror current (MPV from ncb) and 4 uA from pbias
+     - +93 (ss_cold)
+     - +88 (ff_hot)
 
 No fixed vcasn can serve both loads. The bottom device needs vcasn less
 Vgs of MNCI above its own Vdsat plus 50 mV, and the cascode needs Vgs of
@@ -699,10 +704,17 @@ MNBI less that difference above its Vdsat plus 50 mV, so vcasn less Vgs of
 MNCI must lie between about 0.15 and 0.45 V at no load and between 0.39 and
 0.67 V at 5 mA, while Vgs of MNCI itself moves by 0.35 V over the load. The
 cascode bias of the pull-down mirror has to follow its current, for example
-a diode at MNCI's current density fed from a copy of the ncb current and
-lifted by a fixed 0.4 V. That change was not built, so the attempts were
-not kept and the row stays pending with its best figure, -171 mV (attempt
-2).
+a diode fed from a copy of the ncb current and lifted in weak inversion by
+a fixed current. Attempt 4 built that bias, and the pull-down mirror then
+kept 88 mV or more at every corner and load on the stage schematics, with
+MS (+14 mV) and MT2 (+37 mV) at ss_cold, 5 mA, left as the lowest. It also
+cut the load-step rise from 147 to 54 mV at ss_hot on the extracted core.
+With the mirror saturated at 5 mA, however, the inner loop through yd grew
+stronger, and no Cc2 held both other rows on the extracted core: 3.6 pF
+gave 43.8 degrees at ss_cold, 500 uA (locked limit 45) and 3.0 pF gave
+-1.9 dB of supply rejection near 18 MHz at ff_hot (own limit 0). The
+attempt was not kept, and the row stays pending with the present circuit's
+-320 mV; the best figure of an attempt is +14 mV (attempt 4, MS at ss_cold).
 
 1.22 Planted layout slip too slow to extract
 --------------------------------------------
