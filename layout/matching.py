@@ -123,12 +123,15 @@ def orientation_shares(parts):
     return shares
 
 
-def coverage(parts, cover):
-    """Fraction of the device's active area under a layer."""
+def active_region(parts):
     active = db.Region()
     for box, _ in parts:
         active += box
-    active.merge()
+    return active.merged()
+
+
+def coverage(active, cover):
+    """Fraction of a device's active area under a layer."""
     return (active & cover).area() / active.area()
 
 
@@ -199,7 +202,9 @@ def compare(layout, top, areas, groups=GROUPS):
         shares_a, shares_b = orientation_shares(a), orientation_shares(b)
         keys = set(shares_a) | set(shares_b)
         imbalance = max(abs(shares_a.get(k, 0.0) - shares_b.get(k, 0.0)) for k in keys)
-        cover_diff = {name: abs(coverage(a, cover) - coverage(b, cover)) for name, cover in covers.items()}
+        active_a, active_b = active_region(a), active_region(b)
+        cover_diff = {name: abs(coverage(active_a, cover) - coverage(active_b, cover))
+                      for name, cover in covers.items()}
         rows.append({
             "group": f"{first[0]}/{second[0]}",
             "centroid_um": ((xa - xb) ** 2 + (ya - yb) ** 2) ** 0.5,
