@@ -10,34 +10,37 @@
 * The regulator is built from the stage schematics, so that every device keeps
 * its name. The extracted ldo_ea holds the same devices and no resistance, so
 * its operating point is the same.
-xbias    vin 0 ibias vref vref_f sense pbias vcasn clr ldo_bias
-xstage1  vin 0 vfb vref_f n1 n1r ncg ibias sense vcasn clr ldo_stage1
-xstage2  vin 0 n1 n1r gate ncb ibias sense vcasn pbias yd ldo_stage2
-xpass    vin gate vout sense ldo_pass
+xbias    vin 0 ibias vref vref_f sense pbias vcasn clr gh clrb ldo_bias
+xstage1  vin 0 vfb vref_f n1 n1r ncg ibias sense vcasn clr clrb ldo_stage1
+xstage2  vin 0 n1 n1r gate ncb ibias sense vcasn pbias yd wl clrb ldo_stage2
+xpass    vin_p gate vout_p sense 0 gh wl ldo_pass
+rw_vin   vin vin_p 0.7
+rw_vout  vout_p vout 1.2
+* compensation, as in ldo_ea, so that the start-up behind the operating point
+* is the regulator's own
+xcc1     vout ncg cap_cmim w=36.5e-6 l=36.5e-6 m=1
+xcc2     vout yd cap_cmim w=49.0e-6 l=49.0e-6 m=1
 xdivider vout vfb vin 0 vddd trim4 trim3 trim2 trim1 trim0 ldo_divider
 
 * load sink
 bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 
-* settled state
-.nodeset v(vin)={vdd} v(bsup)={vdd} v(vddd)={vddd}
-.nodeset v(vout)=1.2 v(vref_f)=0.6
-.nodeset v(gate)={1.142*vdd - 0.879 - 0.427*(iload/1m)**(1/3)}
-.nodeset v(ibias)={1.086 - 0.099*vdd}
-.nodeset v(sense)={0.726 - 0.084*vdd + 0.258*(iload/1m)**(1/3)}
-.option itl1=3000
-.nodeset v(xdivider.latch4_p)={vdd} v(xdivider.latch4_n)=0
-.nodeset v(xdivider.latch3_p)=0 v(xdivider.latch3_n)={vdd} v(xdivider.latch2_p)=0 v(xdivider.latch2_n)={vdd}
-.nodeset v(xdivider.latch1_p)=0 v(xdivider.latch1_n)={vdd} v(xdivider.latch0_p)=0 v(xdivider.latch0_n)={vdd}
-
+* settled state, as in the psrr deck: where the regulator settles after its own
+* start-up, from ngspice's transient operating point
+.option rshunt=1e12
+* Steps of 50 ns stopped the transient operating point with 'timestep too
+* small' at some corners and loads, where 10 and 20 ns converged; 20 ns is
+* used. Every analysis below takes its operating point the same way.
 .control
-optran 1 1 1 0 0 0
+optran 0 0 0 20n 100u 0
 op
 
 * Vds less the model's own saturation voltage, in mV. The gate clamp, the gate
 * pull-up and the start-up devices are left out, since they are off or meant
 * to be out of saturation in regulation: MCL, MCD1, MCD2, MCS, MWL, MWZ, MWS,
-* MGU, MSH, MNK, MD1 to MD4, MCLR and the divider's tree and shifters.
+* MGU, MSH, MNK, MCH, MD1 to MD4, MDH, MCLR, the gate holder and its release
+* (MGH, MGR, MGC, MIP, MIS, MRP, MRN), the discharge MWD and the divider's tree
+* and shifters.
 let lowest = 10
 set worst = none
 foreach dev xstage1.xmps xstage1.xmpf xstage1.xmt1 xstage1.xmia xstage1.xmib xstage1.xmla xstage1.xmlb xstage2.xmpa xstage2.xmpb xstage2.xmpu xstage2.xmpd xpass.xms xpass.xmsc xbias.xmb2 xbias.xmb3 xbias.xmsk

@@ -9,11 +9,23 @@ xdut vin 0 vout vref ibias trim4 trim3 trim2 trim1 trim0 vddd mystic_rail
 il vout 0 pwl(0 0.1m 30u 0.1m 31u 5m 60u 5m 61u 0.1m)
 
 * settled state at the first plateau
-.param iload=0.1m
-.include benches/settled_state.spice
+* The operating point is where the regulator settles after its own start-up:
+* ngspice's transient operating point starts every node at zero with the
+* sources at their values and runs to 100 us, from which Newton's method takes
+* the final point. The plain Newton search, gmin and source stepping are
+* skipped, since from zero they could end in a state that the circuit never
+* reaches from power-up. The sources are not ramped: with a ramp time ngspice
+* left the bias current source at zero, and the bias starved. A 1 Tohm shunt
+* on every node (3 pA at 3.3 V) lets the first steps from zero converge; without
+* it they gave NaN at some loads.
+.option rshunt=1e12
+* Steps of 50 ns stopped the transient operating point with 'timestep too
+* small' at some corners and loads, where 10 and 20 ns converged; 20 ns is
+* used. Every analysis below takes its operating point the same way.
 .control
 set wr_singlescale
 set wr_vecnames
+optran 0 0 0 20n 100u 0
 tran 10n 90u
 wrdata load_step.dat v(vout)
 .endc

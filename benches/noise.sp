@@ -16,10 +16,21 @@ xdut vin 0 vout vref ibias trim4 trim3 trim2 trim1 trim0 vddd mystic_rail
 bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 
 * settled state
-.include benches/settled_state.spice
+* The operating point is where the regulator settles after its own start-up:
+* ngspice's transient operating point starts every node at zero with the
+* sources at their values and runs to 100 us, from which Newton's method takes
+* the final point. The plain Newton search, gmin and source stepping are
+* skipped, since from zero they could end in a state that the circuit never
+* reaches from power-up. The sources are not ramped: with a ramp time ngspice
+* left the bias current source at zero, and the bias starved. A 1 Tohm shunt
+* on every node (3 pA at 3.3 V) lets the first steps from zero converge; without
+* it they gave NaN at some loads.
+.option rshunt=1e12
+* Steps of 50 ns stopped the transient operating point with 'timestep too
+* small' at some corners and loads, where 10 and 20 ns converged; 20 ns is
+* used. Every analysis below takes its operating point the same way.
 .control
-* A zero optran time turns the transient fallback off, as in the stability deck.
-optran 1 1 1 0 0 0
+optran 0 0 0 20n 100u 0
 op
 noise v(vout) vref_src dec 20 10 100k 1
 setplot noise2

@@ -9,14 +9,17 @@
 
 * The regulator is built from its blocks so that each block's vin is a net
 * of its own. Stage 1 and stage 2 are the schematics, not the drawn ldo_ea.
-xbias    vin_b  0 ibias vref vref_f sense pbias vcasn clr ldo_bias
-xstage1  vin_s1 0 vfb vref_f n1 n1r ncg ibias sense vcasn clr ldo_stage1
-xstage2  vin_s2 0 n1 n1r gate ncb ibias sense vcasn pbias yd ldo_stage2
+xbias    vin_b  0 ibias vref vref_f sense pbias vcasn clr gh clrb ldo_bias
+xstage1  vin_s1 0 vfb vref_f n1 n1r ncg ibias sense vcasn clr clrb ldo_stage1
+xstage2  vin_s2 0 n1 n1r gate ncb ibias sense vcasn pbias yd wl clrb ldo_stage2
 xcc1     vout ncg cap_cmim w=36.5e-6 l=36.5e-6 m=1
 xcc2     vout yd cap_cmim w=49.0e-6 l=49.0e-6 m=1
-xpass    vin_p  gate vout sense ldo_pass
+xpass    vin_pw gate vout_p sense 0 gh wl ldo_pass
 xdivider vout vfb vin_d 0 vddd trim4 trim3 trim2 trim1 trim0 ldo_divider
-cw_vout  vout 0 80f
+rw_vin   vin_p vin_pw 0.7
+rw_vout  vout_p vout 1.2
+cw_vout_p vout_p 0 40f
+cw_vout  vout 0 40f
 cw_vref  vref_f 0 10f
 cw_gate  gate 0 50f
 
@@ -30,20 +33,14 @@ vpath_d  vin_d  vin dc 0 ac 0
 * load sink
 bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 
-* settled state, as in the psrr deck
-.nodeset v(vin)={vdd} v(bsup)={vdd} v(vddd)={vddd}
-.nodeset v(vout)=1.2 v(vref_f)=0.6
-.nodeset v(gate)={1.142*vdd - 0.879 - 0.427*(iload/1m)**(1/3)}
-.nodeset v(ibias)={1.086 - 0.099*vdd}
-.nodeset v(sense)={0.726 - 0.084*vdd + 0.258*(iload/1m)**(1/3)}
-.nodeset v(xstage2.nd)=1.22
-.option itl1=3000
-.nodeset v(xdivider.latch4_p)={vdd} v(xdivider.latch4_n)=0
-.nodeset v(xdivider.latch3_p)=0 v(xdivider.latch3_n)={vdd} v(xdivider.latch2_p)=0 v(xdivider.latch2_n)={vdd}
-.nodeset v(xdivider.latch1_p)=0 v(xdivider.latch1_n)={vdd} v(xdivider.latch0_p)=0 v(xdivider.latch0_n)={vdd}
+* settled state, as in the psrr deck: where the regulator settles after its own
+* start-up, from ngspice's transient operating point
+.option rshunt=1e12
+* Steps of 50 ns stopped the transient operating point with 'timestep too
+* small' at some corners and loads, where 10 and 20 ns converged; 20 ns is
+* used. Every analysis below takes its operating point the same way.
 .control
-* no transient fallback, as in the psrr deck
-optran 1 1 1 0 0 0
+optran 0 0 0 20n 100u 0
 op
 
 * all paths together, then each alone

@@ -54,8 +54,14 @@ rtemp  tsense 0 1meg
 .model to_pins        dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 +                     input_load=1f t_rise=2n t_fall=2n
 
-.nodeset v(vout)=1.2
+* The operating point is where the regulator settles after its own start-up,
+* from ngspice's transient operating point, as in the stability deck: the
+* Newton search from the node set alone stopped missing the point once the
+* gate holder was added. Every transient run below takes its operating point
+* the same way.
+.option rshunt=1e12
 .control
+optran 0 0 0 20n 100u 0
 op
 let corner_temp = v(tsense)
 set corner_temp = "$&corner_temp"

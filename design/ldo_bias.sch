@@ -190,7 +190,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {0.5 uA pull-up of clr,
+T {0.5 uA pull-up of por,
 easily overcome by MD3} 2890 -25 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2780 320 0 0 {name=MD3
 l=1u
@@ -246,15 +246,12 @@ C {devices/lab_pin.sym} 2320 320 0 0 {name=l2 lab=ibias}
 N 2320 320 2360 320 {lab=ibias}
 C {devices/lab_pin.sym} 2720 0 0 0 {name=l3 lab=pbias}
 N 2720 0 2760 0 {lab=pbias}
-N 2800 30 2800 200 {lab=clr}
-N 2800 200 2800 290 {lab=clr}
-N 2800 200 2950 200 {lab=clr}
-N 2950 200 3100 200 {lab=clr}
-N 2950 200 2950 250 {lab=clr}
-C {devices/opin.sym} 2950 250 0 0 {name=p10 lab=clr}
+N 2800 30 2800 200 {lab=por}
+N 2800 200 2800 290 {lab=por}
+N 2800 200 2950 200 {lab=por}
 N 3100 200 3100 320 {lab=clr}
 N 3100 320 3160 320 {lab=clr}
-C {devices/lab_wire.sym} 2880 200 0 0 {name=l4 lab=clr}
+C {devices/lab_wire.sym} 2880 200 0 0 {name=l4 lab=por}
 C {sg13g2_pr/rhigh.sym} 3300 50 0 0 {name=RF
 w=1u
 l=162u
@@ -356,3 +353,124 @@ T {0.27 V at 0.5 uA puts the release
 above the wake of stage 2 at every
 corner and below 2.2 V} 2440 90 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 2440 60 0 0 {name=l5 lab=dq}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 100 0 0 {name=MDH
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4420 70 0 1 {name=l508 lab=dq}
+C {devices/lab_pin.sym} 4420 130 0 1 {name=l509 lab=det}
+C {devices/lab_pin.sym} 4380 100 0 0 {name=l510 lab=por}
+N 4420 100 4450 100 {lab=vin}
+C {devices/lab_pin.sym} 4450 100 0 1 {name=l511 lab=vin}
+T {shorts RDQ while por is low, so the hold returns
+only 0.27 V of vin below the release: hysteresis} 4460 75 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 400 0 0 {name=MGR
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4420 370 0 1 {name=l512 lab=vin}
+C {devices/lab_pin.sym} 4420 430 0 1 {name=l513 lab=gh}
+C {devices/lab_pin.sym} 4380 400 0 0 {name=l514 lab=pbias}
+N 4420 400 4450 400 {lab=vin}
+C {devices/lab_pin.sym} 4450 400 0 1 {name=l515 lab=vin}
+T {as MB2: 2 uA from pbias in regulation, where it
+sits at Vsd 0, but 0.3 uA while clr is high, since
+MNK then takes most of ibias. 0.3 uA charges Cgh
+and the gates on gh to vin less Vt in about 3 us} 4460 375 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4400 700 0 0 {name=MGC
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4420 670 0 1 {name=l516 lab=gh}
+C {devices/lab_pin.sym} 4420 730 0 1 {name=l517 lab=vss}
+C {devices/lab_pin.sym} 4380 700 0 0 {name=l518 lab=por}
+N 4420 700 4450 700 {lab=vss}
+C {devices/lab_pin.sym} 4450 700 0 1 {name=l519 lab=vss}
+T {empties Cgh while por is high} 4460 675 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 4900 700 0 0 {name=CGH
+model=cap_cmim
+w=14.1e-6
+l=14.1e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 4900 670 0 1 {name=l520 lab=gh}
+C {devices/lab_pin.sym} 4900 730 0 1 {name=l521 lab=vss}
+T {0.3 pF, about five times the 60 fF of gates on gh
+(MGH, MIP, MCH, MSH), so a vin ramp lifts gh by under
+a fifth of vin and MGH stays fully on} 4940 675 0 0 0.15 0.15 {}
+C {devices/opin.sym} 3100 200 0 0 {name=p10 lab=clr}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 100 0 0 {name=MIP
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5420 70 0 1 {name=l500 lab=vin}
+C {devices/lab_pin.sym} 5420 130 0 1 {name=l501 lab=clr}
+C {devices/lab_pin.sym} 5380 100 0 0 {name=l502 lab=gh}
+N 5420 100 5450 100 {lab=vin}
+C {devices/lab_pin.sym} 5450 100 0 1 {name=l503 lab=vin}
+T {replica of MGH at a fifth of its width: clr stays high
+while the holder conducts, and falls once MIP carries
+less than MIS, when MGH is down to about 2.5 uA, so the
+loop and the soft start are released with the gate} 5460 75 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 400 0 0 {name=MIS
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5420 370 0 1 {name=l504 lab=clr}
+C {devices/lab_pin.sym} 5420 430 0 1 {name=l505 lab=vss}
+C {devices/lab_pin.sym} 5380 400 0 0 {name=l506 lab=ibias}
+N 5420 400 5450 400 {lab=vss}
+C {devices/lab_pin.sym} 5450 400 0 1 {name=l507 lab=vss}
+T {0.5 uA from ibias pulls clr down; no current once
+clr is at vss and MIP is off} 5460 375 0 0 0.15 0.15 {}
+C {devices/opin.sym} 4400 -100 0 0 {name=p11 lab=gh}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5900 100 0 0 {name=MRP
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5920 70 0 1 {name=l500 lab=vin}
+C {devices/lab_pin.sym} 5920 130 0 1 {name=l501 lab=clrb}
+C {devices/lab_pin.sym} 5880 100 0 0 {name=l502 lab=clr}
+N 5920 100 5950 100 {lab=vin}
+C {devices/lab_pin.sym} 5950 100 0 1 {name=l503 lab=vin}
+T {clrb, the inverse of clr, for the PMOS switches that
+hold stage 1 and the clamp while the gate is held;
+no current once clr is settled} 5960 75 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5900 400 0 0 {name=MRN
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5920 370 0 1 {name=l504 lab=clrb}
+C {devices/lab_pin.sym} 5920 430 0 1 {name=l505 lab=vss}
+C {devices/lab_pin.sym} 5880 400 0 0 {name=l506 lab=clr}
+N 5920 400 5950 400 {lab=vss}
+C {devices/lab_pin.sym} 5950 400 0 1 {name=l507 lab=vss}
+C {devices/opin.sym} 5900 -100 0 0 {name=p12 lab=clrb}

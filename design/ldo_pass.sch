@@ -67,3 +67,41 @@ N -230 -120 -200 -120 {lab=vin}
 N -200 -120 200 -120 {lab=vin}
 N 200 -120 230 -120 {lab=vin}
 N 230 -120 560 -120 {lab=vin}
+C {devices/iopin.sym} -400 500 0 0 {name=p5 lab=vss}
+C {devices/ipin.sym} -400 400 0 0 {name=p6 lab=gh}
+C {devices/ipin.sym} -400 600 0 0 {name=p7 lab=wl}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MGH
+l=0.5u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l500 lab=vin}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l501 lab=gate}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l502 lab=gh}
+N 820 0 850 0 {lab=vin}
+C {devices/lab_pin.sym} 850 0 0 1 {name=l503 lab=vin}
+T {gate holder: holds the pass gate at vin while gh is low,
+about 1 kohm at Vsg 2 V, so 100 uA of stage 2 pull-down
+moves the gate 0.1 V; off, at Vsg 0, once gh is at vin} 860 -25 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=MWD
+l=2u
+w=6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l504 lab=vout}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l505 lab=vss}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l506 lab=wl}
+N 820 400 850 400 {lab=vss}
+C {devices/lab_pin.sym} 850 400 0 1 {name=l507 lab=vss}
+T {discharge: three times MWL, so the gate clamp's current
+beyond its dead zone leaves vout at three times that.
+Ten times took release_lowest to 0.975 V (tt): after a
+held gate the adaptive pull-up is large, and the sink
+ran on past 1.2 V. wl is at vss in regulation, so it
+carries nothing there} 860 375 0 0 0.15 0.15 {}

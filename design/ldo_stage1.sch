@@ -21,7 +21,8 @@ C {devices/iopin.sym} 1840 310 0 0 {name=p7 lab=ncg}
 C {devices/ipin.sym} -600 450 0 0 {name=p8 lab=nbias}
 C {devices/ipin.sym} -200 450 0 1 {name=p9 lab=nadapt}
 C {devices/ipin.sym} 1190 280 0 0 {name=p10 lab=vcasn}
-C {devices/ipin.sym} 2000 200 0 0 {name=p11 lab=clr}
+C {devices/ipin.sym} 1900 520 0 0 {name=p11 lab=clr}
+C {devices/lab_pin.sym} 2000 200 0 0 {name=l105 lab=clrb}
 N -80 -120 1800 -120 {lab=vin}
 N -80 560 1800 560 {lab=vss}
 
@@ -270,24 +271,28 @@ N 560 310 1340 310 {lab=ncg}
 N 1340 310 1840 310 {lab=ncg}
 
 T {start-up hold} 2000 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 200 0 0 {name=MSH
-l=1u
-w=1u
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 200 0 0 {name=MSH
+l=0.5u
+w=8u
 ng=1
 m=1
-model=sg13_hv_nmos
+model=sg13_hv_pmos
 spiceprefix=X
 }
-T {holds n1 on n1r while clr is high,
-so stage 1 cannot wind up before
-stage 2 wakes in a slow vin ramp} 2140 215 0 0 0.15 0.15 {}
-N 2000 200 2080 200 {lab=clr}
+T {holds n1 on n1r while clrb is low, that is
+while the gate holder holds, so stage 1 cannot
+wind up before stage 2 wakes in a vin ramp and
+stage 2 is released balanced. A PMOS, since n1
+sits one Vsg below vin, where an NMOS with its
+gate at vin is cut off by its body effect.
+8/0.5 leaves a few mV between n1 and n1r} 2140 215 0 0 0.15 0.15 {}
+N 2000 200 2080 200 {lab=clrb}
 N 2120 170 2120 90 {lab=n1}
 C {devices/lab_pin.sym} 2120 90 0 0 {name=l101 lab=n1}
 N 2120 230 2120 310 {lab=n1r}
 C {devices/lab_pin.sym} 2120 310 0 0 {name=l102 lab=n1r}
-N 2120 200 2150 200 {lab=vss}
-C {devices/lab_pin.sym} 2150 200 0 0 {name=l103 lab=vss}
+N 2120 200 2150 200 {lab=vin}
+C {devices/lab_pin.sym} 2150 200 0 0 {name=l103 lab=vin}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 420 0 0 {name=MNK
 l=1u
 w=1u
@@ -307,3 +312,4 @@ C {devices/lab_pin.sym} 2120 390 0 0 {name=l105 lab=nsum}
 C {devices/lab_pin.sym} 2120 450 0 0 {name=l106 lab=nbias}
 N 2120 420 2150 420 {lab=vss}
 C {devices/lab_pin.sym} 2150 420 0 0 {name=l107 lab=vss}
+C {devices/ipin.sym} 2000 100 0 0 {name=p20 lab=clrb}

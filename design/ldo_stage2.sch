@@ -409,3 +409,24 @@ C {devices/lab_pin.sym} 3220 480 0 0 {name=l115 lab=vss}
 N 3220 400 3250 400 {lab=vss}
 C {devices/lab_pin.sym} 3250 400 0 0 {name=l116 lab=vss}
 C {devices/lab_wire.sym} 2820 350 0 0 {name=l122 lab=wl}
+C {devices/opin.sym} 2820 520 0 0 {name=p12 lab=wl}
+T {clamp current beyond the dead zone, to the discharge at vout} 2840 530 0 0 0.15 0.15 {}
+C {devices/ipin.sym} 3600 -100 0 0 {name=p13 lab=clrb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 100 0 0 {name=MCH
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 70 0 1 {name=l500 lab=vin}
+C {devices/lab_pin.sym} 3620 130 0 1 {name=l501 lab=c2}
+C {devices/lab_pin.sym} 3580 100 0 0 {name=l502 lab=clrb}
+N 3620 100 3650 100 {lab=vin}
+C {devices/lab_pin.sym} 3650 100 0 1 {name=l503 lab=vin}
+T {lifts c2 to vin while clrb is low, as long as
+the gate holder holds, so the
+clamp takes no current from the held gate and neither
+MWS nor the discharge acts before the loop is released;
+off, at Vsg 0, once clrb is at vin} 3660 75 0 0 0.15 0.15 {}

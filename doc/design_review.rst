@@ -518,15 +518,24 @@ signoff/pending.
      - release_lowest read 1.118 to 1.149 V against 1.188 V.
      - serious
      - The sense keep-alive MSK (failure notes, section 1.19) holds the
-       adaptive tails ready, and the row reads 1.193 V or more on the
-       extracted core. The loop-driven discharge and the replica clamp level
-       were not built.
-     - release_lowest; the discharge and the fast-ramp row stay pending.
+       adaptive tails ready. The loop-driven discharge of R33 is built at
+       three times the clamp current (failure notes, section 1.27); the
+       replica clamp level was not built, since the row is met without it.
+       Figures: section 1.10.
+     - release_lowest at the four corners and at the crossings (crossings,
+       section 1.8).
    * - R23
      - No resistance on the 5 mA output path.
      - moderate
-     - Not built yet.
-     - output_path_resistance (pending).
+     - The macro's netlist and every deck that builds the regulator from its
+       blocks carry 0.7 ohm from the vin pin to MP and 1.2 ohm from MP to
+       the vout pin (TopMetal1 10 um wide at the kit's high-end sheet
+       value, plus vias and comb). The divider and both compensation
+       capacitors take vout at the pin, so the trim, load-step and start-up
+       rows read vout where the load takes it, with the 6 mV drop at 5 mA
+       inside the loop.
+     - vout_trimmed, vout_trimmed_typical and vout_trimmed_mismatch (0 and
+       5 mA, code held), load_step rows.
    * - R24
      - MIM plates over the matched groups, and sink rows without end
        dummies.
@@ -578,9 +587,11 @@ signoff/pending.
    * - R31
      - No operating point at ss, 3.6 V, -20 C, bcs, 5 mA.
      - moderate
-     - The n1 node set was removed from every deck, since the new stage
-       converges without it; the other node sets remain.
-     - crossing_ss_high_cold_bcs (pending).
+     - Every AC deck, the load-step and trim decks and the model's decks take
+       the operating point from ngspice's transient operating point, the
+       circuit's own start-up from zero, with no node set (failure notes,
+       section 1.28). The crossing runs were repeated on the new circuit.
+     - the crossing run of crossings, section 1.8.
    * - R32
      - ``.ci/setup`` stopped for a user who is not root, and the README
        named ten parallel benches.
@@ -591,8 +602,16 @@ signoff/pending.
    * - R33
      - Nothing bounds the output from above.
      - serious
-     - Not built yet.
-     - output_upper_bound (pending).
+     - A gate holder MGH in ldo_pass, whose gate a 0.3 pF capacitor holds at
+       vss until a pbias mirror releases it once the start-up detector lets
+       go (with 0.27 V of hysteresis), and a replica that releases the soft
+       start, stage 1 and the clamp with the gate (failure notes, sections
+       1.25 and 1.26); it carries no current in regulation. The discharge
+       MWD mirrors the clamp current beyond its dead zone into vout, three
+       times, and is off in regulation. Figures: section 1.10.
+     - fast_ramp_peak (own row, new start-up bench: ramps of 1, 2 and 5 us
+       to 3.3 and 3.6 V, no load and 240 ohm), gate_recovery and
+       release_lowest at the four corners and the crossings.
 
 1.9 Review of the load-independent first stage
 ----------------------------------------------

@@ -813,3 +813,75 @@ from the settled state at 5 mA, and every settling deck is tried with
 transient steps of 50, 20 and 10 ns in turn (mystic_rail/model/decks.py).
 The model bench then completes at every corner, with and without the
 fault.
+
+1.25 Output carried up by fast input ramps
+------------------------------------------
+
+With the input ramped to 3.3 or 3.6 V in 1 or 2 us, and vref and ibias
+present from the start, the output followed vin to the top of the ramp at
+tt, at no load and at 240 ohm, and at 5 us it reached 1.28 to 1.70 V
+(fast_ramp bench, schematic, before the change). Only MGU, a 0.5/8 um
+device of about 6 uA, pulled the pass gate up while stage 2 was unbiased,
+so the gate lagged vin and MP conducted; once biased, the loop itself
+pulled the gate down against a target that the soft start had not yet
+lowered. Fix: a gate holder, MGH in ldo_pass, whose gate gh a 0.3 pF
+capacitor holds at vss until a pbias mirror lifts it once the start-up
+detector (por) lets go, with 0.27 V of hysteresis on por. A replica of MGH
+(MIP against MIS) makes clr and clrb, so the soft start, the stage 1 hold
+and the clamp are released in the same moment as the gate. fast_ramp then
+reads 1.189 to 1.200 V at the four corners on the schematic.
+
+1.26 Hold released with stage 2 out of balance
+----------------------------------------------
+
+The first holder released the gate with n1 56 mV below n1r, and stage 2
+drove the gate to vss within 0.5 us: the output reached 3.1 V at 240 ohm.
+Two causes. With the gate held at vin, the clamp follower MCL carried the
+holder's current into wl, so MWS pulled n1 down while the gate was held;
+and MSH, an NMOS with its gate at vin, could not short n1 to n1r one Vsg
+below vin, because its body effect cut it off. Fix: MCH lifts the clamp
+reference c2 to vin while clrb is low, so the clamp takes nothing from a
+held gate, and MSH is a PMOS driven by clrb. A first version drove both
+from gh; in a 5 us ramp gh passed n1 less a threshold before vin less a
+threshold, so stage 1 was freed while the gate was still held, and the
+imbalance came back (40 mV). clrb, from the replica, fixed it.
+
+1.27 A discharge ten times the clamp current
+--------------------------------------------
+
+The discharge MWD at ten times MWL took release_lowest to 0.975 V at tt
+(schematic): after a gate held at vss the adaptive pull-up of stage 2 is
+large, its clamp current is large, and the sink ran on past 1.2 V before
+the loop reversed. At three times, release_lowest reads 1.192 V, within
+1 mV of the figure without any discharge (release deck with the width of
+MWD swept at tt: 20, 6, 2 and 1 um gave 0.975, 1.192, 1.193 and
+1.193 V).
+
+1.28 Operating points from fitted node sets
+-------------------------------------------
+
+Once the holder, its replica and the hysteresis were in, Newton's method
+missed the operating point from the fitted node sets at several locked
+corners and loads, and from a node set on vout alone in the trim deck.
+Every AC deck and the model's decks now take the operating point from
+ngspice's transient operating point, which starts every node at zero with
+the sources at their values and runs 200 us. Two traps on the way: with a
+supply ramp (the sixth optran argument) ngspice left the bias current
+source at zero, so the bias starved and the transient settled with vcasn
+at 0.74 V and vout 29 mV low at 5 mA, a state that Newton's method from
+the old node sets did not find; and at some points one time step stops
+with 'timestep too small' while another converges. The decks now step the
+sources at time zero, give every node 1 Tohm to ground, and try 50, 20, 10
+and 5 ns steps in turn; a deck that finds none prints no figure.
+
+1.29 Held-state benches started from the wrong state
+----------------------------------------------------
+
+The gate recovery and release decks take their operating point with the
+gate at vss and vout set by .ic. At ss_cold the Newton search missed it,
+ngspice fell back to a transient operating point that ignores .ic, and the
+release deck started with the gate at 1.84 V and vout at 0.53 V. It
+printed 0.533 V as its lowest output, a figure of the wrong start. The
+Newton limit is now 3000 iterations, and both decks print no figure unless
+the gate starts within 10 mV of vss and vout within 10 mV of its set
+value.

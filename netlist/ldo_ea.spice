@@ -2,11 +2,11 @@
 * ldo_ea.spice    error amplifier with nested Miller compensation
 * ----------------------------------------------------------------
 
-.subckt ldo_ea vin vss vfb vref_f vout gate nbias nadapt pbias vcasn clr
+.subckt ldo_ea vin vss vfb vref_f vout gate nbias nadapt pbias vcasn clr clrb wl
 
 * stages
-xstage1 vin vss vfb vref_f n1 n1r ncg nbias nadapt vcasn clr ldo_stage1
-xstage2 vin vss n1 n1r gate ncb nbias nadapt vcasn pbias yd ldo_stage2
+xstage1 vin vss vfb vref_f n1 n1r ncg nbias nadapt vcasn clr clrb ldo_stage1
+xstage2 vin vss n1 n1r gate ncb nbias nadapt vcasn pbias yd wl clrb ldo_stage2
 
 * compensation
 * Cc1 2.0 pF returns through the common-gate source ncg (outer loop). With

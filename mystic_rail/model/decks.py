@@ -64,19 +64,23 @@ def _includes(header, netlist, root):
             f".include {root}/benches/environment.spice\n")
 
 
-def _blocks(settled=True):
+def _blocks():
     """The macro built from its blocks, each with a vin net of its own.
 
     The gate lead holds a 0 V source, vlead, which the admittance deck drives
     as the series source of a Tian probe, so both sides of the lead are nodes.
     """
-    text = """
+    return """
 * blocks, each on its own vin
-xbias    vin_bias    0 ibias vref vref_f sense pbias vcasn clr ldo_bias
-xea      vin_ea      0 vfb vref_f vout gate_ea ibias sense pbias vcasn clr ldo_ea
-xpass    vin_pass    gate vout sense ldo_pass
+xbias    vin_bias    0 ibias vref vref_f sense pbias vcasn clr gh clrb ldo_bias
+xea      vin_ea      0 vfb vref_f vout gate_ea ibias sense pbias vcasn clr clrb wl ldo_ea
+xpass    vin_pass_w  gate vout_p sense 0 gh wl ldo_pass
 xdivider vout vfb vin_divider 0 vddd trim4 trim3 trim2 trim1 trim0 ldo_divider
-cw_vout   vout   0 80f
+* wire estimates, as in the macro's netlist
+rw_vin    vin_pass vin_pass_w 0.7
+rw_vout   vout_p vout 1.2
+cw_vout_p vout_p 0 40f
+cw_vout   vout   0 40f
 cw_vref_f vref_f 0 10f
 cw_gate   gate   0 50f
 vlead     gate gate_ea dc 0 ac 0
@@ -87,21 +91,10 @@ vpath_divider vin_divider vin dc 0 ac 0
 
 * load sink, as in the psrr bench
 bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
+
+* 1 Tohm on every node, as in the benches, for the transient operating point
+.option rshunt=1e12
 """
-    if settled:
-        text += """
-* settled state, as in the stability bench
-.nodeset v(vin)={vdd} v(bsup)={vdd} v(vddd)={vddd}
-.nodeset v(vout)=1.2 v(vref_f)=0.6
-.nodeset v(gate)={1.142*vdd - 0.879 - 0.427*(iload/1m)**(1/3)}
-.nodeset v(ibias)={1.086 - 0.099*vdd}
-.nodeset v(sense)={0.726 - 0.084*vdd + 0.258*(iload/1m)**(1/3)}
-.option itl1=3000
-.nodeset v(xdivider.latch4_p)={vdd} v(xdivider.latch4_n)=0
-.nodeset v(xdivider.latch3_p)=0 v(xdivider.latch3_n)={vdd} v(xdivider.latch2_p)=0 v(xdivider.latch2_n)={vdd}
-.nodeset v(xdivider.latch1_p)=0 v(xdivider.latch1_n)={vdd} v(xdivider.latch0_p)=0 v(xdivider.latch0_n)={vdd}
-"""
-    return text
 
 
 def _operating_prints():
@@ -112,13 +105,10 @@ def _operating_prints():
 
 
 # ---------------------------------------------------------------- decks
-
-
-
 def settle_deck(header, netlist, root, load, step=SETTLE_STEPS[0]):
     """The blocks without pins, to find the operating point for the pinned deck."""
     return "\n".join([f"* mystic_rail model: operating point at {load} A", _includes(header, netlist, root),
-                      f".param iload={load}", _blocks(), ".control", f"optran 1 1 1 {step} 200u 0", "op",
+                      f".param iload={load}", _blocks(), ".control", f"optran 0 0 0 {step} 200u 0", "op",
                       "set filetype=ascii", "write settled.raw", ".endc", ".end", ""])
 
 
@@ -178,9 +168,9 @@ def psrr_deck(header, netlist, root, step=SETTLE_STEPS[0]):
 .param vin_ac=1
 xdut vin 0 vout vref ibias trim4 trim3 trim2 trim1 trim0 vddd mystic_rail
 bload vout 0 i = {{iload}} * tanh(max(v(vout), 0) / 0.1)
-.include {root}/benches/settled_state.spice
+.option rshunt=1e12
 .control
-optran 1 1 1 {step} 200u 0
+optran 0 0 0 {step} 200u 0
 set wr_singlescale
 set wr_vecnames
 op
@@ -197,7 +187,7 @@ def noise_deck(header, netlist, root, settled, step=SETTLE_STEPS[0]):
     return f"""* mystic_rail model: output noise by device at 5 mA
 {_includes(header, netlist, root)}.param iload=5m
 .param vref_ac=1
-{_blocks(settled=False).replace("vlead     gate gate_ea dc 0 ac 0", "vgate     gate_ea gate 0")}
+{_blocks().replace("vlead     gate gate_ea dc 0 ac 0", "vgate     gate_ea gate 0")}
 {settled}
 .option itl1=3000
 .control
@@ -234,7 +224,7 @@ def mismatch_deck(header, netlist, root, load, settled, step=SETTLE_STEPS[0]):
     a state with vcasn collapsed at 5 mA on some dies.
     """
     return "\n".join([f"* mystic_rail model: offset and ladder of one die at {load} A",
-                      _includes(header, netlist, root), f".param iload={load}", _blocks(settled=False),
+                      _includes(header, netlist, root), f".param iload={load}", _blocks(),
                       settled, ".option itl1=3000", ".control", f"optran 1 1 1 {step} 200u 0", "op",
                       _operating_prints(), ".endc", ".end", ""])
 
