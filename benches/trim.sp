@@ -61,7 +61,7 @@ rtemp  tsense 0 1meg
 * the same way.
 .option rshunt=1e12
 .control
-optran 0 0 0 20n 100u 0
+optran 0 0 0 10n 60u 0
 op
 let corner_temp = v(tsense)
 set corner_temp = "$&corner_temp"

@@ -31,14 +31,24 @@ where MP carries 1.5 to 2 uA, so the loop never has to cross the dead zone
 of MP after an overload. The clamp's current beyond a 0.3 uA dead zone is
 mirrored back into the output of stage 1, which is therefore held at the
 clamp's edge, and the loop has no dead time when the error reverses. While
-the input is too low for stage 2, a switch holds the two outputs of stage 1
-together and the reference filter is held empty. Both are released once the
-input passes 1.5 to 2.0 V, depending on the corner. Below the release the
-output is not regulated. With no load it rests near 0.65 V in the 10 us
-start-up ramp (startup bench, tt, ldo_ea extracted), set by the clamp
-current into the divider. On the previous first stage it rose to about
-0.95 V in slower ramps (scratch runs on the schematic, design review,
-section 1.7); the slow-ramp row reads a 1.200 V peak on the present one. The feedback divider is an rhigh string with
+the input is too low for stage 2, a gate holder beside MP holds the pass
+gate at vin, a switch holds the two outputs of stage 1 together, the clamp
+is held off and the reference filter is held empty. A start-up detector with
+0.27 V of hysteresis lets go once the input passes 1.5 to 2.2 V, depending
+on the corner; a 0.3 pF capacitor then holds the holder on for about 3 us
+more, until a mirror of ibias has charged it, and a replica of the holder
+releases stage 1, the clamp and the soft start in the same moment as the
+gate. The holder, its capacitor and the replica carry no current in
+regulation. The output therefore stays near vss during the input ramp and
+rises only with the soft start: on ramps of 1, 2 and 5 us to 3.3 and 3.6 V,
+at no load and at 240 ohm, it never passes 1.2001 V (fast_ramp row). The
+clamp's current beyond its dead zone is also mirrored, three times, into a
+sink at vout, so when vout is high the loop itself discharges it, with no
+threshold of its own; in regulation the sink carries nothing. The load
+current flows from the vin pin through MP to the vout pin over about 0.7 and
+1.2 ohm of top metal (wire estimates), and the divider and both
+compensation capacitors take vout at the pin, so the output is regulated
+where the load takes it. The feedback divider is an rhigh string with
 a 32-tap ladder selected by a five-level NMOS tree, whose gates come from
 level shifters on the trim pins. An RC filter on the reference gives soft
 start.
@@ -62,6 +72,12 @@ right.
      +---- tree <-- 32-tap ladder <-- rhigh divider, 240 kohm <-------+
              ^
    trim[4:0] -- level shifters (vddd to vin)
+
+ldo_pass also holds the gate holder MGH (pass gate to vin while its gate gh
+is low) and the discharge MWD (vout to vss, mirrored from the clamp's wl);
+ldo_bias makes gh, clr and clrb from the start-up detector. MP's source and
+drain reach the pins over the wire estimates rw_vin (0.7 ohm) and rw_vout
+(1.2 ohm).
 
 3 Pins
 ======

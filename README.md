@@ -76,29 +76,30 @@ in `signoff/pending`.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | state |
 |---|---|---|---|---|---|---|
-| output error after trim, code held, 0 and 5 mA (mV) | 10 | 0.06 | 0.08 | 0.04 | 0.13 | met |
-| output error after trim, mismatch run of 16 dies (mV) | 10 | 1.51 worst, 0 of 16 outside | | | | met |
-| output error before trim, code 16 (mV) | reported | 0.05 | 0.03 | 0.03 | 0.08 | reported |
-| phase margin, gate-lead probe, worst of 0 to 5 mA (deg) | 45 | 52.0 | 48.7 | 50.8 | 55.1 | met |
-| phase margin, loop broken at vfb, worst of 0 to 5 mA (deg, own row) | 45 | 66.4 | 60.2 | 71.5 | 72.7 | met |
+| output error after trim, code held, 0 and 5 mA (mV) | 10 | 0.06 | 0.10 | 0.05 | 0.11 | met |
+| output error after trim, mismatch run of 16 dies (mV) | 10 | 1.84 worst, 0 of 16 outside | | | | met |
+| output error before trim, code 16 (mV) | reported | 0.02 | 0.01 | 0.01 | 0.05 | reported |
+| phase margin, gate-lead probe, worst of 0 to 5 mA (deg) | 45 | 52.6 | 49.3 | 51.4 | 55.6 | met |
+| phase margin, loop broken at vfb, worst of 0 to 5 mA (deg, own row) | 45 | 66.4 | 60.2 | 71.6 | 72.7 | met |
 | lowest loop phase where the loop gain exceeds 1 (deg, own row) | -180 | -172.0 | -176.0 | -161.1 | -165.9 | met |
-| PSRR at 10 kHz, 5 mA (dB) | 40 | 60.8 | 58.2 | 62.8 | 65.5 | met |
-| PSRR at 1 MHz, 5 mA (dB) | 12, stretch 20 | 18.8 | 15.4 | 16.6 | 21.6 | met, stretch missed |
-| worst PSRR from 1 to 100 MHz, 5 mA (dB, own row) | 0 | 2.4 | 4.0 | 2.4 | 0.5 | met |
-| output noise, 10 Hz to 100 kHz, 5 mA (uV, .noise) | 60, stretch | 68.3 | 62.7 | 83.1 | 76.0 | stretch missed |
-| load step deviation, rise / fall (mV) | 300 | 76 / 35 | 89 / 38 | 147 / 50 | 78 / 34 | met |
-| load step, distance from final after 10 us (mV) | 12 | 0.40 | 0.52 | 0.51 | 0.17 | met |
-| start-up peak (V) and error at 50 us (mV) | 1.26, 12 | 1.200, 0.20 | 1.200, 4.13 | 1.200, 0.94 | 1.200, 0.00 | met |
-| start-up with vref first, late vddd, vin dropout (V, mV, own rows) | 1.26, 12 | 1.200, 0.21 | 1.200, 4.20 | 1.200, 0.94 | 1.200, 0.00 | met |
+| PSRR at 10 kHz, 5 mA (dB) | 40 | 60.8 | 58.2 | 62.8 | 65.6 | met |
+| PSRR at 1 MHz, 5 mA (dB) | 12, stretch 20 | 18.8 | 15.4 | 16.6 | 21.7 | met, stretch missed |
+| worst PSRR from 1 to 100 MHz, 5 mA (dB, own row) | 0 | 1.7 | 3.1 | 1.6 | 0.02 | met |
+| output noise, 10 Hz to 100 kHz, 5 mA (uV, .noise) | 60, stretch | 68.3 | 62.8 | 83.2 | 76.0 | stretch missed |
+| load step deviation, rise / fall (mV) | 300 | 78 / 35 | 90 / 38 | 150 / 50 | 78 / 34 | met |
+| load step, distance from final after 10 us (mV) | 12 | 0.40 | 0.52 | 0.52 | 0.17 | met |
+| start-up peak (V) and error at 50 us (mV) | 1.26, 12 | 1.200, 0.20 | 1.200, 4.41 | 1.200, 0.93 | 1.200, 0.00 | met |
+| start-up with vref first, late vddd, vin dropout (V, mV, own rows) | 1.26, 12 | 1.200, 0.20 | 1.200, 4.42 | 1.200, 0.93 | 1.200, 0.00 | met |
 | slow input ramp into 240 ohm, peak (V, own row) | 1.26 | 1.200 | 1.200 | 1.200 | 1.200 | met |
 | slow input ramp, peak to peak over the 2.2 V dwell (mV, own row) | 12 | 0.00 | 0.04 | 0.00 | 0.00 | met |
 | recovery from a gate held at vss, error at 50 us (mV, own row) | 12 | 0.04 | 0.03 | 0.02 | 0.13 | met |
-| lowest output after release with vout at 1.35 V (V, own row) | 1.188 | 1.194 | 1.193 | 1.193 | 1.197 | met |
-| lowest saturation margin, no load and 5 mA, stage schematics (mV, own row) | 50 | -245 | -158 | -285 | -320 | pending |
+| lowest output after release with vout at 1.35 V (V, own row) | 1.188 | 1.193 | 1.192 | 1.192 | 1.197 | met |
+| highest output on input ramps of 1, 2 and 5 us to 3.3 and 3.6 V, 0 and 240 ohm (V, own row) | 1.26 | 1.199 | 1.187 | 1.197 | 1.200 | met |
+| lowest saturation margin, no load and 5 mA, stage schematics (mV, own row) | 50 | -245 | -156 | -283 | -320 | pending |
 | quiescent current, no load (uA) | 80 | 38.8 | | | | met |
 | output at codes 0, 16 and 31 (V, divider bench) | +/-40 mV | 1.1601 / 1.2000 / 1.2400 | | | | met |
-| PSRR at 10 kHz, model against transistors (dB, model bench) | 3 | 0.51 | 0.23 | 0.29 | 1.34 | met |
-| model output at codes 0 and 31 (V, own rows) | 1.17, 1.23 | 1.160 / 1.240 | 1.161 / 1.240 | 1.161 / 1.240 | 1.160 / 1.241 | met |
+| PSRR at 10 kHz, model against transistors (dB, model bench) | 3 | 0.59 | 0.28 | 0.41 | 1.51 | met |
+| model output at codes 0 and 31 (V, own rows) | 1.17, 1.23 | 1.160 / 1.240 | 1.161 / 1.240 | 1.161 / 1.240 | 1.159 / 1.241 | met |
 | model trim yield within 10 mV, 500 dies (%, model) | reported | 100 | 100 | 100 | 100 | reported |
 | trim logic bench failures: every code, beyond both ends, chattering compare | 0 | 0 | | | | met |
 | trim logic output bits X or Z after reset (Icarus) | 0 | 0 | | | | met |
