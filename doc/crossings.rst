@@ -386,3 +386,46 @@ no operating point at 50 uA and 5 mA and the psrr bench none at 5 mA, so the
 margin and lowest phase there cover no load and 500 uA only. The decks no
 longer set n1, but the node sets of the gate, sense and nd are still the
 fits to the locked corners, and the crossing stays in the pending list.
+
+1.8 Run on the gate holder, the discharge and the own operating points
+----------------------------------------------------------------------
+
+The crossing configuration was run again, whole, on the sources of commit
+7a4844b. They hold the gate holder and its replica release, the discharge at
+vout, the output path's resistance, and operating points taken from the
+regulator's own start-up, ngspice's transient operating point in 10 ns
+steps over 60 us, with no node set fitted to a corner. The run was
+``signoff run -j 8 -v signoff/crossings/mystic_rail.toml``, with 11 min 19 s
+of wall time and ldo_ea extracted. The configuration now also runs the
+release and fast_ramp benches with their own rows. The table below gives
+the figures, with the margin and the lowest phase as the worst over the
+loads.
+
+==========================  =========  =========  =========  =========  =========  =========
+Row                         ff_low     ff_low     ss_high    ss_low     ff_high    tt_low
+                            hot bcs    cold wcs   cold bcs   cold bcs   hot wcs    hot
+==========================  =========  =========  =========  =========  =========  =========
+phase margin (deg)          55.1       50.5       52.5       51.9       53.1       53.1
+lowest phase (deg)          -162.4     -178.2     -180.07    -176.8     -165.3     -161.9
+psrr_10k (dB)               67.5       57.2       62.1       63.3       60.5       64.9
+psrr_1m (dB)                20.4       15.1       20.7       20.0       18.0       18.4
+psrr_hf (dB)                0.11       2.93       1.84       2.08       1.56       0.96
+load step rise / fall (mV)  94 / 40    68 / 35    60 / 30    71 / 34    119 / 38   122 / 45
+startup peak (V)            1.2001     1.2000     1.2001     1.2001     1.2001     1.2001
+startup settle (mV)         0.001      3.956      0.013      0.013      0.803      0.059
+gate_recovery (mV)          0.079      0.030      0.072      0.053      0.000      0.045
+release_lowest (V)          1.1990     1.1920     1.1937     1.1938     1.1911     1.1942
+fast_ramp_peak (V)          1.2001     1.1859     1.2000     1.1999     1.1969     1.1997
+==========================  =========  =========  =========  =========  =========  =========
+
+Every bench now finds its operating point at every crossing and load,
+ss_high_cold_bcs included, where the stability bench found none at 50 uA
+and 5 mA and the psrr bench none at 5 mA before (section 1.7). With those
+points measured, one row is missed: the lowest loop phase at ss_high_cold_bcs,
+5 mA, reads -180.07 degrees where the loop gain exceeds 1, against -180; the
+phase margin there is 52.5 degrees or more. It stays in signoff/pending as
+crossing_ss_high_cold_bcs, with this figure. gate_recovery is met at 3.6 V on
+the fast crossing (ff_high_hot_wcs, 0.000 mV), release_lowest at every
+crossing (1.1911 V worst) and the fast-ramp row at every crossing (1.2001 V
+worst). The run ends in SIGNOFF FAIL for the lock check, as in section 1.2,
+and for this row.

@@ -170,7 +170,8 @@ passives), ss_hot (ss, 2.5 V, 85 C, worst-case passives) and ff_hot (ff,
 ============================
 
 The table below gives the worst figure of each row at each corner, as
-printed by ``make check`` (``signoff run signoff/mystic_rail.toml``). In
+printed by ``signoff run signoff/mystic_rail.toml`` on the sources of commit
+cb2aa36 (transient operating point in 10 ns steps over 100 us). In
 the source column, extracted means that ldo_ea is extracted from its layout
 while ldo_bias, ldo_pass and ldo_divider are simulated as schematics. Where
 a row has several loads, the worst of them is given.
@@ -188,36 +189,36 @@ a row has several loads, the worst of them is given.
    * - output error after trim, code held, 0 and 5 mA (mV)
      - 10
      - 0.06
-     - 0.08
-     - 0.04
-     - 0.13
+     - 0.10
+     - 0.05
+     - 0.11
      - extracted
    * - output error after trim, 16 mismatch dies (mV)
      - 10
-     - 1.51 worst, 0 of 16 outside
+     - 1.84 worst, 0 of 16 outside
      - 
      - 
      - 
      - extracted
    * - output error before trim, code 16 (mV)
      - reported
+     - 0.02
+     - 0.01
+     - 0.01
      - 0.05
-     - 0.03
-     - 0.03
-     - 0.08
      - extracted
    * - phase margin, 0 to 5 mA (deg)
      - 45
-     - 52.0
-     - 48.7
-     - 50.8
-     - 55.1
+     - 52.6
+     - 49.3
+     - 51.4
+     - 55.6
      - extracted
    * - phase margin, loop broken at vfb, 0 to 5 mA (deg)
      - 45
      - 66.4
      - 60.2
-     - 71.5
+     - 71.6
      - 72.7
      - extracted
    * - lowest loop phase where the loop gain exceeds 1 (deg)
@@ -232,48 +233,48 @@ a row has several loads, the worst of them is given.
      - 60.8
      - 58.2
      - 62.8
-     - 65.5
+     - 65.6
      - extracted
    * - PSRR at 1 MHz, 5 mA (dB)
      - 12, stretch 20
      - 18.8
      - 15.4
      - 16.6
-     - 21.6
+     - 21.7
      - extracted
    * - worst PSRR from 1 to 100 MHz, 5 mA (dB)
      - 0
-     - 2.4
-     - 4.0
-     - 2.4
-     - 0.5
+     - 1.7
+     - 3.1
+     - 1.6
+     - 0.02
      - extracted
    * - output noise, 10 Hz to 100 kHz, 5 mA (uV)
      - stretch 60
      - 68.3
-     - 62.7
-     - 83.1
+     - 62.8
+     - 83.2
      - 76.0
      - extracted, .noise
    * - load step 0.1 to 5 mA in 1 us, deviation rise / fall (mV)
      - 300
-     - 76 / 35
-     - 89 / 38
-     - 147 / 50
+     - 78 / 35
+     - 90 / 38
+     - 150 / 50
      - 78 / 34
      - extracted
    * - load step, distance from final after 10 us (mV)
      - 12
      - 0.40
      - 0.52
-     - 0.51
+     - 0.52
      - 0.17
      - extracted
    * - start-up from a 10 us input ramp, peak (V) / error at 50 us (mV)
      - 1.26 / 12
      - 1.200 / 0.20
-     - 1.200 / 4.13
-     - 1.200 / 0.94
+     - 1.200 / 4.41
+     - 1.200 / 0.93
      - 1.200 / 0.00
      - extracted
    * - slow input ramp into 240 ohm, peak (V)
@@ -292,16 +293,23 @@ a row has several loads, the worst of them is given.
      - extracted
    * - lowest output after release with vout at 1.35 V (V)
      - 1.188
-     - 1.194
      - 1.193
-     - 1.193
+     - 1.192
+     - 1.192
      - 1.197
+     - extracted
+   * - highest output on input ramps of 1, 2 and 5 us to 3.3 and 3.6 V, no load and 240 ohm (V)
+     - 1.26
+     - 1.199
+     - 1.187
+     - 1.197
+     - 1.200
      - extracted
    * - lowest saturation margin, no load and 5 mA (mV)
      - 50
      - -245
-     - -158
-     - -285
+     - -156
+     - -283
      - -320
      - stage schematics, missed
    * - quiescent current, no load (uA)
@@ -323,8 +331,8 @@ The model bench (``signoff sim signoff/mystic_rail.toml model --corner
 CORNER``, ldo_ea extracted) simulates the blocks at each corner, fills the
 nodal small-signal model of the regulator from them, and compares the
 model's supply rejection with the transistors. Its figures are given in the
-table below, each from the model except the agreement, which compares the
-two.
+table below, from the same run on the sources of commit cb2aa36, each from
+the model except the agreement, which compares the two.
 
 .. list-table::
    :header-rows: 1
@@ -338,10 +346,10 @@ two.
      - Source
    * - PSRR at 10 kHz, model against transistors (dB)
      - 3
-     - 0.51
-     - 0.23
-     - 0.29
-     - 1.34
+     - 0.59
+     - 0.28
+     - 0.41
+     - 1.51
      - model and extracted
    * - output noise, 10 Hz to 100 kHz, 5 mA (uV)
      - 
@@ -359,14 +367,14 @@ two.
      - model
    * - code spread, one sigma (codes)
      - 
+     - 1.5
+     - 1.5
      - 1.6
-     - 1.6
-     - 1.6
-     - 1.6
+     - 1.5
      - model
 
-The model's dies carry an offset of 1.89 mV sigma at vfb at no load and
-1.81 mV at 5 mA at tt (12 mismatch seeds of the block decks), close to the
+The model's dies carry an offset of 1.78 mV sigma at vfb at no load and
+1.71 mV at 5 mA at tt (12 mismatch seeds of the block decks), close to the
 1.95 and 1.84 mV of the hand budget (offset budget, section 1.2). Its trim
 yield of 100 % agrees with the transistor mismatch runs, where none of 32
 dies in two fixed sets lies outside 10 mV. Its noise is built from the

@@ -637,8 +637,9 @@ owed and is listed in signoff/pending as holder_review.
 
 The figures below come from ``signoff run signoff/mystic_rail.toml`` on the
 sources of commit cb2aa36, ldo_ea extracted, with the transient operating
-point taken in 10 ns steps (the committed decks take 20 ns; section 1.28 of
-the failure notes). They are worst over the loads of each row.
+point taken in 10 ns steps over 100 us (the present decks take 10 ns over
+60 us; failure notes, section 1.28). They are worst over the loads of each
+row.
 
 =============================================  ========  ======  =======  ======  ======
 Row                                            Limit     tt      ss_cold  ss_hot  ff_hot
@@ -656,8 +657,9 @@ vout_trimmed, code held, 0 and 5 mA (mV)       10        0.064   0.099    0.048 
 signoff notes of every AC bench that its operating point "converged only by
 ngspice's transient fallback, so a node may float or be unsettled". That is
 the method chosen here (failure notes, section 1.28): the transient starts
-from zero and runs 100 us. To check that it has settled, the stability deck
-at tt, no load was run with 100 and 200 us (scratch runs, schematic): vout
-differs by 0.1 uV. With 30 and 50 us it read 10 mV and 0.13 mV low, so the
-100 us is needed. psrr_hf at ff_hot, 0.02 dB, is the thinnest margin of the
+from zero and runs 60 us. To check that it has settled, the stability deck
+at tt, no load was run with 30, 50, 60, 100 and 200 us (scratch runs,
+schematic): vout read 10 mV, 0.18 mV and 0.025 mV below its value at
+100 us, and 0.1 uV above it at 200 us. At the other points checked (section
+1.28 of the failure notes) 60 us is within 0.11 mV of 100 us. psrr_hf at ff_hot, 0.02 dB, is the thinnest margin of the
 run; it read 0.5 dB before these changes.

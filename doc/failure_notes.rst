@@ -870,9 +870,16 @@ supply ramp (the sixth optran argument) ngspice left the bias current
 source at zero, so the bias starved and the transient settled with vcasn
 at 0.74 V and vout 29 mV low at 5 mA, a state that Newton's method from
 the old node sets did not find; and at some points one time step stops
-with 'timestep too small' while another converges. The decks now step the
-sources at time zero, give every node 1 Tohm to ground, and try 50, 20, 10
-and 5 ns steps in turn; a deck that finds none prints no figure.
+with 'timestep too small' while another converges (50 ns at several
+locked points, 20 ns at ss, 3.6 V, -20 C with bcs passives). The decks now
+step the sources at time zero, give every node 1 Tohm to ground, and take
+10 ns steps over 60 us; the soft start settles with a time constant near
+4.6 us, and at the points checked vout at 60 us is within 0.11 mV of its
+value at 100 us. A retry over shorter steps inside one deck was tried and
+dropped: the failed attempt's errors stay in the log, and signoff rightly
+reads them as a failed run. Each analysis recomputes the operating point,
+so these decks run several times longer than with Newton's method from node
+sets.
 
 1.29 Held-state benches started from the wrong state
 ----------------------------------------------------

@@ -66,7 +66,9 @@ The macro has the following pins.
 ## 2 Results at every corner
 
 The table below gives the worst figure of each row at each locked corner, as
-printed by `make check` (`signoff run` on each configuration in `signoff/`).
+printed by `signoff run signoff/mystic_rail.toml` on the sources of commit
+cb2aa36 (the transient operating point then took 10 ns steps over 100 us;
+`make check` runs `signoff run` on each configuration in `signoff/`).
 In the regulator's configuration ldo_ea is extracted from its layout and
 ldo_bias, ldo_pass and ldo_divider are schematics. `signoff run
 signoff/ldo_ea.toml` judges the rows that bind the drawn core on the same
@@ -114,13 +116,18 @@ plate or under more metal than its partner.
 
 The stretch rows gate nothing. The headroom row is open, with its cause and
 attempts in doc/failure_notes.rst, section 1.21. The second fixed set of 16
-mismatch dies (`make mismatch-second`, seed 7, ldo_ea extracted) reads
-1.46 mV worst, 0 of 16 outside. The crossings of process, supply,
-temperature and passives outside the locked corners are recorded in
-doc/crossings.rst. On the present circuit every row that gave a figure is
-met at every crossing; at ss, 3.6 V, -20 C with bcs passives the stability
-bench at 50 uA and 5 mA and the psrr bench find no operating point, which
-signoff/pending lists.
+mismatch dies (`make mismatch-second`, seed 7, ldo_ea extracted) read
+1.46 mV worst, 0 of 16 outside, on the circuit before the gate holder; it
+was not rerun since. The crossings of process, supply, temperature and
+passives outside the locked corners are recorded in doc/crossings.rst,
+section 1.8.
+
+Every AC deck, the load-step and trim decks and the model's decks take their
+operating point from the regulator's own start-up (ngspice's transient
+operating point, 10 ns steps over 60 us), with no node set fitted to a
+corner. signoff notes this for each such bench ("converged only by
+ngspice's transient fallback"); doc/failure_notes.rst, section 1.28, says
+why, and doc/design_review.rst, section 1.10, how its settling was checked.
 
 ## 3 Using it
 
