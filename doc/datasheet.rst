@@ -170,8 +170,8 @@ passives), ss_hot (ss, 2.5 V, 85 C, worst-case passives) and ff_hot (ff,
 ============================
 
 The table below gives the worst figure of each row at each corner, as
-printed by ``signoff run signoff/mystic_rail.toml`` on the sources of commit
-cb2aa36 (transient operating point in 10 ns steps over 100 us). In
+printed by ``make check`` in the CI run on the sources of commit
+bfa23ad. In
 the source column, extracted means that ldo_ea is extracted from its layout
 while ldo_bias, ldo_pass and ldo_divider are simulated as schematics. Where
 a row has several loads, the worst of them is given.
@@ -244,9 +244,9 @@ a row has several loads, the worst of them is given.
      - extracted
    * - worst PSRR from 1 to 100 MHz, 5 mA (dB)
      - 0
-     - 1.7
-     - 3.1
-     - 1.6
+     - 1.73
+     - 3.06
+     - 1.60
      - 0.02
      - extracted
    * - output noise, 10 Hz to 100 kHz, 5 mA (uV)
@@ -331,7 +331,7 @@ The model bench (``signoff sim signoff/mystic_rail.toml model --corner
 CORNER``, ldo_ea extracted) simulates the blocks at each corner, fills the
 nodal small-signal model of the regulator from them, and compares the
 model's supply rejection with the transistors. Its figures are given in the
-table below, from the same run on the sources of commit cb2aa36, each from
+table below, from the CI run on the sources of commit bfa23ad, each from
 the model except the agreement, which compares the two.
 
 .. list-table::

@@ -639,7 +639,8 @@ The figures below come from ``signoff run signoff/mystic_rail.toml`` on the
 sources of commit cb2aa36, ldo_ea extracted, with the transient operating
 point taken in 10 ns steps over 100 us (the present decks take 10 ns over
 60 us; failure notes, section 1.28). They are worst over the loads of each
-row.
+row. The CI run on commit bfa23ad, with 60 us, gives the same figures to the
+digits shown.
 
 =============================================  ========  ======  =======  ======  ======
 Row                                            Limit     tt      ss_cold  ss_hot  ff_hot
@@ -663,3 +664,10 @@ schematic): vout read 10 mV, 0.18 mV and 0.025 mV below its value at
 100 us, and 0.1 uV above it at 200 us. At the other points checked (section
 1.28 of the failure notes) 60 us is within 0.11 mV of 100 us. psrr_hf at ff_hot, 0.02 dB, is the thinnest margin of the
 run; it read 0.5 dB before these changes.
+
+The crossing run on the same circuit (crossings, section 1.8) now finds an
+operating point at every crossing and load, ss, 3.6 V, -20 C with bcs
+passives included, which closes R31 as found. Measured there for the first
+time, the lowest loop phase at 5 mA reads -180.07 degrees against the own
+row's -180, with 52.5 degrees of margin. It is a new finding, listed in
+signoff/pending as crossing_ss_high_cold_bcs, and was not worked on.

@@ -21,9 +21,16 @@ offset that the trim code cancels does not move with the load
 its tail, and the sense node is filtered and kept biased at no load. A clamp
 holds the pass gate near the conduction edge of MP, and its current beyond
 a small dead zone holds n1 at the clamp's edge, so the loop recovers without
-dead time after the pass device has been driven off. While the input is too
-low for the second stage, n1 is held on n1r and the reference filter is
-held empty, so a slow input ramp cannot wind the loop up. The error
+dead time after the pass device has been driven off; the same current,
+three times, discharges vout, so when vout is high the loop itself pulls it
+down. While the input is too low for the second stage, a gate holder beside
+MP holds the pass gate at vin, n1 is held on n1r, the clamp is held off and
+the reference filter is held empty, so neither a fast nor a slow input ramp
+carries the output up or winds the loop up. A capacitor keeps the holder on
+for about 3 us after the start-up detector lets go, and a replica of the
+holder releases the rest with the gate. The load current reaches the pins
+over about 0.7 and 1.2 ohm of top metal, and the divider and both
+compensation capacitors take vout at the pin. The error
 amplifier ldo_ea, with both stages, Cc1, Cc2 and C1, is drawn by a KLayout
 script and signed off extracted. The feedback divider is an rhigh string
 with a 32-tap ladder, selected by a five-level NMOS tree from level-shifted
@@ -66,9 +73,8 @@ The macro has the following pins.
 ## 2 Results at every corner
 
 The table below gives the worst figure of each row at each locked corner, as
-printed by `signoff run signoff/mystic_rail.toml` on the sources of commit
-cb2aa36 (the transient operating point then took 10 ns steps over 100 us;
-`make check` runs `signoff run` on each configuration in `signoff/`).
+printed by `make check` (`signoff run` on each configuration in `signoff/`)
+in the CI run on the sources of commit bfa23ad.
 In the regulator's configuration ldo_ea is extracted from its layout and
 ldo_bias, ldo_pass and ldo_divider are schematics. `signoff run
 signoff/ldo_ea.toml` judges the rows that bind the drawn core on the same
@@ -79,14 +85,14 @@ in `signoff/pending`.
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | state |
 |---|---|---|---|---|---|---|
 | output error after trim, code held, 0 and 5 mA (mV) | 10 | 0.06 | 0.10 | 0.05 | 0.11 | met |
-| output error after trim, mismatch run of 16 dies (mV) | 10 | 1.84 worst, 0 of 16 outside | | | | met |
+| output error after trim, mismatch run of 16 dies (mV) | 10 | 1.84 worst, 0 of 16 outside |  |  |  | met |
 | output error before trim, code 16 (mV) | reported | 0.02 | 0.01 | 0.01 | 0.05 | reported |
 | phase margin, gate-lead probe, worst of 0 to 5 mA (deg) | 45 | 52.6 | 49.3 | 51.4 | 55.6 | met |
 | phase margin, loop broken at vfb, worst of 0 to 5 mA (deg, own row) | 45 | 66.4 | 60.2 | 71.6 | 72.7 | met |
 | lowest loop phase where the loop gain exceeds 1 (deg, own row) | -180 | -172.0 | -176.0 | -161.1 | -165.9 | met |
 | PSRR at 10 kHz, 5 mA (dB) | 40 | 60.8 | 58.2 | 62.8 | 65.6 | met |
 | PSRR at 1 MHz, 5 mA (dB) | 12, stretch 20 | 18.8 | 15.4 | 16.6 | 21.7 | met, stretch missed |
-| worst PSRR from 1 to 100 MHz, 5 mA (dB, own row) | 0 | 1.7 | 3.1 | 1.6 | 0.02 | met |
+| worst PSRR from 1 to 100 MHz, 5 mA (dB, own row) | 0 | 1.73 | 3.06 | 1.60 | 0.02 | met |
 | output noise, 10 Hz to 100 kHz, 5 mA (uV, .noise) | 60, stretch | 68.3 | 62.8 | 83.2 | 76.0 | stretch missed |
 | load step deviation, rise / fall (mV) | 300 | 78 / 35 | 90 / 38 | 150 / 50 | 78 / 34 | met |
 | load step, distance from final after 10 us (mV) | 12 | 0.40 | 0.52 | 0.52 | 0.17 | met |
@@ -98,7 +104,7 @@ in `signoff/pending`.
 | lowest output after release with vout at 1.35 V (V, own row) | 1.188 | 1.193 | 1.192 | 1.192 | 1.197 | met |
 | highest output on input ramps of 1, 2 and 5 us to 3.3 and 3.6 V, 0 and 240 ohm (V, own row) | 1.26 | 1.199 | 1.187 | 1.197 | 1.200 | met |
 | lowest saturation margin, no load and 5 mA, stage schematics (mV, own row) | 50 | -245 | -156 | -283 | -320 | pending |
-| quiescent current, no load (uA) | 80 | 38.8 | | | | met |
+| quiescent current, no load (uA) | 80 | 38.8 |  |  |  | met |
 | output at codes 0, 16 and 31 (V, divider bench) | +/-40 mV | 1.1601 / 1.2000 / 1.2400 | | | | met |
 | PSRR at 10 kHz, model against transistors (dB, model bench) | 3 | 0.59 | 0.28 | 0.41 | 1.51 | met |
 | model output at codes 0 and 31 (V, own rows) | 1.17, 1.23 | 1.160 / 1.240 | 1.161 / 1.240 | 1.161 / 1.240 | 1.159 / 1.241 | met |
