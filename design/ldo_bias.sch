@@ -200,7 +200,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {releases the clamp once vin
+T {pulls por low once vin
 passes Vsg plus Vth, about
 1.5 V at tt} 2890 295 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3180 320 0 0 {name=MCLR
@@ -211,11 +211,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {empties Cf while vin rises
-through 0.7 to about 2 V, so the
-soft start begins at 0 V
-at every power-up, even
-with vref already up} 3290 295 0 0 0.15 0.15 {}
+T {empties Cf while clr is high,
+through the start-up hold until
+the gate holder lets go, so the
+soft start begins at 0 V at every
+power-up, even with vref already up} 3290 295 0 0 0.15 0.15 {}
 N 2400 -30 2400 -120 {lab=vin}
 N 2400 0 2370 0 {lab=vin}
 N 2370 0 2370 -120 {lab=vin}
@@ -407,9 +407,9 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 4900 670 0 1 {name=l520 lab=gh}
 C {devices/lab_pin.sym} 4900 730 0 1 {name=l521 lab=vss}
-T {0.3 pF, about five times the 60 fF of gates on gh
-(MGH, MIP, MCH, MSH), so a vin ramp lifts gh by under
-a fifth of vin and MGH stays fully on} 4940 675 0 0 0.15 0.15 {}
+T {0.3 pF, about eight times the 40 fF of gates on gh
+(MGH and MIP), so a vin ramp lifts gh by about a ninth
+of vin and MGH stays fully on} 4940 675 0 0 0.15 0.15 {}
 C {devices/opin.sym} 3100 200 0 0 {name=p10 lab=clr}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5400 100 0 0 {name=MIP
 l=0.5u
