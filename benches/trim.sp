@@ -56,7 +56,7 @@ rtemp  tsense 0 1meg
 
 * The operating point is where the regulator settles after its own start-up,
 * from ngspice's transient operating point, as in the stability deck: the
-* Newton search from the node set alone stopped missing the point once the
+* Newton search from the node set alone missed the point once the
 * gate holder was added. Every transient run below takes its operating point
 * the same way.
 .option rshunt=1e12
