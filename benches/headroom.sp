@@ -27,14 +27,7 @@ bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 
 * settled state, as in the psrr deck: where the regulator settles after its own
 * start-up, from ngspice's transient operating point
-.option rshunt=1e12
-* Steps of 50 ns stopped the transient operating point with 'timestep too
-* small' at some corners and loads, and 20 ns at ss, 3.6 V, -20 C with bcs
-* passives, where 10 ns converged; 10 ns is used. The soft start settles
-* with a time constant near 4.6 us; where it was checked (no load at tt and
-* ff_hot, 5 mA at ff_hot and ss_hot, every load at ss, 3.6 V, -20 C, bcs) vout
-* at 60 us is within 0.11 mV of its value at 100 us. Every analysis below
-* takes its operating point the same way.
+.include benches/operating_point.spice
 .control
 optran 0 0 0 10n 60u 0
 op

@@ -54,12 +54,11 @@ rtemp  tsense 0 1meg
 .model to_pins        dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 +                     input_load=1f t_rise=2n t_fall=2n
 
-* The operating point is where the regulator settles after its own start-up,
-* from ngspice's transient operating point, as in the stability deck: the
-* Newton search from the node set alone missed the point once the
-* gate holder was added. Every transient run below takes its operating point
-* the same way.
-.option rshunt=1e12
+* The operating point is where the regulator settles after its own start-up
+* (optran below): the Newton search from a node set on vout alone missed the
+* point once the gate holder was added. Every transient run below takes its
+* operating point the same way.
+.include benches/operating_point.spice
 .control
 optran 0 0 0 10n 60u 0
 op

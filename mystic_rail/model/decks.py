@@ -61,7 +61,8 @@ def nets(netlist):
 def _includes(header, netlist, root):
     return (f".include {header}\n"
             f".include {netlist}\n"
-            f".include {root}/benches/environment.spice\n")
+            f".include {root}/benches/environment.spice\n"
+            f".include {root}/benches/operating_point.spice\n")
 
 
 def _blocks():
@@ -91,9 +92,6 @@ vpath_divider vin_divider vin dc 0 ac 0
 
 * load sink, as in the psrr bench
 bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
-
-* 1 Tohm on every node, as in the benches, for the transient operating point
-.option rshunt=1e12
 """
 
 
@@ -168,7 +166,6 @@ def psrr_deck(header, netlist, root, step=SETTLE_STEPS[0]):
 .param vin_ac=1
 xdut vin 0 vout vref ibias trim4 trim3 trim2 trim1 trim0 vddd mystic_rail
 bload vout 0 i = {{iload}} * tanh(max(v(vout), 0) / 0.1)
-.option rshunt=1e12
 .control
 optran 0 0 0 {step} 200u 0
 set wr_singlescale
