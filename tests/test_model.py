@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from mystic_rail import loop
-from mystic_rail.model import ModelError, decks, parameters, regulator, trim
+from mystic_rail.model import ModelError, decks, mismatch, network, parameters, regulator, trim
 from mystic_rail.model.network import Network
 
 
@@ -86,6 +86,110 @@ def test_miller_right_half_plane_zero():
     assert poles == pytest.approx(numerator / denominator, rel=1e-9)
 
 
+# ------------------------------------------------------------------ poles and zeros
+def two_pole(order):
+    # gm1 into R1 || C1 at a, gm2 from a into R2 || C2 at out: poles at
+    # 1/(2 pi R1 C1) and 1/(2 pi R2 C2), no finite zero
+    circuit = Network(order, ["in"])
+    circuit.transconductance("a", "in", "0", GM1)
+    circuit.admittance("a", "0", g=1 / R1, c=C1)
+    circuit.transconductance("out", "0", "a", GM2)
+    circuit.admittance("out", "0", g=1 / R2, c=C2)
+    return circuit
+
+
+@pytest.mark.parametrize("order", [["a", "out"], ["out", "a"]])
+def test_poles_of_a_two_pole_circuit(order):
+    found = network.hertz(network.poles(two_pole(order)))
+    expected = sorted([1 / (2 * np.pi * R1 * C1), 1 / (2 * np.pi * R2 * C2)])
+    assert [f for f, _ in found] == pytest.approx(expected, rel=1e-9)
+    assert [q for _, q in found] == pytest.approx([0.5, 0.5])
+    # the lowest is listed first whatever the node order: the dominant pole
+    assert found[0][0] == pytest.approx(min(expected), rel=1e-9)
+    # an injection at a reaches out through gm2 alone: no zero
+    assert len(network.zeros(two_pole(order), "a", "out")) == 0
+
+
+# lead network: a current into a, R1 from a to ground, R2 || C2 from a to b,
+# R3 || C3 from b to ground. v(b)/i(a) has a left-half-plane zero at
+# -1/(R2 C2), where R2 || C2 opens.
+RA, RB, CB, RC, CC3 = 10e3, 100e3, 2e-12, 50e3, 20e-12
+
+
+def lead(order):
+    circuit = Network(order)
+    circuit.admittance("a", "0", g=1 / RA)
+    circuit.admittance("a", "b", g=1 / RB, c=CB)
+    circuit.admittance("b", "0", g=1 / RC, c=CC3)
+    return circuit
+
+
+@pytest.mark.parametrize("order", [["a", "b"], ["b", "a"]])
+def test_left_half_plane_zero(order):
+    zeros = network.zeros(lead(order), "a", "b")
+    assert len(zeros) == 1
+    assert zeros[0].real == pytest.approx(-1 / (RB * CB), rel=1e-9)
+    assert network.hertz(zeros)[0][1] == pytest.approx(0.5)
+    # the poles: (G1 + Y2)(Y2 + Y3) - Y2^2 = G1 Y2 + G1 Y3 + Y2 Y3 = 0
+    poles = network.poles(lead(order))
+    g1, g2, g3 = 1 / RA, 1 / RB, 1 / RC
+    expected = np.roots([CB * CC3, g1 * CB + g1 * CC3 + g2 * CC3 + g3 * CB, g1 * g2 + g1 * g3 + g2 * g3])
+    assert sorted(poles.real) == pytest.approx(sorted(expected.real), rel=1e-9)
+
+
+def test_right_half_plane_zero_keeps_its_sign():
+    # the Miller amplifier's zero at +gm2/Cc: Q is negative in the right half plane
+    zeros = network.hertz(network.zeros(miller(), "a", "out"))
+    assert zeros == [(pytest.approx(GM2 / (2 * np.pi * CC), rel=1e-9), pytest.approx(-0.5))]
+
+
+def test_lagged_entry_is_a_pole():
+    # gm/(1 + s tau) from a into out gives out the lag's pole beside its own
+    circuit = Network(["a", "out"])
+    circuit.admittance("a", "0", g=1e-3)
+    circuit.entry("out", "a", -1e-3, tau=1e-9)
+    circuit.admittance("out", "0", g=1e-4, c=1e-12)
+    found = sorted(f for f, _ in network.hertz(network.poles(circuit)))
+    assert found == pytest.approx(sorted([1e-4 / (2 * np.pi * 1e-12), 1 / (2 * np.pi * 1e-9)]), rel=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_doublets_cancel_nearest_first(reverse):
+    poles = [(100.0, 0.5), (1e4, 0.5), (1.02e6, 0.5)]
+    zeros = [(1.01e4, 0.5), (1.0e6, 0.5), (3e5, -0.5)]
+    if reverse:
+        poles, zeros = poles[::-1], zeros[::-1]
+    left_poles, left_zeros, dropped = network.cancel_doublets(poles, zeros)
+    assert dropped == 2
+    assert left_poles == [(100.0, 0.5)]
+    assert left_zeros == [(3e5, -0.5)]
+
+
+def test_bode_return_ratio_of_a_lead_break():
+    # T = y Z0 through one entry: two stages, the loop closed by g_f from out to a
+    circuit = Network(["a", "out"])
+    circuit.admittance("a", "0", g=1 / R1, c=C1)
+    circuit.transconductance("out", "0", "a", GM2)
+    circuit.admittance("out", "0", g=1 / R2, c=C2)
+    circuit.entry("a", "out", 1e-4)        # feedback conductance into a
+    frequency = np.logspace(1, 9, 50)
+    opened = Network(["a", "out"])
+    opened.g, opened.c, opened.tau = circuit.g.copy(), circuit.c.copy(), circuit.tau.copy()
+    opened.g[0, 1] = 0.0
+    ratio = 1e-4 * opened.voltage(frequency, "out", currents={"a": 1.0})
+    s = 2j * np.pi * frequency
+    expected = 1e-4 * -GM2 * R1 * R2 / ((1 + s * R1 * C1) * (1 + s * R2 * C2))
+    assert ratio == pytest.approx(expected, rel=1e-9)
+    # 1 + T is det(Y)/det(Y0): the closed loop's poles are the roots of D + N,
+    # here one in the right half plane, since T is negative (positive feedback)
+    closed = network.poles(circuit)
+    numerator = 1e-4 * -GM2 * R1 * R2
+    assert len(closed) == 2
+    for pole in closed:
+        assert abs((1 + pole * R1 * C1) * (1 + pole * R2 * C2) + numerator) < 1e-6 * abs(numerator)
+    assert sum(pole.real > 0 for pole in closed) == 1
+
+
 # ------------------------------------------------------------------ return ratio at the gate lead
 def lead_loop():
     # gate_ea drives gate through the lead; gate drives out, out returns to gate_ea
@@ -134,14 +238,14 @@ def test_stage2_nodes_held():
 
 
 def test_lag_only_for_unheld_transconductance():
-    # a transconductance whose C has the opposite sign gets a lag, a coupling keeps its C
-    elements = {name: (0.0, 0.0) for name in regulator.element_names()}
+    # an entry given a tau lags; one without keeps its C
+    elements = {name: (0.0, 0.0, 0.0) for name in regulator.element_names()}
     for node in regulator.NODES:
         for label in regulator.ELEMENTS[node].values():
             if regulator.element_position(f"{node}.{label}") == (node, node):
-                elements[f"{node}.{label}"] = (1e-4, 1e-12)
-    elements["gate_ea.pullup"] = (1.5e-3, -3e-14)
-    elements["ncb.mpd_cgd"] = (0.0, -1.7e-14)
+                elements[f"{node}.{label}"] = (1e-4, 1e-12, 0.0)
+    elements["gate_ea.pullup"] = (1.5e-3, -3e-14, 2e-11)
+    elements["ncb.mpd_cgd"] = (0.0, -1.7e-14, 0.0)
     circuit = regulator.network(elements)
     row, column = circuit.index["gate_ea"], circuit.index["da"]
     assert circuit.tau[row, column] == pytest.approx(2e-11)
@@ -149,6 +253,20 @@ def test_lag_only_for_unheld_transconductance():
     row, column = circuit.index["ncb"], circuit.index["nd"]
     assert circuit.tau[row, column] == 0.0
     assert circuit.c[row, column] == pytest.approx(-1.7e-14)
+
+
+@pytest.mark.parametrize("lagging", [True, False])
+def test_lag_chosen_by_the_check_frequency(lagging):
+    # gm through an unheld node, gm/(1 + s tau), and gm beside a capacitor,
+    # gm - sC, read alike at the fitting frequencies; the check frequency parts them
+    gm, capacitor = 1.2e-4, 8e-12
+    tau = capacitor / gm
+    omega = 2 * np.pi * parameters.CHECK_HZ
+    measured = gm / (1 + 1j * omega * tau) if lagging else gm - 1j * omega * capacitor
+    found = parameters.lag(gm, -capacitor, measured, diagonal=False)
+    assert found == (pytest.approx(tau) if lagging else 0.0)
+    assert parameters.lag(gm, -capacitor, measured, diagonal=True) == 0.0
+    assert parameters.lag(gm, capacitor, measured, diagonal=False) == 0.0
 
 
 def test_nets_schematic_and_extracted(tmp_path):
@@ -244,3 +362,87 @@ def test_settled_run_raises_the_last_failure(monkeypatch):
     monkeypatch.setattr(decks, "run", fake_run)
     with pytest.raises(ModelError, match="deck 10n failed"):
         decks.run_settled("folder", "settle", lambda step: f"deck {step}")
+
+
+# ------------------------------------------------------------------ dies from the kit's law
+def test_binomial_interval():
+    # Clopper-Pearson: all of 500 pass gives (1 - 0.025^(1/500), 1); the
+    # interval of 0 of n is the mirror image
+    low, high = mismatch.binomial_interval(500, 500)
+    assert high == 1.0 and low == pytest.approx(0.025 ** (1 / 500), rel=1e-6)
+    low, high = mismatch.binomial_interval(0, 200)
+    assert low == 0.0 and high == pytest.approx(1 - 0.025 ** (1 / 200), rel=1e-6)
+    low, high = mismatch.binomial_interval(250, 500)
+    assert low < 0.5 < high and 0.5 - low == pytest.approx(high - 0.5, rel=1e-3)
+    with pytest.raises(ModelError):
+        mismatch.binomial_interval(3, 2)
+
+
+def test_mos_sigma_scales_with_area():
+    law = {"sg13_hv_nmos": (7e-3, 5e-3)}
+    assert mismatch.mos_sigma(law, "sg13_hv_nmos", 1e-6, 1e-6) == pytest.approx((7e-3, 5e-3))
+    # four times the area halves both; a device of m = 4 is one draw of four times the area
+    assert mismatch.mos_sigma(law, "sg13_hv_nmos", 4e-6, 1e-6) == pytest.approx((3.5e-3, 2.5e-3))
+    assert mismatch.mos_sigma(law, "sg13_hv_nmos", 1e-6, 1e-6, 4) == pytest.approx((3.5e-3, 2.5e-3))
+
+
+def test_rhigh_sigma_terms():
+    # the sheet term alone, for a segment wide and long enough that w and l do not count
+    law = {"rhigh": (0.05, 0.0, 0.0)}
+    w = 100e-6 + mismatch.RHIGH_NARROWING
+    assert mismatch.rhigh_sigma(law, w, 100e-6) == pytest.approx(0.05 / 100)
+    law = {"rhigh": (0.0, 0.01e-6, 0.0)}
+    assert mismatch.rhigh_sigma(law, 2e-6 + mismatch.RHIGH_NARROWING, 4e-6) == pytest.approx(0.01 / (2 * 2))
+
+
+NETLIST = """
+.subckt cell vin vss out
+XM1 out g vss vss sg13_hv_nmos w=2u l=1u ng=2 m=1
+XM2 vss g out vss sg13_hv_nmos w=2u l=1u ng=1 m=1
+XM3 vss vss vss vss sg13_hv_nmos w=1u l=1u
+XR_upper0 vin g vss rhigh w=2u l=20u m=1 b=0
+xinner g out inner
+.ends
+.subckt inner a b
+XM4 b a vdd_inner vdd_inner sg13_hv_pmos w=4u
++ l=2u
+.ends
+"""
+
+
+def test_flatten_names_nets_as_ngspice_does():
+    devices = mismatch.flatten(NETLIST, ["xtop supply 0 vout cell"])
+    paths = [device.path for device in devices]
+    assert paths == ["xtop.xm1", "xtop.xm2", "xtop.xm3", "xtop.xr_upper0", "xtop.xinner.xm4"]
+    assert devices[0].nets == ["vout", "xtop.g", "0", "0"]
+    assert devices[4].nets == ["vout", "xtop.g", "xtop.xinner.vdd_inner", "xtop.xinner.vdd_inner"]
+    assert devices[4].l == pytest.approx(2e-6)
+    assert devices[0].operating("gm") == "@n.xtop.xm1.nsg13_hv_nmos[gm]"
+    # the dummy has one net at both ends and carries no current
+    assert [device.path for device in mismatch.mos_in_loop(devices)] == ["xtop.xm1", "xtop.xm2", "xtop.xinner.xm4"]
+
+
+def test_branches_share_a_simulation():
+    devices = mismatch.mos_in_loop(mismatch.flatten(NETLIST, ["xtop supply 0 vout cell"]))
+    pairs, placed = mismatch.branches(devices)
+    # XM1 and XM2 lie across the same two nets, named in the other order
+    assert pairs == [("vout", "0"), ("vout", "xtop.xinner.vdd_inner")]
+    assert placed == [(0, 1.0), (0, -1.0), (1, 1.0)]
+
+
+def test_trimmed_dies_cancel_a_common_offset():
+    # dies with an offset that is the same at the search and at the corner
+    # trim to within half a step; an offset that appears only at the corner stays
+    vout, vfb = 1.2, 0.6
+    taps = vout * (np.linspace(0.5167, 0.4833, 32))
+    condition = {"vout": vout, "vfb": vfb, "taps": list(taps), "gm": [1e-5], "id": [1e-6], "sensitivity": [1e3]}
+    draws = {"vt": np.array([[0.8], [-0.5], [0.0]]), "beta": np.zeros((3, 1)),
+             "strings": {"upper": np.zeros(3), "lower": np.zeros(3), "units": np.zeros((3, 31))}}
+    outcome = mismatch.population({"search": condition, "0": condition, "5m": condition}, draws)
+    step = vout * (taps[0] - taps[1]) / taps[16]
+    assert np.all(np.abs(outcome["errors"]["0"]) <= step)
+    assert outcome["untrimmed"] == pytest.approx(1e-5 * 1e3 * np.array([0.8, -0.5, 0.0]), abs=step)
+    shifted = dict(condition, sensitivity=[2e3])
+    moved = mismatch.population({"search": condition, "0": condition, "5m": shifted}, draws)
+    assert abs(moved["errors"]["5m"][0] - moved["errors"]["0"][0]) == pytest.approx(8e-3 * vfb / vout * vout / vfb,
+                                                                                     rel=0.1)

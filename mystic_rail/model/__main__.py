@@ -5,17 +5,16 @@
 import argparse
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from mystic_rail import ExtractionError, psrr, waves
-from mystic_rail.model import ModelError, decks, parameters, regulator, trim
+from mystic_rail import ExtractionError, loop, psrr, waves
+from mystic_rail.model import ModelError, decks, mismatch, network, parameters, regulator, trim
 
-MISMATCH_SEEDS = tuple(range(1, 13))
-MISMATCH_LOADS = ("0", "5m")
 PARAMETER_FILE = "model_parameters.json"
 LOOP_FREQUENCY = np.logspace(1, 9.3, 500)
 PSRR_POINTS = (10e3, 1e6)
@@ -46,32 +45,77 @@ def simulate(folder, header, netlist, root):
         point = parameters.operating(decks.printed(log, decks.operating_names(), where), where)
         contents["loads"][load] = {"elements": parameters.admittances(place), "operating": point}
 
-    # noise by block, referred to the reference source
+    # noise by block at vout, and the transistors' transfer from each entry
     decks.run_settled(folder, "noise", lambda step: decks.noise_deck(header, netlist, root, settled_at["5m"], step))
     frequency, power, gain = parameters.noise_densities(folder / "noise.raw")
+    transfer = {"vref": np.abs(gain)}
+    for entry in sorted(set(decks.NOISE_ENTRIES.values()) - {"vref"}):
+        scale, _, entry_gain = parameters.noise_densities(folder / f"noise_{entry}.raw")
+        if not np.allclose(scale, frequency):
+            raise ModelError(f"noise runs at {entry} and at the reference differ in frequency")
+        transfer[entry] = np.abs(entry_gain)
     contents["noise"] = {
         "frequency": frequency.tolist(),
-        "input_density": {block: (np.sqrt(power[block]) / np.abs(gain)).tolist() for block in parameters.BLOCKS},
+        "output_density": {block: np.sqrt(power[block]).tolist() for block in parameters.BLOCKS},
+        "transfer": {entry: values.tolist() for entry, values in transfer.items()},
     }
 
-    # mismatched dies, the kit's mismatch sections with fixed seeds
-    dies = {"seeds": list(MISMATCH_SEEDS), "offset": {load: [] for load in MISMATCH_LOADS},
-            "taps": [], "vout": []}
-    for seed in MISMATCH_SEEDS:
-        place = folder / f"mismatch_{seed}"
+    # device sensitivities for the dies, at the corner's two loads and at the
+    # tester's condition; a corner that is the tester's condition is not run twice
+    devices = mismatch.flatten(Path(netlist).read_text(errors="replace"), decks.blocks_instances())
+    loop_devices = mismatch.mos_in_loop(devices)
+    pairs, placed = mismatch.branches(loop_devices)
+    settled_at["search"] = settled_at["0"]
+    if not at_search_condition(header):
+        place = folder / "settle_search"
         place.mkdir(exist_ok=True)
-        (place / "header.spice").write_text(decks.mismatch_header(header, seed))
-        for load in MISMATCH_LOADS:
-            where = f"mismatch seed {seed} at {load}"
-            log = decks.run_settled(place, f"mismatch_{load}", lambda step: decks.mismatch_deck(
-                place / "header.spice", netlist, root, load, settled_at[load], step))
-            point = parameters.operating(decks.printed(log, decks.operating_names(), where), where)
-            dies["offset"][load].append(point["offset"])
-            if load == "0":
-                dies["taps"].append(point["taps"])
-                dies["vout"].append(point["vout"])
-    contents["mismatch"] = dies
+        decks.run_settled(place, "settle", lambda step: decks.settle_deck(header, netlist, root, "0", step, True))
+        names, table = parameters.raw_ascii(place / "settled.raw")
+        settled_at["search"] = decks.node_sets(names, table[0])
+    conditions = {}
+    for condition in ("0", "5m", "search"):
+        if condition == "search" and at_search_condition(header):
+            conditions["search"] = conditions["0"]
+            continue
+        load = "0" if condition == "search" else condition
+        search = condition == "search"
+        place = folder / f"sensitivity_{condition}"
+        place.mkdir(exist_ok=True)
+        where = f"sensitivities at {condition}"
+        log = decks.run(place, "sensitivity", decks.sensitivity_deck(
+            header, netlist, root, load, settled_at[condition], loop_devices, pairs, search))
+        point = parameters.operating(decks.printed(log, decks.operating_names(), where), where)
+        values = decks.printed(log, decks.sensitivity_names(loop_devices, pairs), where)
+        count = len(loop_devices)
+        branch = values[2 * count:]
+        conditions[condition] = {
+            "vout": point["vout"], "vfb": point["vfb"], "taps": point["taps"],
+            "gm": values[:count], "id": values[count:2 * count],
+            "sensitivity": [sign * branch[k] for k, sign in placed],
+        }
+    law = mismatch.kit_law(Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/models")
+    segments = mismatch.ladder_segments(devices)
+    contents["dies"] = {
+        "law": {kind: list(values) for kind, values in law.items()},
+        "devices": [{"path": device.path, "kind": device.kind, "w": device.w, "l": device.l, "m": device.m}
+                    for device in loop_devices],
+        "segments": {"upper": [[part.w, part.l] for part in segments["upper"]],
+                     "lower": [[part.w, part.l] for part in segments["lower"]],
+                     "units": [[segments["units"][k].w, segments["units"][k].l] for k in range(trim.CODES - 1)]},
+        "conditions": conditions,
+    }
     return contents
+
+
+def at_search_condition(header):
+    """Whether the corner's header is already at the tester's 27 C and 3.3 V."""
+    text = Path(header).read_text(errors="replace")
+    temperature = re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE)
+    supply = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.MULTILINE)
+    if not temperature or not supply:
+        raise ModelError(f"{header}: no .temp or vdd line")
+    return (math.isclose(float(temperature.group(1)), decks.SEARCH_TEMPERATURE)
+            and math.isclose(float(supply.group(1)), decks.SEARCH_SUPPLY))
 
 
 def transistor_psrr(folder, header, netlist, root):
@@ -100,12 +144,105 @@ def nominal_die(model):
     return trim.string_from_taps(rest["vout"], rest["taps"]), rest["vref_f"] + rest["offset"]
 
 
-def trimmed_dies(model, drop):
-    """Spread of the mismatch runs and the outcome of trimming 500 dies."""
-    string, feedback = nominal_die(model)
-    dies = model["mismatch"]
-    spread = trim.spread_from_dies(dies["vout"], dies["taps"], dies["offset"]["0"], dies["offset"]["5m"])
-    return spread, trim.population(string, spread, feedback, drop)
+def die_outcome(model):
+    """500 dies drawn from the kit's law, searched at the tester's condition and held."""
+    table = model["dies"]
+    devices = [mismatch.Device(item["path"], item["kind"], [], item["w"], item["l"], 1, item["m"])
+               for item in table["devices"]]
+    segments = {name: [mismatch.Device(name, "rhigh", [], w, l, 1, 1) for w, l in table["segments"][name]]
+                for name in ("upper", "lower")}
+    segments["units"] = {k: mismatch.Device("unit", "rhigh", [], w, l, 1, 1)
+                         for k, (w, l) in enumerate(table["segments"]["units"])}
+    draws = mismatch.draw(table["law"], devices, segments)
+    return mismatch.population(table["conditions"], draws), draws
+
+
+def dies(model):
+    """Yield with its interval, spreads and codes of the 500 dies."""
+    table = model["dies"]
+    outcome, draws = die_outcome(model)
+    passed = int(np.sum(outcome["worst"] <= trim.LIMIT))
+    low, high = mismatch.binomial_interval(passed, len(outcome["worst"]))
+    search = table["conditions"]["search"]
+    result = {
+        "model_dies": len(outcome["worst"]),
+        "model_trim_yield_pct": 100.0 * passed / len(outcome["worst"]),
+        "model_trim_yield_low_pct": 100.0 * low,
+        "model_trim_yield_high_pct": 100.0 * high,
+        "model_untrimmed_sigma_mv": 1e3 * float(np.std(outcome["untrimmed"], ddof=1)),
+        "model_untrimmed_worst_mv": 1e3 * float(np.max(np.abs(outcome["untrimmed"]))),
+        "model_offset_sigma_mv": 1e3 * float(np.std(mismatch.offsets(draws, search), ddof=1)),
+        "model_code_spread": float(np.std(outcome["codes"], ddof=1)),
+        "model_code_min": int(outcome["codes"].min()),
+        "model_code_max": int(outcome["codes"].max()),
+        "model_codes_at_end": int(np.sum((outcome["codes"] == 0) | (outcome["codes"] == trim.CODES - 1))),
+        "model_worst_trimmed_error_mv": 1e3 * float(outcome["worst"].max()),
+        # the transistor trim bench prints the larger error of the two loads
+        "model_trimmed_worst_rms_mv": 1e3 * float(np.sqrt(np.mean(outcome["worst"] ** 2))),
+    }
+    result["model_drift_sigma_mv"] = 1e3 * float(np.std(outcome["drift"], ddof=1))
+    result["model_drift_worst_mv"] = 1e3 * float(np.max(np.abs(outcome["drift"])))
+
+    # the tester's bin, both loads read at 27 C and 3.3 V, where the corner is that condition
+    if table["conditions"]["search"] == table["conditions"]["0"]:
+        binned = outcome["worst"] <= trim.LIMIT - GUARD_BAND
+        low, high = mismatch.binomial_interval(int(np.sum(binned)), len(binned))
+        result["model_test_yield_pct"] = 100.0 * float(np.mean(binned))
+        result["model_test_yield_low_pct"] = 100.0 * low
+        result["model_test_yield_high_pct"] = 100.0 * high
+    for load in ("0", "5m"):
+        error = outcome["errors"][load]
+        result[f"model_trimmed_sigma_{load}_mv"] = 1e3 * float(np.std(error, ddof=1))
+        result[f"model_trimmed_rms_{load}_mv"] = 1e3 * float(np.sqrt(np.mean(error ** 2)))
+    return result
+
+
+ROOTS_BELOW_HZ = 500e6
+# the trim procedure's guard band: tester accuracy and the drift from 27 C and
+# 3.3 V to the corners
+GUARD_BAND = 2e-3
+QUANTITY_UNITS = {"gm1": ("us", 1e6), "gm2": ("us", 1e6), "gm_mp": ("ms", 1e3), "g_out": ("us", 1e6),
+                  "g2": ("us", 1e6), "cc1": ("pf", 1e12), "cc2": ("pf", 1e12), "c1": ("pf", 1e12),
+                  "cl": ("pf", 1e12), "c2": ("pf", 1e12), "beta": ("", 1.0)}
+
+
+def hand_placement(named):
+    """Poles, zeros and crossover of the loop analysis' formula, in Hz."""
+    two_pi = 2 * math.pi
+    return {
+        "p2": named["g_out"] / (two_pi * named["cl"]),
+        "p3": named["g2"] / (two_pi * named["c2"]),
+        "zb": named["beta"] * abs(named["gm1"]) / (two_pi * named["cc1"]),
+        "wc": named["cc2"] * named["gm_mp"] / (two_pi * named["c2"] * named["cl"]),
+    }
+
+
+def equations(elements, circuit, load):
+    """Named quantities, hand placement and the roots of both breaks at one load."""
+    result = {}
+    named = regulator.quantities(elements, circuit)
+    for name, value in named.items():
+        unit, scale = QUANTITY_UNITS[name]
+        result[f"model_{name}_{load}" + (f"_{unit}" if unit else "")] = value * scale
+    for name, value in hand_placement(named).items():
+        result[f"model_hand_{name}_{load}_hz"] = value
+    for name in regulator.BREAKS:
+        poles, zeros = regulator.break_roots(circuit, name)
+        poles, zeros, doublets = network.cancel_doublets(network.hertz(poles), network.hertz(zeros))
+        result[f"model_{name}_{load}_doublets"] = doublets
+        for kind, roots in (("pole", poles), ("zero", zeros)):
+            listed = [(f, q) for f, q in roots if f < ROOTS_BELOW_HZ]
+            result[f"model_{name}_{load}_{kind}s"] = len(listed)
+            for k, (f, q) in enumerate(listed, 1):
+                result[f"model_{name}_{load}_{kind}{k}_hz"] = f
+                result[f"model_{name}_{load}_{kind}{k}_q"] = q
+        try:
+            margin, unity = loop.phase_margin(LOOP_FREQUENCY, regulator.break_return_ratio(circuit, name, LOOP_FREQUENCY))
+        except ExtractionError as error:
+            raise ModelError(f"return ratio at the {name} break, {load}: {error}") from None
+        result[f"model_{name}_{load}_margin_deg"] = margin
+        result[f"model_{name}_{load}_unity_hz"] = unity
+    return result
 
 
 def figures(model):
@@ -134,30 +271,30 @@ def figures(model):
         result[f"model_phase_margin_{load}_deg"] = margins[load]
         result[f"model_unity_gain_{load}_hz"] = unities[load]
 
+    # the designer's quantities, the hand placement and the roots at both breaks
+    for load in ("0", "5m"):
+        result.update(equations(loads[load]["elements"], circuits[load], load))
+
     # load regulation from the output resistance over the current of MP
     drop = load_drop(model, circuits)
     result["model_load_regulation_mv"] = 1e3 * drop
 
-    # noise, 10 Hz to 100 kHz at 5 mA
+    # noise, 10 Hz to 100 kHz at 5 mA: each block's density at vout from the
+    # transistors' .noise, referred to its entry and carried back by the model
     noise = model["noise"]
-    density = np.sqrt(sum(noise["input_density"][block] ** 2 for block in parameters.BLOCKS))
-    result["model_noise_uv"] = 1e6 * regulator.output_noise(heavy, noise["frequency"], density)
+    modelled, transistor = regulator.output_noise(heavy, noise)
+    result["model_noise_uv"] = 1e6 * modelled["rms"]
+    result["transistor_noise_uv"] = 1e6 * transistor["rms"]
+    result["noise_error_db"] = abs(20 * math.log10(modelled["rms"] / transistor["rms"]))
+    result["noise_density_error_db"] = float(np.max(np.abs(10 * np.log10(modelled["power"] / transistor["power"]))))
 
     # output against code, nominal die at no load
     string, feedback = nominal_die(model)
     for code in (0, 16, 31):
         result[f"model_vout_code{code}"] = float(trim.output(feedback, *string, code))
 
-    # 500 dies
-    spread, outcome = trimmed_dies(model, drop)
-    result["model_offset_sigma_mv"] = 1e3 * math.sqrt(spread["offset"][0, 0])
-    result["model_offset_5m_sigma_mv"] = 1e3 * math.sqrt(spread["offset"][1, 1])
-    result["model_unit_sigma_pct"] = 100 * spread["unit"]
-    result["model_trim_yield_pct"] = outcome["yield_pct"]
-    result["model_code_spread"] = outcome["code_spread"]
-    result["model_code_min"] = outcome["code_min"]
-    result["model_code_max"] = outcome["code_max"]
-    result["model_worst_trimmed_error_mv"] = outcome["worst_error_mv"]
+    # 500 dies from the kit's law
+    result.update(dies(model))
     return result
 
 

@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 from mystic_rail.model import ModelError
+from mystic_rail.model.regulator import NOISE_ENTRIES
 
 SIMULATOR_MINUTES = 5
 PIN_FARAD = "1e-6"
@@ -103,10 +104,24 @@ def _operating_prints():
 
 
 # ---------------------------------------------------------------- decks
-def settle_deck(header, netlist, root, load, step=SETTLE_STEPS[0]):
+# The trim search runs at 27 C and 3.3 V whatever the corner, as on the tester.
+SEARCH_TEMPERATURE = 27
+SEARCH_SUPPLY = 3.3
+
+
+def _search_condition(search):
+    """Lines that move a deck from the corner to the tester's condition."""
+    if not search:
+        return [], []
+    return [f".param vin_offset = {{{SEARCH_SUPPLY} - vdd}}"], [f"option temp = {SEARCH_TEMPERATURE}"]
+
+
+def settle_deck(header, netlist, root, load, step=SETTLE_STEPS[0], search=False):
     """The blocks without pins, to find the operating point for the pinned deck."""
+    parameters, options = _search_condition(search)
     return "\n".join([f"* mystic_rail model: operating point at {load} A", _includes(header, netlist, root),
-                      f".param iload={load}", _blocks(), ".control", f"optran 0 0 0 {step} 200u 0", "op",
+                      f".param iload={load}", *parameters, _blocks(), ".control", *options,
+                      f"optran 0 0 0 {step} 200u 0", "op",
                       "set filetype=ascii", "write settled.raw", ".endc", ".end", ""])
 
 
@@ -178,22 +193,35 @@ wrdata psrr.dat v(vout)
 """
 
 
+
+
 def noise_deck(header, netlist, root, settled, step=SETTLE_STEPS[0]):
-    """.noise of the blocks at 5 mA, every device's output density kept."""
+    """.noise of the blocks at 5 mA, every device's output density kept.
+
+    The first run is referred to the reference source, and one more to a
+    current source at each node of NOISE_ENTRIES, so that the transistors'
+    transfer from each entry to vout is known as onoise over inoise.
+    """
     low, high = NOISE_BAND
+    entries = sorted({entry for entry in NOISE_ENTRIES.values() if entry != "vref"})
+    sources = "\n".join(f"inz_{entry} 0 {entry} dc 0 ac 0" for entry in entries)
+    runs = [f"noise v(vout) vref_src dec 10 {low} {high:g} 1", "setplot noise1", "write noise.raw"]
+    for k, entry in enumerate(entries, 2):
+        runs += [f"noise v(vout) inz_{entry} dec 10 {low} {high:g}", f"setplot noise{k * 2 - 1}",
+                 f"write noise_{entry}.raw"]
     return f"""* mystic_rail model: output noise by device at 5 mA
 {_includes(header, netlist, root)}.param iload=5m
 .param vref_ac=1
 {_blocks().replace("vlead     gate gate_ea dc 0 ac 0", "vgate     gate_ea gate 0")}
+* test sources of the noise entries
+{sources}
 {settled}
 .option itl1=3000
 .control
 optran 1 1 1 {step} 200u 0
 op
-noise v(vout) vref_src dec 10 {low} {high:g} 1
-setplot noise1
 set filetype=ascii
-write noise.raw
+{chr(10).join(runs)}
 .endc
 .end
 """
@@ -224,6 +252,38 @@ def mismatch_deck(header, netlist, root, load, settled, step=SETTLE_STEPS[0]):
                       _includes(header, netlist, root), f".param iload={load}", _blocks(),
                       settled, ".option itl1=3000", ".control", f"optran 1 1 1 {step} 200u 0", "op",
                       _operating_prints(), ".endc", ".end", ""])
+
+
+def blocks_instances():
+    """The X lines of the macro built from its blocks, for flattening its devices."""
+    return [line for line in _blocks().splitlines() if line[:1].lower() == "x"]
+
+
+def sensitivity_deck(header, netlist, root, load, settled, devices, branches, search=False):
+    """gm and Id of each device, and dvout/di of each branch, di a current from its first net to its second.
+
+    The die's nominal operating point is taken by Newton's method from the
+    settled node set of the same condition, and each AC run at 0.1 Hz, where
+    no capacitor of the regulator acts, drives one branch's current source.
+    Fingers and parallel devices share a branch, so it is simulated once.
+    """
+    parameters, options = _search_condition(search)
+    lines = [f"* mystic_rail model: device sensitivities at {load} A", _includes(header, netlist, root),
+             f".param iload={load}", *parameters, _blocks(), settled, ".option itl1=3000", "* branch currents"]
+    lines += [f"iinj{k} {first} {second} dc 0 ac 0" for k, (first, second) in enumerate(branches)]
+    control = [".control", *options, "optran 1 1 1 50n 200u 0", "op", _operating_prints()]
+    for k, device in enumerate(devices):
+        control += [f"let gm{k} = {device.operating('gm')}", f"let id{k} = {device.operating('ids')}",
+                    f"print gm{k} id{k}"]
+    for k in range(len(branches)):
+        control += [f"alter iinj{k} ac = 1", "ac lin 1 0.1 0.1", f"let s{k} = real(v(vout))", f"print s{k}",
+                    f"alter iinj{k} ac = 0"]
+    return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+def sensitivity_names(devices, branches):
+    return ([f"gm{k}" for k in range(len(devices))] + [f"id{k}" for k in range(len(devices))]
+            + [f"s{k}" for k in range(len(branches))])
 
 
 # ---------------------------------------------------------------- running

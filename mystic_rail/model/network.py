@@ -2,6 +2,8 @@
 # network.py    complex nodal matrix, G + sC, solved per frequency
 # ------------------------------------------------------------------------------
 
+import math
+
 import numpy as np
 
 from mystic_rail.model import ModelError
@@ -115,3 +117,112 @@ class Network:
 
     def voltage(self, frequency, node, **arguments):
         return self.solve(frequency, **arguments)[:, self._position(node)]
+
+
+# ---------------------------------------------------------------- poles and zeros
+# A pole of the network is an s at which G + sC is singular; a zero of a
+# transfer from a current into node a to the voltage at node b is one at
+# which the bordered matrix [[G + sC, e_a], [e_b', 0]] is singular. An entry
+# with a lag, g/(1 + s tau), is given a state of its own, x (1 + s tau) = v,
+# so that both are pencils G + sC of constant matrices.
+LARGEST_RAD_S = 2 * np.pi * 1e11
+SHIFT_RAD_S = 2 * np.pi * 1.0
+
+
+def descriptor(circuit):
+    """(G, C, names) over the free nodes and one state per lagged entry."""
+    free = len(circuit.nodes)
+    # entries from driven nodes act on the inputs only, so they are left out
+    lagged = [(r, c) for r in range(free) for c in range(free) if circuit.tau[r, c]]
+    size = free + len(lagged)
+    g = np.zeros((size, size))
+    c = np.zeros((size, size))
+    g[:free, :free] = circuit.g[:free, :free]
+    c[:free, :free] = circuit.c[:free, :free]
+    names = list(circuit.nodes)
+    for k, (row, column) in enumerate(lagged):
+        state = free + k
+        g[row, column] = 0.0
+        g[row, state] = circuit.g[row, column]
+        g[state, state] = 1.0
+        g[state, column] = -1.0
+        c[state, state] = circuit.tau[row, column]
+        names.append(f"lag {circuit.nodes[row]}<{circuit.nodes[column]}")
+    return g, c, names
+
+
+def pencil_roots(g, c):
+    """Finite s with det(g + s c) = 0, in rad/s, from a shifted eigenproblem."""
+    shifted = g + SHIFT_RAD_S * c
+    try:
+        values = np.linalg.eigvals(np.linalg.solve(shifted, c))
+    except np.linalg.LinAlgError:
+        raise ModelError("the pencil is singular at its shift") from None
+    roots = []
+    for value in values:
+        if abs(value) > 1 / LARGEST_RAD_S:
+            roots.append(SHIFT_RAD_S - 1 / value)
+    return np.array(sorted(roots, key=abs))
+
+
+def poles(circuit):
+    g, c, _ = descriptor(circuit)
+    return pencil_roots(g, c)
+
+
+def zeros(circuit, into, at):
+    """Zeros of v(at) per unit current into node `into`."""
+    g, c, _ = descriptor(circuit)
+    return transfer_zeros(g, c, circuit.index[into], circuit.index[at])
+
+
+def transfer_zeros(g, c, into, at):
+    """Zeros of the transfer from a current into state `into` to state `at` of a pencil."""
+    size = len(g)
+    bordered_g = np.zeros((size + 1, size + 1))
+    bordered_c = np.zeros((size + 1, size + 1))
+    bordered_g[:size, :size], bordered_c[:size, :size] = g, c
+    bordered_g[into, size] = 1.0
+    bordered_g[size, at] = 1.0
+    return pencil_roots(bordered_g, bordered_c)
+
+
+def hertz(roots):
+    """(frequency in Hz, Q) of each root; Q is 0.5 for a real root and negative in the right half plane."""
+    result = []
+    for root in roots:
+        if root.imag < 0 and np.any(np.isclose(roots, np.conj(root), rtol=1e-9)):
+            continue      # a complex pair is given once
+        magnitude = abs(root)
+        real = -root.real
+        q = magnitude / (2 * real) if real else np.inf
+        result.append((magnitude / (2 * np.pi), float(q)))
+    return result
+
+
+DOUBLET_SPREAD = 0.05
+
+
+def cancel_doublets(poles, zeros, spread=DOUBLET_SPREAD):
+    """Poles and zeros, as (Hz, Q), less the pairs that cancel.
+
+    A pole and a zero in the same half plane within `spread` of each other in
+    frequency, and both real or both a complex pair of like Q, leave the
+    response unchanged outside a narrow band; each such pair is dropped,
+    nearest first. Returns (poles, zeros, number of pairs dropped).
+    """
+    poles, zeros = list(poles), list(zeros)
+    candidates = []
+    for i, (fp, qp) in enumerate(poles):
+        for j, (fz, qz) in enumerate(zeros):
+            apart = abs(math.log(fp / fz))
+            like = (qp > 0) == (qz > 0) and abs(abs(qp) - abs(qz)) <= max(0.1, 0.2 * abs(qp))
+            if like and apart <= math.log(1 + spread):
+                candidates.append((apart, i, j))
+    used_poles, used_zeros = set(), set()
+    for apart, i, j in sorted(candidates):
+        if i not in used_poles and j not in used_zeros:
+            used_poles.add(i)
+            used_zeros.add(j)
+    return ([pole for k, pole in enumerate(poles) if k not in used_poles],
+            [zero for k, zero in enumerate(zeros) if k not in used_zeros], len(used_poles))

@@ -11,18 +11,19 @@ import numpy as np
 from mystic_rail import ExtractionError, waves
 from mystic_rail.model import ModelError
 from mystic_rail.model.decks import NETS, PINNED, SUPPLY_SOURCES, TAPS
-from mystic_rail.model.regulator import CAPACITANCE_HZ, ELEMENTS, NODES, element_names
+from mystic_rail.model.regulator import CAPACITANCE_HZ, ELEMENTS, NODES, NOISE_ENTRIES, element_names
 
 CONDUCTANCE_HZ = 100.0
+CHECK_HZ = 10e6
 LOADS = ("0", "500u", "5m")
 LOAD_AMPERE = {"0": 0.0, "500u": 500e-6, "5m": 5e-3}
 BLOCKS = ("ea", "bias", "divider", "pass", "environment")
-FORMAT = "mystic_rail model parameters 2"
+FORMAT = "mystic_rail model parameters 4"
 
 
 # ---------------------------------------------------------------- admittances
 def admittances(folder):
-    """Elements {name: (g, c)} from the pin currents and node voltages."""
+    """Elements {name: (g, c, tau)} from the pin currents and node voltages."""
     folder = Path(folder)
     drives = PINNED + ["lead"] + list(SUPPLY_SOURCES)
     currents, voltages = [], []
@@ -52,21 +53,40 @@ def admittances(folder):
     applied = np.concatenate([np.array(voltages), sources], axis=1)
     columns = list(NODES) + list(SUPPLY_SOURCES)
 
-    elements = {}
-    for hertz, part in ((CONDUCTANCE_HZ, "g"), (CAPACITANCE_HZ, "c")):
+    matrices = {}
+    for hertz in (CONDUCTANCE_HZ, CAPACITANCE_HZ, CHECK_HZ):
         point = int(np.argmin(np.abs(np.log(frequency / hertz))))
         if abs(math.log10(frequency[point] / hertz)) > 1e-3:
             raise ModelError(f"{folder}: sweep has no point at {hertz:g} Hz")
-        matrix = np.linalg.solve(applied[:, :, point], np.array(currents)[:, :, point]).T
-        for row, labels in ELEMENTS.items():
-            for column, label in labels.items():
-                value = matrix[NODES.index(row), columns.index(column)]
-                entry = elements.setdefault(f"{row}.{label}", [0.0, 0.0])
-                if part == "g":
-                    entry[0] = float(value.real)
-                else:
-                    entry[1] = float(value.imag / (2 * math.pi * hertz))
+        matrices[hertz] = np.linalg.solve(applied[:, :, point], np.array(currents)[:, :, point]).T
+
+    elements = {}
+    for row, labels in ELEMENTS.items():
+        for column, label in labels.items():
+            position = NODES.index(row), columns.index(column)
+            g = float(matrices[CONDUCTANCE_HZ][position].real)
+            c = float(matrices[CAPACITANCE_HZ][position].imag / (2 * math.pi * CAPACITANCE_HZ))
+            elements[f"{row}.{label}"] = [g, c, lag(g, c, matrices[CHECK_HZ][position], row == column)]
     return elements
+
+
+def lag(g, c, measured, diagonal):
+    """tau of an entry that lags, or 0 for one that is g + sC.
+
+    An entry whose C has the sign opposite to g is either a transconductance
+    through a node that the model does not hold, g/(1 + s tau) with
+    tau = -c/g, or a transconductance beside a capacitor across the same two
+    nodes, g - s|C| (the mirror MLA beside C1). The two agree at the fitting
+    frequencies and part above them, so the one nearer the admittance
+    measured at CHECK_HZ is taken.
+    """
+    omega = 2 * math.pi * CHECK_HZ
+    if diagonal or g * c >= 0 or abs(g) <= 2 * math.pi * CAPACITANCE_HZ * abs(c):
+        return 0.0
+    tau = -c / g
+    lagging = abs(measured - g / (1 + 1j * omega * tau))
+    capacitive = abs(measured - (g + 1j * omega * c))
+    return tau if lagging < capacitive else 0.0
 
 
 # ---------------------------------------------------------------- noise
@@ -168,7 +188,7 @@ def read(path):
         for name in element_names():
             elements[name] = tuple(_numbers(_field(_field(table, "elements", f"loads.{load}."), name,
                                                    f"loads.{load}.elements."),
-                                            f"loads.{load}.elements.{name}", 2))
+                                            f"loads.{load}.elements.{name}", 3))
         operating = _field(table, "operating", f"loads.{load}.")
         loads[load] = {
             "elements": elements,
@@ -183,31 +203,57 @@ def read(path):
     frequency = _numbers(_field(noise, "frequency", "noise."), "noise.frequency")
     parameters["noise"] = {
         "frequency": np.array(frequency),
-        "input_density": {block: np.array(_numbers(_field(_field(noise, "input_density", "noise."), block,
-                                                          "noise.input_density."),
-                                                   f"noise.input_density.{block}", len(frequency)))
-                          for block in BLOCKS},
+        "output_density": {block: np.array(_numbers(_field(_field(noise, "output_density", "noise."), block,
+                                                           "noise.output_density."),
+                                                    f"noise.output_density.{block}", len(frequency)))
+                           for block in BLOCKS},
+        "transfer": {entry: np.array(_numbers(_field(_field(noise, "transfer", "noise."), entry, "noise.transfer."),
+                                              f"noise.transfer.{entry}", len(frequency)))
+                     for entry in sorted(set(NOISE_ENTRIES.values()))},
     }
 
-    dies = _field(data, "mismatch", "")
-    seeds = _field(dies, "seeds", "mismatch.")
-    if not isinstance(seeds, list) or len(seeds) < 2 or not all(isinstance(seed, int) for seed in seeds):
-        raise ModelError("parameter mismatch.seeds must list two or more integer seeds")
-    parameters["mismatch"] = {
-        "seeds": seeds,
-        "offset": {load: _numbers(_field(_field(dies, "offset", "mismatch."), load, "mismatch.offset."),
-                                  f"mismatch.offset.{load}", len(seeds)) for load in ("0", "5m")},
-        "taps": [_numbers(taps, f"mismatch.taps[{k}]", TAPS)
-                 for k, taps in enumerate(_numbers_list(_field(dies, "taps", "mismatch."), len(seeds)))],
-        "vout": _numbers(_field(dies, "vout", "mismatch."), "mismatch.vout", len(seeds)),
-    }
+    parameters["dies"] = _dies(_field(data, "dies", ""))
     return parameters
 
 
-def _numbers_list(value, length):
-    if not isinstance(value, list) or len(value) != length:
-        raise ModelError(f"parameter mismatch.taps must hold {length} lists")
-    return value
+def _dies(table):
+    """Devices, the kit's law and each condition's sensitivities, checked entry by entry."""
+    law = _field(table, "law", "dies.")
+    kinds = ("sg13_hv_nmos", "sg13_hv_pmos")
+    checked = {kind: tuple(_numbers(_field(law, kind, "dies.law."), f"dies.law.{kind}", 2)) for kind in kinds}
+    checked["rhigh"] = tuple(_numbers(_field(law, "rhigh", "dies.law."), "dies.law.rhigh", 3))
+    devices = _field(table, "devices", "dies.")
+    if not isinstance(devices, list) or not devices:
+        raise ModelError("parameter dies.devices must list the devices")
+    listed = []
+    for k, device in enumerate(devices):
+        where = f"dies.devices[{k}]."
+        kind = _field(device, "kind", where)
+        if kind not in kinds:
+            raise ModelError(f"parameter {where}kind is not a kit MOS: {kind!r}")
+        listed.append({"path": str(_field(device, "path", where)), "kind": kind,
+                       "w": _number(_field(device, "w", where), where + "w"),
+                       "l": _number(_field(device, "l", where), where + "l"),
+                       "m": int(_number(_field(device, "m", where), where + "m"))})
+    segments = _field(table, "segments", "dies.")
+    sizes = {}
+    for name, count in (("upper", None), ("lower", None), ("units", TAPS - 1)):
+        parts = _field(segments, name, "dies.segments.")
+        if not isinstance(parts, list) or not parts or (count and len(parts) != count):
+            raise ModelError(f"parameter dies.segments.{name} must list {count or 'some'} segments")
+        sizes[name] = [tuple(_numbers(part, f"dies.segments.{name}[{k}]", 2)) for k, part in enumerate(parts)]
+    conditions = {}
+    for condition in ("search", "0", "5m"):
+        entry = _field(_field(table, "conditions", "dies."), condition, "dies.conditions.")
+        where = f"dies.conditions.{condition}"
+        conditions[condition] = {
+            "vout": _number(_field(entry, "vout", where + "."), where + ".vout"),
+            "vfb": _number(_field(entry, "vfb", where + "."), where + ".vfb"),
+            "taps": _numbers(_field(entry, "taps", where + "."), where + ".taps", TAPS),
+            **{key: _numbers(_field(entry, key, where + "."), f"{where}.{key}", len(listed))
+               for key in ("gm", "id", "sensitivity")},
+        }
+    return {"law": checked, "devices": listed, "segments": sizes, "conditions": conditions}
 
 
 # ---------------------------------------------------------------- operating point

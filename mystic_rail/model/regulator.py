@@ -6,6 +6,7 @@ import numpy as np
 
 from mystic_rail import loop, psrr
 from mystic_rail.model import ModelError
+from mystic_rail.model import network as nodal
 from mystic_rail.model.network import Network
 
 CAPACITANCE_HZ = 1e6
@@ -188,21 +189,19 @@ def element_position(name):
 
 # ---------------------------------------------------------------- network
 def network(elements):
-    """The regulator's nodal network from one load's elements {name: (g, c)}.
+    """The regulator's nodal network from one load's elements {name: (g, c, tau)}.
 
-    A transconductance that lags, with c of the opposite sign to g, passes
-    through a node that the model does not hold (a tail, xd or sx). It is
-    given that node's pole, tau = -c/g, in place of a capacitance, because
-    g + sC would grow without bound above the pole. An
-    entry whose lag exceeds 45 degrees at the fitting frequency is taken as a
-    capacitive coupling.
+    An entry with tau is a transconductance through a node that the model
+    does not hold (a tail, xd or sx), g/(1 + s tau), because g + sC would
+    grow without bound above that node's pole; parameters.lag says which
+    entries lag. Every other entry is g + sC.
     """
     circuit = Network(NODES, DRIVEN)
     for row, columns in ELEMENTS.items():
         for column, label in columns.items():
-            g, c = elements[f"{row}.{label}"]
-            if row != column and g * c < 0 and abs(g) > 2 * np.pi * CAPACITANCE_HZ * abs(c):
-                circuit.entry(row, column, g, tau=-c / g)
+            g, c, tau = elements[f"{row}.{label}"]
+            if tau:
+                circuit.entry(row, column, g, tau=tau)
             else:
                 circuit.entry(row, column, g, c)
     return circuit
@@ -302,12 +301,136 @@ def load_regulation(currents, resistances):
     return float(drop)
 
 
-def output_noise(circuit, frequency, density):
-    """RMS output noise over the band of `frequency`.
+# Where each block's noise enters the network, as in the model's noise deck
+NOISE_ENTRIES = {"environment": "vref", "bias": "vref_f", "ea": "vfb", "divider": "vfb", "pass": "vout"}
 
-    density is the input-referred noise density at the reference source in
-    V/sqrt(Hz), which the model's own reference gain brings to vout.
+
+def entry_transfer(circuit, frequency, entry):
+    """|vout| per unit at an entry: per volt at the reference, or per ampere into a node."""
+    if entry == "vref":
+        return np.abs(reference_gain(circuit, frequency))
+    return np.abs(closed(circuit).voltage(frequency, "vout", currents={entry: 1.0}))
+
+
+def output_noise(circuit, noise):
+    """Output noise of the model and of the transistors over the band of the noise runs.
+
+    Each block's output density from the transistors' .noise is divided by
+    the transistors' transfer from its entry, which refers it to that entry,
+    and multiplied by the model's transfer from the same entry. Returns
+    ({'rms', 'power'}, {'rms', 'power'}), model then transistors, in V and V^2/Hz.
     """
-    gain = np.abs(reference_gain(circuit, frequency))
-    power = (gain * np.asarray(density)) ** 2
-    return float(np.sqrt(np.trapezoid(power, frequency)))
+    frequency = np.asarray(noise["frequency"])
+    modelled = np.zeros(len(frequency))
+    measured = np.zeros(len(frequency))
+    for block, density in noise["output_density"].items():
+        entry = NOISE_ENTRIES[block]
+        ratio = entry_transfer(circuit, frequency, entry) / np.asarray(noise["transfer"][entry])
+        modelled += (np.asarray(density) * ratio) ** 2
+        measured += np.asarray(density) ** 2
+    rms = lambda power: float(np.sqrt(np.trapezoid(power, frequency)))
+    return {"rms": rms(modelled), "power": modelled}, {"rms": rms(measured), "power": measured}
+
+
+# ---------------------------------------------------------------- the loop at its two breaks
+# Each break is the entry that carries the loop across it, ROW.LABEL: the
+# gm of MP (vout from the gate) and the divider's coupling (vfb from vout).
+# With that entry's conductance set to zero the network is Y0, and Bode's
+# return ratio is T = y Z0, with Z0 the transfer in Y0 from a current into
+# the entry's row to the voltage at its column. Its poles are those of Y0 and
+# its zeros those of Z0.
+BREAKS = {"gate": "vout.mp_gm", "vfb": "vfb.divider_ratio"}
+
+
+def opened(circuit, entry):
+    """(Y0, y, tau): the network without the entry's conductance, and that conductance."""
+    row, column = element_position(entry)
+    left = Network(NODES, DRIVEN)
+    left.g, left.c, left.tau = circuit.g.copy(), circuit.c.copy(), circuit.tau.copy()
+    r, c = circuit.index[row], circuit.index[column]
+    y, tau = circuit.g[r, c], circuit.tau[r, c]
+    left.g[r, c], left.tau[r, c] = 0.0, 0.0
+    return left, y, tau
+
+
+def closed_descriptor(circuit):
+    """(G, C, names) of the network with the gate lead closed: gate_ea merged into gate."""
+    g, c, names = nodal.descriptor(circuit)
+    source, target = names.index("gate_ea"), names.index("gate")
+    for matrix in (g, c):
+        matrix[target] += matrix[source]
+        matrix[:, target] += matrix[:, source]
+    keep = [k for k in range(len(names)) if k != source]
+    return g[np.ix_(keep, keep)], c[np.ix_(keep, keep)], [names[k] for k in keep]
+
+
+def break_return_ratio(circuit, name, frequency):
+    """Bode's return ratio at a break, the lead closed."""
+    row, column = element_position(BREAKS[name])
+    left, y, tau = opened(circuit, BREAKS[name])
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    transfer = closed(left).voltage(frequency, column, currents={row: 1.0})
+    return y / (1 + 2j * np.pi * frequency * tau) * transfer
+
+
+def break_roots(circuit, name):
+    """Poles and zeros of the return ratio at a break, in rad/s."""
+    row, column = element_position(BREAKS[name])
+    left, y, tau = opened(circuit, BREAKS[name])
+    g, c, names = closed_descriptor(left)
+    poles = nodal.pencil_roots(g, c)
+    if tau:
+        poles = np.array(sorted(list(poles) + [-1 / tau], key=abs))
+    return poles, nodal.transfer_zeros(g, c, names.index(row), names.index(column))
+
+
+def closed_loop_poles(circuit):
+    g, c, _ = closed_descriptor(circuit)
+    return nodal.pencil_roots(g, c)
+
+
+# ---------------------------------------------------------------- named quantities
+def _entry(elements, name):
+    return elements[name]
+
+
+def quantities(elements, circuit):
+    """The designer's quantities of one load, from its elements and network.
+
+    gm1 and gm2 are short-circuit transconductances at 100 Hz: the current
+    into n1 per volt at vfb with n1 held, and the current into the gate per
+    volt at n1 with the gate held, vout held in both. C1 is the mirror's
+    capacitor from n1 to n1r, CL all capacitance at vout less Cc1 and Cc2, C2
+    all capacitance at the gate.
+    """
+    cc1 = -_entry(elements, "vout.cc1")[1]
+    cc2 = -_entry(elements, "vout.cc2")[1]
+    load = _entry(elements, "vout.load")
+    upper = -_entry(elements, "vfb.divider_ratio")[0]
+    return {
+        "gm1": short_circuit(circuit, "vfb", "n1", held=("vout",)),
+        "gm2": short_circuit(circuit, "n1", "gate_ea", held=("vout", "gate")),
+        "gm_mp": _entry(elements, "vout.mp_gm")[0],
+        "g_out": load[0],
+        "g2": _entry(elements, "gate_ea.output")[0],
+        "cc1": cc1,
+        "cc2": cc2,
+        "c1": -_entry(elements, "n1r.c1")[1],
+        "cl": load[1] - cc1 - cc2,
+        "c2": _entry(elements, "gate.c2")[1],
+        "beta": upper / _entry(elements, "vfb.divider")[0],
+    }
+
+
+def short_circuit(circuit, driven, into, held=(), frequency=100.0):
+    """Current into node `into`, held at 0 with the nodes `held`, per volt at node `driven`."""
+    fixed = [driven, into, *held]
+    free = [node for node in NODES if node not in fixed]
+    index = [circuit.index[node] for node in free]
+    matrix = circuit.matrix(frequency)
+    voltages = np.zeros(len(circuit.index), dtype=complex)
+    voltages[circuit.index[driven]] = 1.0
+    solved = np.linalg.solve(matrix[np.ix_(index, index)], -matrix[np.ix_(index, [circuit.index[driven]])][:, 0])
+    voltages[index] = solved
+    # the current that the network draws from `into`, with the sign of a gm into it
+    return float(-(matrix[circuit.index[into]] @ voltages).real)
