@@ -83,7 +83,7 @@ typical: all
 # Typical runs on the extracted ldo_ea, then the plots; matplotlib is needed
 # here only, so it is not part of the CI setup. signoff sim exits 1 on a
 # missed row (psrr_hf), so a run is judged by the files that the plots read.
-DATASHEET_BENCHES := stability psrr load_step startup model
+DATASHEET_BENCHES := stability psrr load_step startup dropout model
 
 .PHONY: datasheet
 
@@ -129,6 +129,17 @@ MISMATCH_SEED ?= 7
 mismatch-second: all
 	signoff sim -j 8 --out build/mismatch_seed$(MISMATCH_SEED) --seed $(MISMATCH_SEED) \
 	    signoff/mystic_rail.toml trim --corner tt --samples 16
+
+# ---------------------------------------------------------------- 200 dies at the operating point
+# The kit's mismatch at the tester's condition, one operating point a die and
+# load, run by hand, never by CI; its figures are recorded in doc/trim_budget.rst
+# beside the model's 500 dies.
+DIES_JOBS ?= 8
+
+.PHONY: mismatch-dies
+
+mismatch-dies: all
+	signoff run -j $(DIES_JOBS) -v signoff/mismatch/mystic_rail.toml
 
 # ---------------------------------------------------------------- corner crossings
 # Run by hand, never by CI, which takes only signoff/*.toml.

@@ -6,8 +6,10 @@
 * device under test
 xdut vin 0 vout vref ibias trim4 trim3 trim2 trim1 trim0 vddd mystic_rail
 
-.nodeset v(vout)=1.2
+* operating point from the regulator's own start-up
+.include benches/operating_point.spice
 .control
+optran 0 0 0 10n 60u 0
 tran 50n 60u
 meas tran iq_avg avg i(vvin) from=40u to=60u
 meas tran vout_q avg v(vout) from=40u to=60u

@@ -563,13 +563,26 @@ signoff/pending.
    * - R27
      - The model's 500 dies are a Gaussian fitted to 12 seeds.
      - serious
-     - Not built yet.
-     - model_dies (pending).
+     - The model draws every MOS of bias, error amplifier and pass device
+       (threshold and current factor) and every rhigh segment of the
+       divider from the kit's law, carries each draw to vout through its
+       own sensitivity simulated at the corner's two loads and at 27 C and
+       3.3 V, searches each die there, holds the code and judges it at the
+       corner. Its sigma lies within 30 % of the transistor runs'
+       (section 1.11).
+     - the model bench's yield with its Clopper-Pearson interval, its
+       sigmas and codes at every corner; the 200-die run ``make
+       mismatch-dies`` (trim budget, section 1.2); tests/test_model.py.
    * - R28
      - The model does not read like its equations.
      - moderate
-     - Not built yet.
-     - model_equations (pending).
+     - The model prints gm1, gm2, gm of MP, g_out, g2, Cc1, Cc2, C1, CL, C2
+       and beta at each corner and load, the hand placement that follows,
+       and the poles and zeros of Bode's return ratio at both breaks
+       (loop analysis, section 1.5).
+     - tests/test_model.py (two-pole circuit, left-half-plane zero, the
+       Miller zero, a lagged entry and the doublet pairing, each where an
+       order matters in both orders); rows model_closed_loop_0 and _5m.
    * - R29
      - The load-step extraction read an inverted step as 0 mV.
      - serious
@@ -582,8 +595,12 @@ signoff/pending.
    * - R30
      - The trim procedure promised a held code valid over the range.
      - moderate
-     - Not built yet.
-     - trim_procedure_binning (pending).
+     - Every die is measured with its code held at no load and at 5 mA and
+       binned within 8 mV, a guard band of 2 mV for the tester's accuracy
+       and the drift of a held code over temperature and supply, which the
+       model gives; the expected yield carries its interval.
+     - the trim procedure, sections 1.5 and 1.6, with the model bench's
+       drift and yield figures.
    * - R31
      - No operating point at ss, 3.6 V, -20 C, bcs, 5 mA.
      - moderate
@@ -671,3 +688,80 @@ passives included, which closes R31 as found. Measured there for the first
 time, the lowest loop phase at 5 mA reads -180.07 degrees against the own
 row's -180, with 52.5 degrees of margin. It is a new finding, listed in
 signoff/pending as crossing_ss_high_cold_bcs, and was not worked on.
+
+1.11 The model's dies and equations, the procedure and the datasheet benches
+-----------------------------------------------------------------------------
+
+R27, R28 and R30 of section 1.8 were built on the circuit of section 1.10,
+with no change to the circuit itself: the model, its tests, the trim
+procedure and new benches for the datasheet. None of this changes the
+architecture, so no fresh review was owed. The findings below came up while
+building it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 35 27
+
+   * - Finding
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The model's loop at 5 mA read no valid margin and its 1 MHz supply
+       rejection -1.2 dB at tt, because the entry of n1 from n1r (gm of
+       MLA beside C1) was taken as a lag.
+     - serious (model)
+     - The form of each such entry is chosen by the admittance measured at
+       10 MHz (failure notes, section 1.30). The model then reads 66.2 and
+       63.9 degrees at 5 mA at tt and ss_cold against 64.6 and 62.2 on
+       transistors, and 19.0 and 15.4 dB at 1 MHz against 18.8 and 15.4.
+     - model bench at every corner; tests/test_model.py
+       (test_lag_chosen_by_the_check_frequency).
+   * - With gm of MP removed, the network has a real pole in the right half
+       plane at 5 mA (224 kHz at tt), the loop from the gate through MS
+       and the sense node into the adaptive tails.
+     - minor
+     - None needed: the closed loop has no pole in the right half plane at
+       any corner or load, and the regulator's margin is the Tian probe's
+       at the lead, which opens that loop as well (loop analysis, section
+       1.5).
+     - rows model_closed_loop_0 and model_closed_loop_5m.
+   * - The noise agreement is close to built in. From 10 Hz to 100 kHz the
+       loop gain at 5 mA exceeds 3e4, so the closed-loop transfers from the
+       reference, vref_f and vfb are set by the divider and the filter, and
+       the model's and the transistors' agree within 0.001 dB.
+     - minor
+     - The row stands, since it would catch a model whose divider, filter or
+       entries were wrong; it is not an independent estimate of the noise.
+     - model_noise_agreement.
+   * - The model's output impedance at 5 mA reads 5.0 mOhm below 1 kHz
+       against 0.89 mOhm on the transistors at tt (the noise entry at vout).
+     - minor
+     - Not found. It carries only the pass block's 0.2 uV of noise, and no
+       row reads it.
+     - model_output_impedance (pending).
+   * - At 3.6 V input the divider's level shifters, which swing from vss to
+       vin, see 3.6 V gate to source and drain to source, above the 3.0 V
+       that the kit's sg13_hv model cards give; drain to body and source to
+       body exceed the cards' 1.6 V as well.
+     - serious
+     - Not worked on. The specification's input range and the kit's cards
+       conflict (datasheet, section 4).
+     - rating_vgs to rating_vsb (own rows, pending).
+   * - With vddd absent, the divider's level shifters hold the code of their
+       power-up state.
+     - moderate
+     - The output then lies inside the trim range, since the tree always
+       selects one tap. The procedure and the datasheet say so.
+     - before_code_low and before_code_high (own rows).
+   * - The quiescent, dropout and pins decks stopped at ff_hot or ss_cold,
+       with 'timestep too small' or no operating point from a node set on
+       vout alone.
+     - moderate
+     - The quiescent deck takes its operating point from the regulator's
+       start-up as the other decks do, and the dropout and pins decks keep
+       transient steps of 20 ns; 100 ns steps stopped at the level
+       shifters' switching and as the input fell through 2.04 V.
+     - quiescent_corners, dropout_input and the pins rows at every corner.
+
+The model's sigma lies within 10 % of the transistors' before and after
+trim (trim budget, section 1.2), so no difference needed explaining.

@@ -892,3 +892,23 @@ printed 0.533 V as its lowest output, a figure of the wrong start. The
 Newton limit is now 3000 iterations, and both decks print no figure unless
 the gate starts within 10 mV of vss and vout within 10 mV of its set
 value.
+
+1.30 The model's lag placed on the mirror beside C1
+---------------------------------------------------
+
+At 5 mA the model read no valid margin at the gate lead (-296 degrees)
+and -1.2 dB of supply rejection at 1 MHz, against 64.6 degrees and
+18.8 dB on transistors at tt. Its return ratio followed the transistors'
+within 1 dB and 2 degrees up to 1 MHz, and then swung through a false
+resonance between 2.5 and 16 MHz. The cause was the rule that turned an
+entry into a lag, g/(1 + s tau), whenever its capacitance had the sign
+opposite to its conductance and the conductance was the larger at 1 MHz.
+The entry of n1 from n1r is gm of the mirror MLA beside C1, gm - sC1, and
+at 5 mA gm (119 uS) exceeds 2 pi 1 MHz C1 (51 uS), so the rule gave it a
+pole at 2.3 MHz where the circuit has its zero gm/C1. A full 15 by 15
+admittance matrix, every entry kept, showed the same swing, so the cause
+lay in the form of the entries and not in those left out. Each such entry
+is now compared with the admittance measured at 10 MHz, and the form,
+lag or g + sC, that lies nearer is taken. The 5 mA margin at tt then reads
+66.2 degrees and the 1 MHz rejection 19.0 dB (model bench at tt, stage
+schematics).

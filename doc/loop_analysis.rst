@@ -220,3 +220,138 @@ tt, in scratch runs of the stability deck on the stage schematics with the
 follower disconnected and connected). This raises the no-load margin, and it does not act
 at 50 uA and above, where the gate lies well below the clamp.
 
+
+1.5 The model's quantities and roots
+------------------------------------
+
+The model bench (``signoff sim signoff/mystic_rail.toml model --corner
+CORNER``, ldo_ea extracted) reads each quantity of section 1.1 from the
+network that it fills from its own block simulations, and prints it with
+the hand placement that follows from it. gm1 and gm2 are short-circuit
+transconductances at 100 Hz (the current into n1 per volt at vfb with n1
+and vout held, and the current into the gate per volt at n1 with the gate
+and vout held), so gm2 is B gm_d of section 1.1. g_out is all conductance
+at vout, CL all capacitance at vout less Cc1 and Cc2, and g2 all
+conductance at the stage 2 output, the clamp's follower included. The table
+below gives them at tt and ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt, 0
+     - tt, 5 mA
+     - ss_cold, 0
+     - ss_cold, 5 mA
+   * - gm1 (uS)
+     - 3.24
+     - 39.8
+     - 3.51
+     - 42.5
+   * - gm2 (uS)
+     - 151
+     - 2687
+     - 140
+     - 2374
+   * - gm of MP (mS)
+     - 0.125
+     - 16.8
+     - 0.107
+     - 17.2
+   * - g_out (uS)
+     - 8.64
+     - 121
+     - 6.33
+     - 179
+   * - g2 (uS)
+     - 7.55
+     - 43.0
+     - 8.37
+     - 41.9
+   * - Cc1 / Cc2 / C1 (pF)
+     - 2.01 / 3.61 / 8.10
+     - 2.01 / 3.61 / 8.12
+     - 2.21 / 3.97 / 8.89
+     - 2.21 / 3.97 / 8.91
+   * - CL / C2 (pF)
+     - 100.2 / 0.46
+     - 100.3 / 0.74
+     - 110.2 / 0.44
+     - 110.3 / 0.72
+   * - beta
+     - 0.500
+     - 0.500
+     - 0.500
+     - 0.500
+   * - hand p2 / z_b (kHz)
+     - 13.7 / 129
+     - 192 / 1577
+     - 9.1 / 127
+     - 258 / 1533
+   * - hand p3 / wc (MHz)
+     - 2.62 / 1.56
+     - 9.3 / 131
+     - 3.01 / 1.39
+     - 9.2 / 136
+
+gm1, gm of MP, C2 and, at 5 mA, g_out agree with the operating-point
+values of section 1.2 within 5 %. g2 is larger here because it holds the
+clamp's follower, which section 1.2 leaves out, so the hand p3 lies a few
+times higher than there.
+
+The poles and zeros are those of Bode's return ratio at each break,
+T = y Z0: at the gate break y is gm of MP, at the vfb break it is the
+divider's coupling from vout into vfb, and Z0 the transfer through the rest
+of the network from the current of y to its controlling voltage, the gate
+lead closed. They are the roots of Z0's denominator and numerator, found as
+the eigenvalues of the network's G + sC pencil, with each lagged entry given
+a state of its own. A pole and a zero within 5 % of each other cancel and
+are dropped (16 pairs at the gate break at no load). The table below lists
+what is left below 500 MHz at tt, in kHz, with the quality factor where the
+root is complex; a negative Q lies in the right half plane.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Break, load
+     - Poles (kHz)
+     - Zeros (kHz)
+   * - gate, 0
+     - 0.038, 5.77, 711 (Q 0.59), 1350, 2200, 3260, 30700
+     - 159, 512, 936 (Q 0.69), 1730, 7540, 26800, 460000
+   * - gate, 5 mA
+     - 0.50, 66.6, 224 (right half plane), 1320 (Q 0.54), 1550, 3960,
+       27200, 45000 (Q 0.57), 142000, 227000
+     - 31.8, 1430, 2710 (Q 0.64), 10000, 19500 (Q 0.98), 104000, 174000
+   * - vfb, 0
+     - 0.00053, 397, 821 (Q 0.76), 1590, 2960 (Q 0.55), 5210, 10200, 21800,
+       57500, 57500
+     - 516, 1320, 1980 (right half plane), 2320, 3680 (Q 1.09), 7300,
+       10700, 24100
+   * - vfb, 5 mA
+     - 0.0012, 4800, 5490, 14900 (Q 1.32), 15000, 57500, 80000 (Q 0.76),
+       133000, 153000, 214000
+     - 6070, 8930, 40900 (right half plane), 89700 (Q 10.2), 122000 (Q 0.53),
+       181000, 279000
+
+At the gate break at no load the order is that of section 1.1: p1 at n1
+(38 Hz), the output pole (5.8 kHz, where the Miller loops have already
+split it below the hand p2 of 13.7 kHz), the zero z_b (159 kHz against
+129 kHz by hand), the mirror's zero gm_lb/C1 and z_a (512 and 936 kHz),
+and the gate pole among the poles near 2.2 MHz (2.6 MHz by hand). At the
+vfb break the network is the integrator of section 1.1: one pole near
+0.5 mHz, set by the output conductance of stage 1, and no other root below
+the crossover (124 kHz at tt, no load; z_b is 129 kHz by hand).
+
+At 5 mA the gate break has a real pole in the right half plane, at 224 kHz
+at tt and 20 kHz at ss_cold. With gm of MP removed, the network keeps the
+loop from the gate through MS and the sense node into the adaptive tails,
+and at 5 mA that loop alone is unstable. Bode's return ratio at gm of MP
+therefore starts near -180 degrees and its Nyquist plot must circle -1
+once. The closed loop has no pole in the right half plane at either load at
+any corner (rows model_closed_loop_0 and model_closed_loop_5m), and the Tian
+probe at the lead, which opens the sense loop as well, reads 66.2 degrees at
+tt and 63.9 degrees at ss_cold, 5 mA, against 64.6 and 62.2 degrees on the
+transistors (stability bench, section 1.3). The margins that the model
+prints from Bode's return ratio at gm of MP (93 and 79 degrees at 5 mA) are
+of that other loop and are not the regulator's margin.

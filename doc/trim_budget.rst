@@ -42,8 +42,22 @@ The measured column comes from ``signoff run signoff/mystic_rail.toml``
 with ldo_ea extracted. The load-dependent offset, which made the mismatch
 row miss on the previous first stage (19.0 mV worst, 9 of 16 dies outside
 10 mV), is now held under the budget by the summed bias of stage 1 (offset
-budget, section 1.2). The mismatch runs below are all at tt; drift of a
-mismatched die over the corners has not been simulated.
+budget, section 1.2).
+
+1.1 Transistor mismatch runs
+----------------------------
+
+The runs below use the kit's mismatch sections with fixed seeds, ldo_ea
+extracted. The lock's set and the second set run the trim bench with the
+search acting. The 200 dies run the trim_point bench of
+``signoff/mismatch/mystic_rail.toml`` (``make mismatch-dies``): each die's
+operating point at no load and at 5 mA, with code 16 on the pins, gives its
+string from the 32 taps and its offset from vfb, and the post script finds
+the code that the search ends on and the output at that code. Its sample 1
+reads code 15, 3.61 mV before trim and 1.11 mV after, against code 15,
+3.65 and 1.16 mV in the trim bench's sample 1 of the lock's set, whose
+untrimmed figure is averaged from 50 to 60 us of the start-up. All are at
+tt, where the search runs.
 
 .. list-table::
    :header-rows: 1
@@ -52,35 +66,94 @@ mismatched die over the corners has not been simulated.
      - Dies
      - Worst after trim
      - Outside 10 mV
-     - Before trim
+     - Sigma before trim
      - Codes
    * - lock's set, ``signoff run`` (extracted)
      - 16
-     - 1.51 mV
+     - 1.84 mV
      - 0
-     - up to 12.3 mV
-     - 11 to 18
-   * - second set, ``make mismatch-second``, seed 7 (extracted)
+     - 4.87 mV (rms of the 16 magnitudes)
+     - 13 to 20
+   * - 200 dies at the operating point, ``make mismatch-dies`` (extracted)
+     - 200
+     - 1.86 mV
+     - 0 (yield 98.2 to 100 %)
+     - 4.71 mV
+     - 12 to 20, 1.81 sigma
+   * - second set, ``make mismatch-second``, seed 7 (extracted, circuit before the gate holder)
      - 16
      - 1.46 mV
      - 0
-     - up to 16.6 mV, 3.8 mV sigma
+     - 3.8 mV
      - 14 to 22
-   * - lock's set, stage schematics, while sizing (scratch run)
-     - 16
-     - 1.60 mV
-     - 0
-     - 3.2 mV sigma
-     - 13 to 18
-   * - seed 7, stage schematics, while sizing (scratch run)
-     - 16
-     - 1.71 mV
-     - 0
+
+The 200-die run ends in SIGNOFF FAIL, as a configuration run by hand does
+here: its lock check fails because it includes no locked limits, and the
+project's pending list names a row (headroom) that this configuration does
+not have. Its rows read 1.857 mV worst over 200 dies, a sigma of 4.706 mV at
+code 16 before trim, and 0.771 and 0.844 mV after trim at no load and at
+5 mA. The yield interval is the Clopper-Pearson interval at 95 % of 200 of
+200 dies.
+
+1.2 The model's dies against the transistors
+--------------------------------------------
+
+The model bench draws 500 dies at each corner from the kit's law: every MOS
+of bias, error amplifier and pass device gets a threshold shift of
+7 mV (NMOS) or 4.5 mV (PMOS) and a current factor of 0.5 % or 0.4 %,
+each over the root of its area in um2, and every rhigh segment of the
+divider a relative change with the sheet, width and length terms of the
+kit's resistor model (5 %/sqrt(W L), 0.01 um/(W sqrt(L)) and
+0.01 um/(L sqrt(W)), W and L in um; 1.21 % for a ladder unit). These scale
+factors were checked against the kit's compiled resistor model on four
+sizes, a scratch run that forced one standard deviation of each term. The
+divider's switches and level shifters carry no DC current and get no draw.
+Each MOS draw acts through its own sensitivity dvout/di, simulated at the
+corner at no load and at 5 mA and at 27 C and 3.3 V. The extracted ldo_ea
+has 156 such devices on 66 distinct branches. Each die is searched at
+27 C and 3.3 V, and its code held at the corner.
+
+The table below sets the model beside the transistor runs at tt, from the
+model bench of the sign-off run and the 200-die run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model, 500 dies
+     - Transistors, 200 dies
+     - Difference
+   * - sigma before trim, code 16 (mV)
+     - 4.73
+     - 4.71
+     - +0.5 %
+   * - sigma after trim, no load (mV)
+     - 0.73
+     - 0.77
+     - -5 %
+   * - sigma after trim, 5 mA (mV)
+     - 0.77
+     - 0.84
+     - -9 %
+   * - rms of the larger error of the two loads (mV)
+     - 0.85
+     - 0.92
+     - -8 %
+   * - worst after trim (mV)
+     - 1.84
+     - 1.86
      -
+   * - code spread, one sigma (codes)
+     - 1.84
+     - 1.81
+     - +2 %
+   * - yield within 10 mV
+     - 100 % (99.3 to 100 %)
+     - 100 % (98.2 to 100 %)
      -
 
-The two scratch runs were made with a 150/2.5 um stage 1 mirror and Cc2 of
-2.6 pF, before the sizes of the failure notes, section 1.23. The model's
-500 dies give 100 % within 10 mV at every corner, with 1.89 mV sigma of
-offset at vfb at no load (model bench, tt); the model's dies are a Gaussian
-fitted to 12 seeds, which signoff/pending lists.
+Every difference lies well inside 30 %, so the linear sensitivities carry the
+kit's law as the transistors do. The trimmed sigma reads a little low in the
+model, which takes each sensitivity at code 16 and neglects how the
+offset of a die moves between codes. The figures of every corner are in
+the datasheet, section 5.

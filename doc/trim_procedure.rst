@@ -9,10 +9,11 @@ Each die is trimmed once on the tester, at 27 C with vin at 3.3 V, by the
 successive-approximation search of the trim logic. The search sets one bit
 a clock, from bit 4 down to bit 0, and the tester answers each trial code
 with one compare bit, high when vout is above the threshold. The final code
-is held on the trim pins and is then valid over the whole supply and
-temperature range. The figures below come from the trim bench
+is then held on the trim pins, and every die is measured with it at no load
+and at 5 mA and binned. The figures below come from the trim bench
 (``signoff sim signoff/mystic_rail.toml trim --corner tt``, ldo_ea
-extracted) and from the divider bench, unless another run is named.
+extracted), the divider and pins benches and the model bench, unless
+another run is named.
 
 1.1 Conditions during the search
 --------------------------------
@@ -37,52 +38,149 @@ The die is powered and loaded as in the table below while the search runs.
    * - load
      - none beyond the divider, 100 pF on vout
    * - trim clock
-     - 100 kHz (one strobe every 10 us)
+     - 100 kHz, one strobe every 10 us
 
-1.2 Tester steps
+1.2 Pin states from power-up
+----------------------------
+
+The trim pins carry no code until the trim logic drives them, and the table
+below gives what the output does meanwhile. Every state lies inside the
+ladder's range of 1.1601 to 1.2400 V (divider bench, tt), because the tree
+always selects one tap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - vddd
+     - Trim pins
+     - Output
+   * - vin ramping, below the start-up detector's release (1.5 to 2.2 V)
+     - any
+     - any
+     - held near vss by the gate holder
+   * - vin up, vddd absent
+     - 0
+     - at vss
+     - the code of the level shifters' power-up state, 1.2000 V at tt (code 16, before_code bench)
+   * - vddd up, rst_n low
+     - 1.2 V
+     - code 16, the reset value
+     - 1.2000 V at the nominal die
+   * - search running
+     - 1.2 V
+     - the trial code
+     - steps of up to 40 mV, settled at each strobe
+   * - done
+     - 1.2 V
+     - the final code, held
+     - within half a step of 1.2 V at 27 C and 3.3 V
+
+1.3 Tester steps
 ----------------
 
-1. Ramp vin to 3.3 V with vref, ibias and vddd present. The output is within
-   0.20 mV of its final value 50 us after the ramp starts (start-up bench,
-   tt), so the first strobe must come no earlier than 75 us after power-up.
-2. Pulse rst_n low (the reset is asynchronous), then assert start for one
+1. Ramp vin to 3.3 V with vref, ibias and vddd present, and hold rst_n low.
+   The output is within 0.20 mV of its final value 50 us after the ramp
+   starts (start-up bench, tt), so the first strobe must come no earlier
+   than 75 us after power-up.
+2. Release rst_n (the reset is asynchronous), then assert start for one
    clock. The search starts from code 16 with bit 4 on trial.
-3. Wait 10 us after each trial code before the strobe. The trim bench
-   strobes at 75, 85, 95, 105 and 115 us, and its code held afterwards
-   gives 0.06 mV of error at tt, so the output has settled well within a
-   step at the strobe.
-4. At each strobe, compare vout with the threshold and drive cmp high when
-   vout is above it.
+3. Wait 10 us after each trial code before the strobe. A code step of bit 4
+   moves vout by 40 mV, and the trim bench's code held after five strobes at
+   75, 85, 95, 105 and 115 us gives 0.06 mV of error at tt, so the output has
+   settled to well within a step at each strobe.
+4. Before each strobe, measure vout and drive cmp high when vout is above
+   the threshold of section 1.4.
 5. After the fifth strobe, done is asserted and code[4:0] holds the result.
-   Read the code and check vout against the limits of section 1.4.
+   Record the code, and store it in the chip's non-volatile memory.
+6. With the code held, measure vout at no load and again 20 us after
+   switching a 5 mA load on, and bin the die as in section 1.6.
 
-1.3 Compare threshold and accuracy
+The compare bit is sampled on the rising edge of the trim clock, and the
+code changes on the same edge. The trim logic's flow constrains cmp, start
+and rst_n to arrive up to half a period after an edge and to change right at
+an edge (setup slack 498.19 ns and hold slack 0.096 ns at a 1 MHz clock,
+stock OpenROAD flow). At 100 kHz the tester should drive cmp on the falling
+edge, which gives 5 us of setup and 5 us of hold at the rising edge.
+
+1.4 Compare threshold and accuracy
 ----------------------------------
 
 The threshold is 1.2 V plus half a step, 1.20125 V, so that the search ends
 within half a step of 1.2 V. Codes 0, 16 and 31 give 1.1601, 1.2000 and
-1.2400 V (divider bench, tt), a mean step of 2.58 mV, and the plan's
-ladder law gives 2.42 mV at code 0 and 2.75 mV at code 31. The compare,
-including its offset and the drop on the vout probe, must be accurate to
-0.5 mV, about a fifth of the smallest step, so that a wrong decision can
-only occur on the code next to the ideal one. vout must be sensed at the
-macro's pin with no load current in the probe.
+1.2400 V (divider bench, tt), a mean step of 2.58 mV, and the plan's ladder
+law gives 2.42 mV at code 0 and 2.75 mV at code 31. The compare, including
+its offset and the drop on the vout probe, must be accurate to 0.5 mV,
+about a fifth of the smallest step, so that a wrong decision can only occur
+on the code next to the ideal one. vout must be sensed at the macro's pin
+with no load current in the probe.
 
-1.4 Code retention and end codes
+1.5 Code retention and end codes
 --------------------------------
 
 The trim logic keeps the code in its registers until rst_n is asserted or
-start is given again, and drives it onto the trim pins at vddd. The pins
-draw no DC current, so the code held through 1 kohm gives the same output as
-the code driven during the search (trim bench, 0.06 mV at tt, at most
-0.13 mV at ff_hot, 0 and 5 mA). Before the logic is reset or the chip is
-powered down, the code must be stored in the chip's own non-volatile
-memory and driven onto the pins again at every power-up. The macro itself
-stores no code.
+start is given again, and drives it onto the trim pins at vddd. A pin draws
+under 10 nA at either level and holds about 7 fF (pins bench, rows
+trim_pin_current and trim_pin_capacitance), and it switches between 0.49 and
+0.60 of vddd at tt, so any CMOS driver at vddd holds the code. The code held
+through 1 kohm gives the same output as the code driven during the search
+(trim bench, 0.06 mV at tt, at most 0.11 mV at ff_hot, 0 and 5 mA). Before
+the logic is reset or the chip is powered down, the code must be stored in
+the chip's own non-volatile memory and driven onto the pins again at every
+power-up. The macro itself stores no code.
 
-A die whose search ends at code 0 or code 31 may lie outside the trim range
-(-39.9 to +40.0 mV about 1.2 V, divider bench). The tester then measures
-vout with the end code held, at no load and at 5 mA. The die passes if both
-readings lie within 5 mV of 1.2 V, which keeps half of the 10 mV limit for
-drift over temperature and supply, and is rejected otherwise. A die that
-ends at any other code needs only the check of step 5.
+A search that ends at code 0 or code 31 may have met the end of the trim
+range (-39.9 to +40.0 mV about 1.2 V, divider bench) rather than the
+threshold. Such a die is measured and binned as any other; it passes only if
+both readings of step 6 lie within the test limit. Among the model's 500
+dies at each corner none ends at either code (model bench, codes_at_end), so
+an end code points to a die outside the population, for instance a defect,
+and the die should be logged for failure analysis.
+
+1.6 Binning and expected yield
+------------------------------
+
+Every die is measured with its code held at no load and at 5 mA, and
+passes when both readings lie within 1.2 V plus or minus 8 mV. The guard
+band of 2 mV against the 10 mV limit of the specification covers the
+tester's accuracy (0.5 mV, section 1.4) and the drift of a trimmed die from
+27 C and 3.3 V to the ends of the temperature and supply range. The model's
+500 dies at each corner, each searched at 27 C and 3.3 V and held, drift by
+at most the figures in the table below (model bench, drift_worst, no load),
+so the trimmed output stays within 10 mV over the whole range when the
+tester reads it within 8 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drift of the held code, worst of 500 dies
+     - Trim yield within 10 mV at the corner, 500 dies
+   * - tt
+     - 0 (the tester's condition)
+     - 100 % (99.3 to 100 %)
+   * - ss_cold
+     - see datasheet, section 5
+     - see datasheet, section 5
+   * - ss_hot
+     - see datasheet, section 5
+     - see datasheet, section 5
+   * - ff_hot
+     - see datasheet, section 5
+     - see datasheet, section 5
+
+The intervals are Clopper-Pearson intervals at 95 % confidence. At tt every
+one of the 500 dies lies within the 8 mV test limit, so the expected test
+yield is 100 % with a lower bound of 99.3 %. The 200 dies of the
+transistor mismatch run at the operating point (trim budget, section 1.2)
+agree with this.
+
+1.7 Test time
+-------------
+
+The macro's part of the test time per die is its own settling: 75 us from
+power-up to the first strobe, five strobes 10 us apart, and about 20 us to
+settle after the 5 mA load is switched for the second reading (load step
+bench, 0.52 mV from final after 10 us at worst), some 150 us in all. The
+two DC readings of step 6 and the writing of the code into non-volatile
+memory take longer on most testers and set the test time.

@@ -14,7 +14,7 @@ import numpy as np
 
 from mystic_rail import ExtractionError, loop, waves
 from mystic_rail.model import ModelError, parameters, regulator, trim
-from mystic_rail.model.__main__ import PARAMETER_FILE, load_drop, nominal_die, trimmed_dies
+from mystic_rail.model.__main__ import PARAMETER_FILE, die_outcome, nominal_die
 from mystic_rail.psrr import rejection_db
 
 FIGURE_SIZE = (5.0, 3.2)
@@ -118,16 +118,41 @@ def output_against_code(model, output):
 
 
 def trim_yield(model, output):
-    circuits = {load: regulator.network(model["loads"][load]["elements"]) for load in parameters.LOADS}
-    _, outcome = trimmed_dies(model, load_drop(model, circuits))
+    outcome, _ = die_outcome(model)
+    errors = 1e3 * outcome["worst"]
+    share = 100 * np.mean(outcome["worst"] <= trim.LIMIT)
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    axes.hist(outcome["errors_mv"], bins=40)
+    axes.hist(errors, bins=40)
     axes.axvline(trim.LIMIT * 1e3, color="0.3", linewidth=0.8)
     axes.set_xlabel("worst output error after trim, 0 and 5 mA (mV)")
     axes.set_ylabel("dies")
-    axes.set_title(f"{outcome['yield_pct']:.1f} % of {len(outcome['errors_mv'])} dies within "
-                   f"{trim.LIMIT * 1e3:.0f} mV", fontsize=9)
-    save(figure, output / "trim_yield.png", "model bench, tt, 500 dies")
+    axes.set_title(f"{share:.1f} % of {len(errors)} dies within {trim.LIMIT * 1e3:.0f} mV", fontsize=9)
+    save(figure, output / "trim_yield.png", "model bench, tt, 500 dies from the kit's mismatch law")
+
+
+def output_noise(model, output):
+    noise = model["noise"]
+    circuit = regulator.network(model["loads"]["5m"]["elements"])
+    modelled, transistor = regulator.output_noise(circuit, noise)
+    frequency = noise["frequency"]
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    axes.loglog(frequency, 1e9 * np.sqrt(transistor["power"]), label="transistors (.noise)")
+    axes.loglog(frequency, 1e9 * np.sqrt(modelled["power"]), "--", label="model")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output noise (nV/sqrt(Hz))")
+    axes.legend(fontsize=7)
+    save(figure, output / "noise.png", "model bench, tt, 5 mA")
+
+
+def dropout(root, output):
+    data = run_folder(root, "dropout", "tt") / "dropout.dat"
+    _, (vin, vout) = waves.read(data, 2, "real")
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    axes.plot(vin, vout)
+    axes.set_xlabel("vin (V)")
+    axes.set_ylabel("vout (V)")
+    axes.set_xlim(1.3, 2.5)
+    save(figure, output / "dropout.png", "dropout bench, 5 mA, tt, ldo_ea extracted")
 
 
 # ------------------------------------------------------------------ command line
@@ -146,8 +171,10 @@ def main(arguments=None):
         supply_rejection(options.runs, output, (frequency, model_supply_rejection(model, frequency)))
         output_against_code(model, output)
         trim_yield(model, output)
+        output_noise(model, output)
         load_step(options.runs, output)
         startup(options.runs, output)
+        dropout(options.runs, output)
     except (ExtractionError, ModelError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -226,6 +226,8 @@ def equations(elements, circuit, load):
         result[f"model_{name}_{load}" + (f"_{unit}" if unit else "")] = value * scale
     for name, value in hand_placement(named).items():
         result[f"model_hand_{name}_{load}_hz"] = value
+    # the closed loop must have no pole in the right half plane, whatever a break reads
+    result[f"model_closed_{load}_rhp_poles"] = int(np.sum(regulator.closed_loop_poles(circuit).real > 0))
     for name in regulator.BREAKS:
         poles, zeros = regulator.break_roots(circuit, name)
         poles, zeros, doublets = network.cancel_doublets(network.hertz(poles), network.hertz(zeros))
@@ -287,6 +289,8 @@ def figures(model):
     result["transistor_noise_uv"] = 1e6 * transistor["rms"]
     result["noise_error_db"] = abs(20 * math.log10(modelled["rms"] / transistor["rms"]))
     result["noise_density_error_db"] = float(np.max(np.abs(10 * np.log10(modelled["power"] / transistor["power"]))))
+    for block, value in modelled["blocks"].items():
+        result[f"model_noise_{block}_uv"] = 1e6 * value
 
     # output against code, nominal die at no load
     string, feedback = nominal_die(model)

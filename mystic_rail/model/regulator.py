@@ -318,18 +318,23 @@ def output_noise(circuit, noise):
     Each block's output density from the transistors' .noise is divided by
     the transistors' transfer from its entry, which refers it to that entry,
     and multiplied by the model's transfer from the same entry. Returns
-    ({'rms', 'power'}, {'rms', 'power'}), model then transistors, in V and V^2/Hz.
+    ({'rms', 'power', 'blocks'}, {'rms', 'power'}), model then transistors,
+    in V and V^2/Hz, with the model's rms of each block.
     """
     frequency = np.asarray(noise["frequency"])
     modelled = np.zeros(len(frequency))
     measured = np.zeros(len(frequency))
+    by_block = {}
+    rms = lambda power: float(np.sqrt(np.trapezoid(power, frequency)))
     for block, density in noise["output_density"].items():
         entry = NOISE_ENTRIES[block]
         ratio = entry_transfer(circuit, frequency, entry) / np.asarray(noise["transfer"][entry])
-        modelled += (np.asarray(density) * ratio) ** 2
+        carried = (np.asarray(density) * ratio) ** 2
+        by_block[block] = rms(carried)
+        modelled += carried
         measured += np.asarray(density) ** 2
-    rms = lambda power: float(np.sqrt(np.trapezoid(power, frequency)))
-    return {"rms": rms(modelled), "power": modelled}, {"rms": rms(measured), "power": measured}
+    return ({"rms": rms(modelled), "power": modelled, "blocks": by_block},
+            {"rms": rms(measured), "power": measured})
 
 
 # ---------------------------------------------------------------- the loop at its two breaks

@@ -162,9 +162,11 @@ KLayout, Magic, Netgen and signoff must be on the machine, with the IHP
 SG13G2 kit under `PDK_ROOT` and OpenROAD-flow-scripts under `FLOW_HOME`.
 `make crossings` runs the crossing corners by hand, outside CI, `make
 mismatch-second` runs a second fixed set of 16 mismatch dies (seed 7) of the
-trim bench on the extracted core, also outside CI, and `make datasheet`
-redraws the datasheet plots from typical runs (it needs matplotlib, which
-the CI setup does not install).
+trim bench on the extracted core, `make mismatch-dies` runs 200 mismatch
+dies at their operating point (signoff/mismatch, about an hour on six
+cores), both also outside CI, and `make datasheet` redraws the datasheet
+plots from typical runs (it needs matplotlib, which the CI setup does not
+install).
 
 The trim logic has two command benches, which `signoff run` calls and
 `make all` does not need. `make logic` runs the Icarus bench and reset test
@@ -185,9 +187,9 @@ The sources are laid out as follows.
 | tb/ | SystemVerilog bench of the trim search around a regulator and tester model, Icarus reset test, their runner |
 | flow/ | ORFS configuration, SDC, track and routing settings, run script and per-corner check of the trim search |
 | benches/ | ngspice testbenches, the shared environment and block includes, the typical-run table |
-| mystic_rail/ | Python extraction of phase margin, lowest phase, PSRR and load-step figures; the nodal model (mystic_rail/model); datasheet plots |
+| mystic_rail/ | Python extraction of phase margin, lowest phase, PSRR and load-step figures; the nodal model with its dies from the kit's mismatch law (mystic_rail/model); the ratings bench and the trim-point post script; datasheet plots |
 | tests/ | pytest cases; tests/cases holds small decks, tests/faults the planted faults |
-| signoff/ | configurations, the copies of the locked limits, pending list; signoff/crossings is run by hand |
+| signoff/ | configurations, the copies of the locked limits, pending list; signoff/crossings and signoff/mismatch are run by hand |
 | doc/ | datasheet and its plots, trim procedure, loop analysis, offset budget, supply and noise budget, crossings, design review table, trim budget, failure notes, layout pictures |
 
 Estimated wire loads in the schematics are plain capacitors named as wire
