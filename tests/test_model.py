@@ -87,21 +87,26 @@ def test_miller_right_half_plane_zero():
 
 
 # ------------------------------------------------------------------ poles and zeros
+# two poles a decade apart: 318 kHz at a and 31.8 kHz at out (R1 C1 and
+# R2 C2 of the Miller case are equal, a double pole)
+CA, CO = 0.5e-12, 50e-12
+
+
 def two_pole(order):
-    # gm1 into R1 || C1 at a, gm2 from a into R2 || C2 at out: poles at
-    # 1/(2 pi R1 C1) and 1/(2 pi R2 C2), no finite zero
+    # gm1 into R1 || CA at a, gm2 from a into R2 || CO at out: poles at
+    # 1/(2 pi R1 CA) and 1/(2 pi R2 CO), no finite zero
     circuit = Network(order, ["in"])
     circuit.transconductance("a", "in", "0", GM1)
-    circuit.admittance("a", "0", g=1 / R1, c=C1)
+    circuit.admittance("a", "0", g=1 / R1, c=CA)
     circuit.transconductance("out", "0", "a", GM2)
-    circuit.admittance("out", "0", g=1 / R2, c=C2)
+    circuit.admittance("out", "0", g=1 / R2, c=CO)
     return circuit
 
 
 @pytest.mark.parametrize("order", [["a", "out"], ["out", "a"]])
 def test_poles_of_a_two_pole_circuit(order):
     found = network.hertz(network.poles(two_pole(order)))
-    expected = sorted([1 / (2 * np.pi * R1 * C1), 1 / (2 * np.pi * R2 * C2)])
+    expected = sorted([1 / (2 * np.pi * R1 * CA), 1 / (2 * np.pi * R2 * CO)])
     assert [f for f, _ in found] == pytest.approx(expected, rel=1e-9)
     assert [q for _, q in found] == pytest.approx([0.5, 0.5])
     # the lowest is listed first whatever the node order: the dominant pole
