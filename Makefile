@@ -106,8 +106,12 @@ EA_SOURCES    := build/ldo_stage1.spice build/ldo_stage2.spice netlist/ldo_ea.sp
 
 layout: build/layout/ldo_ea.gds build/ldo_ea.spice
 
+# The kit's PCell library writes its preprocessed modules under TMPDIR by
+# fixed names, so two builds at once (planted faults) remove each other's;
+# each build gets a folder of its own.
 build/layout/ldo_ea.gds: layout/ldo_ea.py $(EA_SOURCES)
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/ldo_ea.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/ldo_ea.py; \
+	    status=$$?; rm -rf $$scratch; exit $$status
 
 build/ldo_ea.spice: layout/lvs_netlist.py $(EA_SOURCES)
 	python3 layout/lvs_netlist.py $@

@@ -912,3 +912,13 @@ is now compared with the admittance measured at 10 MHz, and the form,
 lag or g + sC, that lies nearer is taken. The 5 mA margin at tt then reads
 66.2 degrees and the 1 MHz rejection 19.0 dB (model bench at tt, stage
 schematics).
+
+1.31 Two layout builds at once
+------------------------------
+
+In one CI run the planted layout fault of ldo_ea failed to build, with
+FileNotFoundError on /tmp/rfcmim_code_pre.py inside the kit's PCell
+library. The library writes each preprocessed PCell module under TMPDIR by a
+fixed name and removes it after loading, so two layout builds at once (the
+two layout faults) removed each other's file. The Makefile now gives every
+layout build a temporary folder of its own as TMPDIR.

@@ -91,14 +91,69 @@ the stage 2 path turned into gain above 10 MHz (failure notes, section
 2 Output noise by source
 ========================
 
-Noise is taken from .noise at 5 mA, 10 Hz to 100 kHz, and referred to the
-output. The table below gives the largest sources, from the noise deck with
-``signoff sim signoff/mystic_rail.toml noise --corner tt --schematic`` and
-the integrated per-device totals that ngspice keeps in its noise plot
-(scratch copy of the run writing that plot out). With ``--schematic`` the
-stages are simulated from their schematics, so the device names are kept.
-The total of that run is 68.4 uV against the 60 uV stretch row, and the
-extracted core gives 68.3 uV in the sign-off run. Each pair of matched
+The model bench takes .noise of the blocks at 5 mA from 10 Hz to 100 kHz,
+sums each block's devices at vout, refers that density to the node where
+the block's noise enters the network (the reference for the source and its
+10 kohm, vref_f for the bias cell and its filter resistor, vfb for the error
+amplifier and the divider, vout for the pass device), and carries it back to
+vout through the model's own transfer from that node. The table below gives
+the model's figure by block at each corner, from the model bench of the CI
+run named in the datasheet, section 6, ldo_ea extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt (uV)
+     - ss_cold (uV)
+     - ss_hot (uV)
+     - ff_hot (uV)
+   * - error amplifier, both stages
+     - 59.5
+     - 53.5
+     - 74.5
+     - 68.1
+   * - bias cell with the reference filter
+     - 25.4
+     - 23.2
+     - 27.1
+     - 26.8
+   * - divider
+     - 21.7
+     - 23.3
+     - 25.1
+     - 19.8
+   * - reference source resistance, 10 kohm
+     - 7.3
+     - 5.7
+     - 7.4
+     - 9.5
+   * - pass device and sense
+     - 0.19
+     - 0.23
+     - 0.59
+     - 0.24
+   * - total
+     - 68.6
+     - 63.0
+     - 83.5
+     - 76.4
+
+The model's total agrees with the transistors' .noise within 0.001 dB at
+every frequency of the band and every corner (model_noise_agreement). That
+is close to built in: the loop gain at 5 mA stays above 3e4 over the whole
+band, so the transfers from the reference, vref_f and vfb to vout are set
+by the filter and the divider, which the model holds exactly. Only the
+transfer from vout itself depends on the loop's gain, and there the model
+reads up to 15 dB high below 1 kHz (design review, section 1.11); it
+carries only the pass device's fraction of a microvolt.
+
+The error amplifier sets the figure at every corner, and inside it the
+stage 1 sinks and mirror lead, as the per-device table below shows. It comes
+from the noise deck with ``signoff sim signoff/mystic_rail.toml noise
+--corner tt --schematic`` and the integrated per-device totals that ngspice
+keeps in its noise plot (scratch copy of the run writing that plot out), on
+the first stage of section 1.2 of the offset budget. Each pair of matched
 devices is listed once, with the figure of one device.
 
 .. list-table::
@@ -126,9 +181,8 @@ devices is listed once, with the figure of one device.
 The sinks and the mirror work at four and three times gm1 at one inversion
 coefficient (offset budget, section 1.2), so their noise current over gm1
 exceeds the pair's own; the large areas chosen for matching keep their
-flicker parts small. The total fell from 93.5 uV with the previous first
-stage, whose sinks and mirror were smaller and carried more current at
-5 mA. The per-device figures are as ngspice keeps them. Their root sum over
-all 226 devices and resistors is 87.0 uV, more than the total of 68.4 uV of
-the same run, and the cause was not found, so the table ranks the sources
-but is not a budget that adds up.
+flicker parts small. The per-device figures are as ngspice keeps them. Their
+root sum over all 226 devices and resistors is 87.0 uV, more than the total
+of 68.4 uV of the same run, and the cause was not found, so that table ranks
+the sources but is not a budget that adds up. The model's table above does
+add up, since each block's density is summed as ngspice adds it at vout.

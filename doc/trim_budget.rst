@@ -27,13 +27,15 @@ the specification.
    * - offset change between 0 and 5 mA under mismatch, 3 sigma at vout
      - 4 mV
      - 0.8 mV at tt and 1.0 mV at ss_cold by hand (offset budget,
-       section 1.2)
+       section 1.2); the trimmed sigma grows from 0.77 to 0.84 mV between
+       the two loads in the 200-die run (section 1.1)
    * - residual settling at the strobe
      - 0.5 mV
      - strobes 10 us after each trial code
    * - drift from 27 C and 3.3 V to the corner
      - 2 mV
-     - under 0.2 mV at every corner, nominal dies only
+     - under 0.2 mV at every corner for nominal dies; 0.23 mV worst of the
+       model's 500 mismatched dies, at ff_hot, no load (model bench)
    * - total
      - 6.9 mV
      -

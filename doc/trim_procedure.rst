@@ -160,20 +160,24 @@ tester reads it within 8 mV.
      - 0 (the tester's condition)
      - 100 % (99.3 to 100 %)
    * - ss_cold
-     - see datasheet, section 5
-     - see datasheet, section 5
+     - 0.15 mV
+     - 100 % (99.3 to 100 %)
    * - ss_hot
-     - see datasheet, section 5
-     - see datasheet, section 5
+     - 0.13 mV
+     - 100 % (99.3 to 100 %)
    * - ff_hot
-     - see datasheet, section 5
-     - see datasheet, section 5
+     - 0.23 mV
+     - 100 % (99.3 to 100 %)
 
-The intervals are Clopper-Pearson intervals at 95 % confidence. At tt every
-one of the 500 dies lies within the 8 mV test limit, so the expected test
-yield is 100 % with a lower bound of 99.3 %. The 200 dies of the
-transistor mismatch run at the operating point (trim budget, section 1.2)
-agree with this.
+The figures come from the model bench of ``signoff run
+signoff/mystic_rail.toml`` on the sources of commit fbd6992, ldo_ea
+extracted. The intervals are Clopper-Pearson intervals at 95 %
+confidence. The drift stays under a tenth of the guard band at every
+corner, and at tt every one of the 500 dies lies within the 8 mV test
+limit, so the expected test yield is 100 % with a lower bound of 99.3 %.
+The 200 dies of the transistor mismatch run at the operating point (trim
+budget, section 1.1) agree: none lies outside 1.86 mV, so none would fail
+the 8 mV bin (98.2 to 100 %).
 
 1.7 Test time
 -------------

@@ -227,33 +227,6 @@ set filetype=ascii
 """
 
 
-def mismatch_header(header, seed):
-    """The corner's header with the kit's mismatch sections and a fixed seed."""
-    text = Path(header).read_text()
-    sections = re.compile(r"^(\.lib\s+\S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(_mismatch)?\s*$",
-                          re.MULTILINE)
-    text, count = sections.subn(lambda match: f"{match.group(1)}{match.group(2)}_mismatch", text)
-    if count != 5:
-        raise ModelError(f"{header}: found {count} of the five corner sections to switch to mismatch")
-    text, count = re.subn(r"^(\.option\s.*?)\bseed=\d+", rf"\g<1>seed={seed}", text, flags=re.MULTILINE)
-    if count != 1:
-        raise ModelError(f"{header}: no '.option seed=' line")
-    return text
-
-
-def mismatch_deck(header, netlist, root, load, settled, step=SETTLE_STEPS[0]):
-    """Offset and taps of one mismatched die at one load.
-
-    The die starts from the nominal die's settled state at that load: from the
-    bench's node sets alone, Newton's method and the transient fallback found
-    a state with vcasn collapsed at 5 mA on some dies.
-    """
-    return "\n".join([f"* mystic_rail model: offset and ladder of one die at {load} A",
-                      _includes(header, netlist, root), f".param iload={load}", _blocks(),
-                      settled, ".option itl1=3000", ".control", f"optran 1 1 1 {step} 200u 0", "op",
-                      _operating_prints(), ".endc", ".end", ""])
-
-
 def blocks_instances():
     """The X lines of the macro built from its blocks, for flattening its devices."""
     return [line for line in _blocks().splitlines() if line[:1].lower() == "x"]
