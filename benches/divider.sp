@@ -5,19 +5,24 @@
 * device under test
 xdut vin 0 vout vref ibias trim4 trim3 trim2 trim1 trim0 vddd mystic_rail
 
-.nodeset v(vout)=1.2
+* Each code takes its own operating point from the regulator's start-up.
+.include benches/operating_point.spice
 .control
-tran 50n 30u
-meas tran vout_code16 avg v(vout) from=20u to=30u
+optran 0 0 0 10n 60u 0
+op
+let vout_code16 = v(vout)
+print vout_code16
 
 alterparam trim_code=0
 reset
-tran 50n 30u
-meas tran vout_code0 avg v(vout) from=20u to=30u
+op
+let vout_code0 = v(vout)
+print vout_code0
 
 alterparam trim_code=31
 reset
-tran 50n 30u
-meas tran vout_code31 avg v(vout) from=20u to=30u
+op
+let vout_code31 = v(vout)
+print vout_code31
 .endc
 .end

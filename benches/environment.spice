@@ -10,6 +10,7 @@
 .param vin_ac     = 0
 .param vddd_own   = 0
 .param vref_ac    = 0
+.param vref_own   = 0
 .param trim_code  = 16
 .param trim_r     = 1k
 
@@ -24,7 +25,10 @@ vlogic    vddd    0       {vddd}
 .endif
 
 * ---------------------------------------------------------------- reference and bias
+* A deck that shapes the reference sets vref_own and writes its own vref_src.
+.if (vref_own == 0)
 vref_src  vref_s  0       dc 0.6 ac {vref_ac}
+.endif
 rref      vref_s  vref    10k
 vbias_sup bsup    0       {vdd}
 iib       bsup    ibias   2u

@@ -21,7 +21,9 @@
 * used. The soft start settles with a time constant near 4.6 us; where it was
 * checked (no load at tt and ff_hot, 5 mA at ff_hot and ss_hot, every load at
 * ss, 3.6 V, -20 C, bcs) vout at 60 us is within 0.11 mV of its value at
-* 100 us.
+* 100 us. At ss_cold (2.5 V, -20 C, wcs) the reference filter is still
+* charging then, and vout sits 0.9 mV below its final value; a deck that
+* reads DC levels to better than that settles longer in its own transient.
 
 * A 1 Tohm shunt on every node (3 pA at 3.3 V) lets the first steps from zero
 * converge; without it they gave NaN at some loads.

@@ -61,8 +61,11 @@ rtemp  tsense 0 1meg
 .include benches/operating_point.spice
 .control
 optran 0 0 0 10n 60u 0
-op
-let corner_temp = v(tsense)
+
+* The corner's temperature is read from a 2 ns run from zero (uic), which
+* needs no operating point; temper does not depend on the state.
+tran 1n 2n uic
+let corner_temp = v(tsense)[0]
 set corner_temp = "$&corner_temp"
 
 * search on the tester

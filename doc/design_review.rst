@@ -760,8 +760,18 @@ building it.
      - The quiescent deck takes its operating point from the regulator's
        start-up as the other decks do, and the dropout and pins decks keep
        transient steps of 20 ns; 100 ns steps stopped at the level
-       shifters' switching and as the input fell through 2.04 V.
+       shifters' switching and at the dropout point (2.04 V at ss_cold,
+       1.46 V at ff_hot).
      - quiescent_corners, dropout_input and the pins rows at every corner.
+
+At ss_cold the operating point taken 60 us after the start-up still sits
+0.9 mV below the regulator's final output (divider bench, 1.1991 V at code
+16, against 1.2000 V read 200 us after the start-up in the pins bench),
+because the reference filter is still charging at worst-case passives and
+-20 C. The AC benches are not moved by it, and the trim bench reads its
+levels 100 us and more after its operating point. The line regulation and
+pins benches, which read DC levels to a few microvolts, hold the input or
+the reference for 140 us before their first reading.
 
 The model's sigma lies within 10 % of the transistors' before and after
 trim (trim budget, section 1.2), so no difference needed explaining.

@@ -46,8 +46,11 @@ SUPPLY_SOURCES = {
 TAPS = 32
 
 # Time steps of ngspice's transient operating point, tried in turn: at some
-# corners and dies the first stops with 'timestep too small'.
+# corners and dies the first stops with 'timestep too small'. The regulator
+# settles within 60 us of its start-up, as the benches' operating point file
+# says.
 SETTLE_STEPS = ("50n", "20n", "10n")
+SETTLE_TIME = "60u"
 
 
 def nets(netlist):
@@ -121,7 +124,7 @@ def settle_deck(header, netlist, root, load, step=SETTLE_STEPS[0], search=False)
     parameters, options = _search_condition(search)
     return "\n".join([f"* mystic_rail model: operating point at {load} A", _includes(header, netlist, root),
                       f".param iload={load}", *parameters, _blocks(), ".control", *options,
-                      f"optran 0 0 0 {step} 200u 0", "op",
+                      f"optran 0 0 0 {step} {SETTLE_TIME} 0", "op",
                       "set filetype=ascii", "write settled.raw", ".endc", ".end", ""])
 
 
@@ -159,7 +162,7 @@ def admittance_deck(header, netlist, root, load, settled=""):
         lines.append(f"vpin_{node} pin_{node} 0 dc 0 ac 0")
     currents = " ".join(f"i(vpin_{node})" for node in PINNED) + " i(vlead)"
     voltages = " ".join(f"v({net})" for net in named.values())
-    control = [".control", "optran 1 1 1 50n 200u 0", "set wr_singlescale", "set wr_vecnames",
+    control = [".control", f"optran 1 1 1 50n {SETTLE_TIME} 0", "set wr_singlescale", "set wr_vecnames",
                "op", _operating_prints()]
     control += [f"alter cpin_{node} {PIN_FARAD}" for node in PINNED]
     drives = [(node, f"vpin_{node}") for node in PINNED] + [("lead", "vlead")] + list(SUPPLY_SOURCES.items())
@@ -182,7 +185,7 @@ def psrr_deck(header, netlist, root, step=SETTLE_STEPS[0]):
 xdut vin 0 vout vref ibias trim4 trim3 trim2 trim1 trim0 vddd mystic_rail
 bload vout 0 i = {{iload}} * tanh(max(v(vout), 0) / 0.1)
 .control
-optran 0 0 0 {step} 200u 0
+optran 0 0 0 {step} {SETTLE_TIME} 0
 set wr_singlescale
 set wr_vecnames
 op
@@ -218,7 +221,7 @@ def noise_deck(header, netlist, root, settled, step=SETTLE_STEPS[0]):
 {settled}
 .option itl1=3000
 .control
-optran 1 1 1 {step} 200u 0
+optran 1 1 1 {step} {SETTLE_TIME} 0
 op
 set filetype=ascii
 {chr(10).join(runs)}
@@ -244,7 +247,7 @@ def sensitivity_deck(header, netlist, root, load, settled, devices, branches, se
     lines = [f"* mystic_rail model: device sensitivities at {load} A", _includes(header, netlist, root),
              f".param iload={load}", *parameters, _blocks(), settled, ".option itl1=3000", "* branch currents"]
     lines += [f"iinj{k} {first} {second} dc 0 ac 0" for k, (first, second) in enumerate(branches)]
-    control = [".control", *options, "optran 1 1 1 50n 200u 0", "op", _operating_prints()]
+    control = [".control", *options, f"optran 1 1 1 50n {SETTLE_TIME} 0", "op", _operating_prints()]
     for k, device in enumerate(devices):
         control += [f"let gm{k} = {device.operating('gm')}", f"let id{k} = {device.operating('ids')}",
                     f"print gm{k} id{k}"]
