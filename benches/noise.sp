@@ -20,7 +20,6 @@ bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 .include benches/operating_point.spice
 .control
 optran 0 0 0 10n 60u 0
-op
 noise v(vout) vref_src dec 20 10 100k 1
 setplot noise2
 let output_noise_uv = onoise_total*1e6

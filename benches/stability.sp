@@ -34,9 +34,9 @@ bload vout 0 i = {iload} * tanh(max(v(vout), 0) / 0.1)
 set wr_singlescale
 set wr_vecnames
 optran 0 0 0 10n 60u 0
-op
-let vout_op = v(vout)
-print vout_op
+
+* Each ac run takes its operating point from the start-up on its own, so
+* no op of its own is run first.
 
 * gate lead
 ac dec 20 100 2g

@@ -60,13 +60,16 @@ rtemp  tsense 0 1meg
 * operating point the same way.
 .include benches/operating_point.spice
 .control
-optran 0 0 0 10n 60u 0
 
-* The corner's temperature is read from a 2 ns run from zero (uic), which
-* needs no operating point; temper does not depend on the state.
-tran 1n 2n uic
-let corner_temp = v(tsense)[0]
+* The corner's temperature is read from an operating point that Newton's
+* method may find from zero, whatever state it lands in, since temper does
+* not depend on it; the transient operating point is the last resort. A run
+* from zero with uic stopped at ss_hot with 'timestep too small'.
+optran 1 1 1 10n 60u 0
+op
+let corner_temp = v(tsense)
 set corner_temp = "$&corner_temp"
+optran 0 0 0 10n 60u 0
 
 * search on the tester
 option temp = 27
