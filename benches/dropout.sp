@@ -22,6 +22,7 @@ meas tran dropout_vin find v(vin) when v(vout)=limit_v fall=1
 let dropout_v = dropout_vin - limit_v
 print start_v dropout_vin dropout_v
 set wr_singlescale
+set wr_vecnames
 wrdata dropout.dat v(vin) v(vout)
 .endc
 .end

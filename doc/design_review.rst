@@ -773,5 +773,23 @@ levels 100 us and more after its operating point. The line regulation and
 pins benches, which read DC levels to a few microvolts, hold the input or
 the reference for 140 us before their first reading.
 
+The CI run added two findings. At ss_cold the rising switching level of a
+trim pin is 0.737 of vddd (1.08 V at -20 C), above the 0.7 of its own row,
+because the level shifter's input NMOS, driven from vddd, must overturn a
+latch whose PMOS sit on vin. It is listed in signoff/pending as
+trim_level_high and was not worked on; a driver that swings fully to vddd
+still sets the code. The vref pin reads 0.010 nA at every corner, which is
+the current of the decks' 1 Tohm node shunts, so the macro's own current is
+below what the bench resolves.
+
+The dropout bench does not find a dropout of the pass device. At every
+corner the output holds within about 1 mV as the input falls at 5 mA until
+the start-up detector trips again (1.455 V at ff_hot to 2.040 V at
+ss_cold),
+and then falls to vss within a few millivolts of input, as the gate holder
+turns MP off. The row dropout_input therefore reads the lockout, which lies
+below the 2.5 V minimum input at every corner; the datasheet, section 8.4,
+says so.
+
 The model's sigma lies within 10 % of the transistors' before and after
 trim (trim budget, section 1.2), so no difference needed explaining.

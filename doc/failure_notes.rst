@@ -922,3 +922,18 @@ library. The library writes each preprocessed PCell module under TMPDIR by a
 fixed name and removes it after loading, so two layout builds at once (the
 two layout faults) removed each other's file. The Makefile now gives every
 layout build a temporary folder of its own as TMPDIR.
+
+1.32 The CI run over its time
+-----------------------------
+
+With the datasheet's benches and the model's dies added, CI took 32 min on
+8 cores, over its 30 min. The decks that read DC levels ran one transient
+operating point each (about 6000 steps of 10 ns) for every level, and the
+model settled for 200 us. The pins and line-regulation decks now read every
+level from one transient, the model settles for 60 us as the benches do,
+the stability and noise decks no longer run an op that their own analyses
+repeat, the trim deck reads the corner's temperature from a Newton operating
+point, and the ladder fault is planted against the ladder's range on
+transistors instead of the model's. CI then took 23 min 52 s. A first try
+read the temperature from a 2 ns run from zero (uic), which stopped with
+'timestep too small' at ss_hot and one other corner.

@@ -233,7 +233,9 @@ and vout held, and the current into the gate per volt at n1 with the gate
 and vout held), so gm2 is B gm_d of section 1.1. g_out is all conductance
 at vout, CL all capacitance at vout less Cc1 and Cc2, and g2 all
 conductance at the stage 2 output, the clamp's follower included. The table
-below gives them at tt and ss_cold.
+below gives them at tt and ss_cold, from runs of that command while the
+model was built; the model bench of the CI run on the sources of commit
+9e3a12b prints the same figures to the digits shown.
 
 .. list-table::
    :header-rows: 1

@@ -41,7 +41,8 @@ the specification.
      -
 
 The measured column comes from ``signoff run signoff/mystic_rail.toml``
-with ldo_ea extracted. The load-dependent offset, which made the mismatch
+with ldo_ea extracted, and the model's figures from the CI run on the
+sources of commit 9e3a12b. The load-dependent offset, which made the mismatch
 row miss on the previous first stage (19.0 mV worst, 9 of 16 dies outside
 10 mV), is now held under the budget by the summed bias of stage 1 (offset
 budget, section 1.2).
@@ -116,7 +117,8 @@ has 156 such devices on 66 distinct branches. Each die is searched at
 27 C and 3.3 V, and its code held at the corner.
 
 The table below sets the model beside the transistor runs at tt, from the
-model bench of the sign-off run and the 200-die run above.
+model bench of the CI run on the sources of commit 9e3a12b and the 200-die
+run above.
 
 .. list-table::
    :header-rows: 1

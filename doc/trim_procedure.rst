@@ -121,8 +121,11 @@ with no load current in the probe.
 The trim logic keeps the code in its registers until rst_n is asserted or
 start is given again, and drives it onto the trim pins at vddd. A pin draws
 under 10 nA at either level and holds about 7 fF (pins bench, rows
-trim_pin_current and trim_pin_capacitance), and it switches between 0.49 and
-0.60 of vddd at tt, so any CMOS driver at vddd holds the code. The code held
+trim_pin_current and trim_pin_capacitance), and it switches between 0.50 and
+0.59 of vddd at tt, so any CMOS driver that swings to vss and vddd holds
+the code. At ss_cold its rising level is 0.74 of vddd, above the 0.7 of the
+pins rows (listed in signoff/pending), so a driver must pull the pins fully
+to vddd there. The code held
 through 1 kohm gives the same output as the code driven during the search
 (trim bench, 0.06 mV at tt, at most 0.11 mV at ff_hot, 0 and 5 mA). Before
 the logic is reset or the chip is powered down, the code must be stored in
@@ -169,9 +172,8 @@ tester reads it within 8 mV.
      - 0.23 mV
      - 100 % (99.3 to 100 %)
 
-The figures come from the model bench of ``signoff run
-signoff/mystic_rail.toml`` on the sources of commit fbd6992, ldo_ea
-extracted. The intervals are Clopper-Pearson intervals at 95 %
+The figures come from the model bench of the CI run on the sources of
+commit 9e3a12b (``make check``), ldo_ea extracted. The intervals are Clopper-Pearson intervals at 95 %
 confidence. The drift stays under a tenth of the guard band at every
 corner, and at tt every one of the 500 dies lies within the 8 mV test
 limit, so the expected test yield is 100 % with a lower bound of 99.3 %.

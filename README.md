@@ -51,9 +51,14 @@ on the tester, one compare bit per strobe.
  trim[4:0] ── level shifters (vddd to vin)
 ```
 
-The datasheet (doc/datasheet.rst) gives the pins, operating conditions,
-electrical characteristics at every corner, typical curves, the trim summary
-and the layout, and the production trim procedure is in
+A Python model (mystic_rail/model) fills a nodal network of the regulator
+from block simulations at each corner, prints its gm, capacitances, poles
+and zeros at both loop breaks, carries each block's noise to vout, and trims
+500 dies drawn device by device from the kit's mismatch law. The datasheet
+(doc/datasheet.rst) gives the ratings, pins, operating conditions,
+electrical characteristics with their minimum, typical and maximum, the
+model's figures, typical curves, application notes, the trim summary and
+the layout, and the production trim procedure with its binning is in
 doc/trim_procedure.rst.
 
 ## 1 Pins
@@ -74,7 +79,7 @@ The macro has the following pins.
 
 The table below gives the worst figure of each row at each locked corner, as
 printed by `make check` (`signoff run` on each configuration in `signoff/`)
-in the CI run on the sources of commit bfa23ad.
+in the CI run on the sources of commit 9e3a12b.
 In the regulator's configuration ldo_ea is extracted from its layout and
 ldo_bias, ldo_pass and ldo_divider are schematics. `signoff run
 signoff/ldo_ea.toml` judges the rows that bind the drawn core on the same
@@ -86,7 +91,7 @@ in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | output error after trim, code held, 0 and 5 mA (mV) | 10 | 0.06 | 0.10 | 0.05 | 0.11 | met |
 | output error after trim, mismatch run of 16 dies (mV) | 10 | 1.84 worst, 0 of 16 outside |  |  |  | met |
-| output error before trim, code 16 (mV) | reported | 0.02 | 0.01 | 0.01 | 0.05 | reported |
+| output error before trim, code 16 (mV) | reported | 0.00 | 0.02 | 0.01 | 0.03 | reported |
 | phase margin, gate-lead probe, worst of 0 to 5 mA (deg) | 45 | 52.6 | 49.3 | 51.4 | 55.6 | met |
 | phase margin, loop broken at vfb, worst of 0 to 5 mA (deg, own row) | 45 | 66.4 | 60.2 | 71.6 | 72.7 | met |
 | lowest loop phase where the loop gain exceeds 1 (deg, own row) | -180 | -172.0 | -176.0 | -161.1 | -165.9 | met |
@@ -104,11 +109,20 @@ in `signoff/pending`.
 | lowest output after release with vout at 1.35 V (V, own row) | 1.188 | 1.193 | 1.192 | 1.192 | 1.197 | met |
 | highest output on input ramps of 1, 2 and 5 us to 3.3 and 3.6 V, 0 and 240 ohm (V, own row) | 1.26 | 1.199 | 1.187 | 1.197 | 1.200 | met |
 | lowest saturation margin, no load and 5 mA, stage schematics (mV, own row) | 50 | -245 | -156 | -283 | -320 | pending |
-| quiescent current, no load (uA) | 80 | 38.8 |  |  |  | met |
-| output at codes 0, 16 and 31 (V, divider bench) | +/-40 mV | 1.1601 / 1.2000 / 1.2400 | | | | met |
-| PSRR at 10 kHz, model against transistors (dB, model bench) | 3 | 0.59 | 0.28 | 0.41 | 1.51 | met |
+| quiescent current, no load (uA; own row at every corner) | 80 | 38.8 | 33.6 | 35.6 | 43.6 | met |
+| line regulation, 2.5 to 3.6 V, 0 and 5 mA (mV, own row) | 2 | 0.037 | 0.048 | 0.049 | 0.052 | met |
+| lowest input, where vout falls 12 mV at 5 mA: the start-up detector's lockout (V, own row) | 2.4 | 1.760 | 2.040 | 1.777 | 1.455 | met |
+| output before the code, vddd absent (V, own rows) | 1.15 to 1.25 | 1.2000 | 1.2000 | 1.2000 | 1.2001 | met |
+| trim pin switching level, fraction of vddd (own rows, rising level pending) | 0.3 to 0.7 | 0.504 to 0.590 | 0.470 to 0.737 | 0.519 to 0.669 | 0.497 to 0.503 | pending at ss_cold |
+| trim pin capacitance (fF) and current (nA, own rows) | 50, 10 | 7.1, 0.005 | 6.7, 0.004 | 6.6, 0.004 | 7.4, 0.005 | met |
+| ibias pin voltage (V) and vref pin current (nA, own rows) | 1.2, 1 | 0.792, 0.010 | 0.865, 0.010 | 0.802, 0.010 | 0.706, 0.010 | met |
+| largest gate-source / drain-body voltage at 3.6 V input (V, own rows from the kit's cards) | 3.0 / 1.6 | 3.60 / 3.60 | 3.60 / 3.60 | 3.60 / 3.60 | 3.60 / 3.60 | pending |
+| output at codes 0 and 31 (V, divider bench, own rows) | 1.17, 1.23 | 1.1601 / 1.2400 | 1.1597 / 1.2386 | 1.1605 / 1.2395 | 1.1594 / 1.2408 | met |
+| PSRR at 10 kHz, model against transistors (dB, model bench) | 3 | 0.61 | 0.25 | 0.68 | 1.25 | met |
+| output noise density, model against transistors, worst frequency (dB, own row) | 2 | 3.6e-05 | 1.4e-04 | 4.1e-04 | 3.5e-05 | met |
+| model closed-loop poles in the right half plane, 0 and 5 mA (own rows) | 0 | 0 | 0 | 0 | 0 | met |
 | model output at codes 0 and 31 (V, own rows) | 1.17, 1.23 | 1.160 / 1.240 | 1.161 / 1.240 | 1.161 / 1.240 | 1.159 / 1.241 | met |
-| model trim yield within 10 mV, 500 dies (%, model) | reported | 100 | 100 | 100 | 100 | reported |
+| model trim yield within 10 mV, 500 dies from the kit's law (%, model) | reported | 100 | 100 | 100 | 100 | reported |
 | trim logic bench failures: every code, beyond both ends, chattering compare | 0 | 0 | | | | met |
 | trim logic output bits X or Z after reset (Icarus) | 0 | 0 | | | | met |
 | trim logic worst setup / hold slack, slow and fast Liberty, 5 % derate, 1 MHz (ns) | 0 | 498.19 / 0.096 | | | | met |
@@ -121,10 +135,17 @@ share of area in each orientation, and no matched device lies under a MIM
 plate or under more metal than its partner.
 
 The stretch rows gate nothing. The headroom row is open, with its cause and
-attempts in doc/failure_notes.rst, section 1.21. The second fixed set of 16
-mismatch dies (`make mismatch-second`, seed 7, ldo_ea extracted) read
-1.46 mV worst, 0 of 16 outside, on the circuit before the gate holder; it
-was not rerun since. The crossings of process, supply, temperature and
+attempts in doc/failure_notes.rst, section 1.21. The rating rows are open
+because the specification's 3.6 V input exceeds the limits on the kit's
+sg13_hv model cards (doc/datasheet.rst, section 4), and the rising
+switching level of a trim pin misses its own 0.7 of vddd at ss_cold
+(0.737). The 200 mismatch dies at
+the operating point (`make mismatch-dies`, ldo_ea extracted) read 1.86 mV
+worst after trim, none outside 10 mV, and 4.71 mV of sigma before trim,
+within 10 % of the model's 500 dies (doc/trim_budget.rst, section 1.2). The
+second fixed set of 16 mismatch dies (`make mismatch-second`, seed 7,
+ldo_ea extracted) read 1.46 mV worst, 0 of 16 outside, on the circuit
+before the gate holder; it was not rerun since. The crossings of process, supply, temperature and
 passives outside the locked corners are recorded in doc/crossings.rst,
 section 1.8.
 
