@@ -580,8 +580,8 @@ frequency and its harmonics above 1 MHz therefore reaches vout nearly
 unattenuated. The buck's ripple on the macro's vin pin must be held below
 the share of the 10 mV budget that the application leaves for it, by local
 decoupling at the vin pin and by routing vin from the buck's output
-capacitor and not from its switch node. As an example, 20 mV of ripple at
-2 MHz would appear as some 3 to 4 mV at vout.
+capacitor and not from its switch node. With 15.4 dB of rejection at
+1 MHz, 20 mV of ripple there appears as some 3.4 mV at vout.
 
 8.2 Output routing
 ------------------
@@ -599,7 +599,8 @@ needed or tested.
 ----------------------
 
 vref enters through 10 kohm into a high-impedance RC filter inside the
-macro and draws under 0.01 nA, and the output follows
+macro and draws no more than the 0.010 nA that the benches resolve, and
+the output follows
 it with a gain of two, so 1 mV on vref is 2 mV on vout. Route vref and
 ibias with vss shields on both sides and above, away from the buck's switch
 node and from the trim clock. The ibias pin sits at
@@ -625,11 +626,9 @@ ss_cold.
 8.5 Trim pins and power-up
 --------------------------
 
-The trim pins are CMOS inputs at vddd with about
-7 fF and no DC load. Before vddd is up the
-output settles at the code of the level shifters' power-up state,
-1.200 to 1.200 V over the
-corners, and with vddd up and the pins low it sits at the code-0 output of
+The trim pins are CMOS inputs at vddd with about 7 fF and no DC load. Before vddd is up the
+output settles at the code of the level shifters' power-up state, which
+was code 16 (1.2000 V) at every corner in the before_code bench, and with vddd up and the pins low it sits at the code-0 output of
 1.160 V. Circuits on vout must therefore accept 1.16 to 1.24 V until the
 trim code is applied.
 
