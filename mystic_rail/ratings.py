@@ -33,11 +33,7 @@ def kit_limits(root):
 
 def deck(header, netlist, root, vin, load):
     return f"""* mystic_rail ratings: node voltages at {vin} V and {load} A
-.include {header}
-.include {netlist}
-.include {root}/{MACRO}
-.include {root}/benches/environment.spice
-.include {root}/benches/operating_point.spice
+{decks._includes(header, netlist, root)}.include {root}/{MACRO}
 .param iload={load}
 {TOP}
 bload vout 0 i = {{iload}} * tanh(max(v(vout), 0) / 0.1)

@@ -65,8 +65,9 @@ def simulate(folder, header, netlist, root):
     devices = mismatch.flatten(Path(netlist).read_text(errors="replace"), decks.blocks_instances())
     loop_devices = mismatch.mos_in_loop(devices)
     pairs, placed = mismatch.branches(loop_devices)
+    tester = at_search_condition(header)
     settled_at["search"] = settled_at["0"]
-    if not at_search_condition(header):
+    if not tester:
         place = folder / "settle_search"
         place.mkdir(exist_ok=True)
         decks.run_settled(place, "settle", lambda step: decks.settle_deck(header, netlist, root, "0", step, True))
@@ -74,7 +75,7 @@ def simulate(folder, header, netlist, root):
         settled_at["search"] = decks.node_sets(names, table[0])
     conditions = {}
     for condition in ("0", "5m", "search"):
-        if condition == "search" and at_search_condition(header):
+        if condition == "search" and tester:
             conditions["search"] = conditions["0"]
             continue
         load = "0" if condition == "search" else condition

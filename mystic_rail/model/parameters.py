@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from mystic_rail import ExtractionError, waves
-from mystic_rail.model import ModelError
+from mystic_rail.model import ModelError, mismatch
 from mystic_rail.model.decks import NETS, PINNED, SUPPLY_SOURCES, TAPS
 from mystic_rail.model.regulator import CAPACITANCE_HZ, ELEMENTS, NODES, NOISE_ENTRIES, element_names
 
@@ -219,7 +219,7 @@ def read(path):
 def _dies(table):
     """Devices, the kit's law and each condition's sensitivities, checked entry by entry."""
     law = _field(table, "law", "dies.")
-    kinds = ("sg13_hv_nmos", "sg13_hv_pmos")
+    kinds = mismatch.KIT_MOS
     checked = {kind: tuple(_numbers(_field(law, kind, "dies.law."), f"dies.law.{kind}", 2)) for kind in kinds}
     checked["rhigh"] = tuple(_numbers(_field(law, "rhigh", "dies.law."), "dies.law.rhigh", 3))
     devices = _field(table, "devices", "dies.")
@@ -243,7 +243,7 @@ def _dies(table):
             raise ModelError(f"parameter dies.segments.{name} must list {count or 'some'} segments")
         sizes[name] = [tuple(_numbers(part, f"dies.segments.{name}[{k}]", 2)) for k, part in enumerate(parts)]
     conditions = {}
-    for condition in ("search", "0", "5m"):
+    for condition in mismatch.CONDITIONS:
         entry = _field(_field(table, "conditions", "dies."), condition, "dies.conditions.")
         where = f"dies.conditions.{condition}"
         conditions[condition] = {

@@ -395,10 +395,6 @@ def closed_loop_poles(circuit):
 
 
 # ---------------------------------------------------------------- named quantities
-def _entry(elements, name):
-    return elements[name]
-
-
 def quantities(elements, circuit):
     """The designer's quantities of one load, from its elements and network.
 
@@ -408,22 +404,22 @@ def quantities(elements, circuit):
     capacitor from n1 to n1r, CL all capacitance at vout less Cc1 and Cc2, C2
     all capacitance at the gate.
     """
-    cc1 = -_entry(elements, "vout.cc1")[1]
-    cc2 = -_entry(elements, "vout.cc2")[1]
-    load = _entry(elements, "vout.load")
-    upper = -_entry(elements, "vfb.divider_ratio")[0]
+    cc1 = -elements["vout.cc1"][1]
+    cc2 = -elements["vout.cc2"][1]
+    load = elements["vout.load"]
+    upper = -elements["vfb.divider_ratio"][0]
     return {
         "gm1": short_circuit(circuit, "vfb", "n1", held=("vout",)),
         "gm2": short_circuit(circuit, "n1", "gate_ea", held=("vout", "gate")),
-        "gm_mp": _entry(elements, "vout.mp_gm")[0],
+        "gm_mp": elements["vout.mp_gm"][0],
         "g_out": load[0],
-        "g2": _entry(elements, "gate_ea.output")[0],
+        "g2": elements["gate_ea.output"][0],
         "cc1": cc1,
         "cc2": cc2,
-        "c1": -_entry(elements, "n1r.c1")[1],
+        "c1": -elements["n1r.c1"][1],
         "cl": load[1] - cc1 - cc2,
-        "c2": _entry(elements, "gate.c2")[1],
-        "beta": upper / _entry(elements, "vfb.divider")[0],
+        "c2": elements["gate.c2"][1],
+        "beta": upper / elements["vfb.divider"][0],
     }
 
 
