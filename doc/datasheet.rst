@@ -39,9 +39,11 @@ on the corner; a 0.3 pF capacitor then holds the holder on for about 3 us
 more, until a mirror of ibias has charged it, and a replica of the holder
 releases stage 1, the clamp and the soft start in the same moment as the
 gate. The holder, its capacitor and the replica carry no current in
-regulation. The output therefore stays near vss during the input ramp and
+regulation. On a fast input ramp the output therefore stays near vss and
 rises only with the soft start: on ramps of 1, 2 and 5 us to 3.3 and 3.6 V,
-at no load and at 240 ohm, it never passes 1.2001 V (fast_ramp row). The
+at no load and at 240 ohm, it never passes 1.2001 V (fast_ramp row). A slow
+input ramp with no load fails this: the output follows the input up to about
+the detector's release level (1.5 to 2.2 V) before the loop takes over. The
 clamp's current beyond its dead zone is also mirrored, three times, into a
 sink at vout, so when vout is high the loop itself discharges it, with no
 threshold of its own; in regulation the sink carries nothing. The load
@@ -630,7 +632,9 @@ The trim pins are CMOS inputs at vddd with about 7 fF and no DC load. Before vdd
 output settles at the code of the level shifters' power-up state, which
 was code 16 (1.2000 V) at every corner in the before_code bench, and with vddd up and the pins low it sits at the code-0 output of
 1.160 V. Circuits on vout must therefore accept 1.16 to 1.24 V until the
-trim code is applied.
+trim code is applied. On a slow input ramp with no load, vout follows vin up
+to about the detector's release level before it regulates, so circuits on
+vout must accept that voltage during a slow power-up.
 
 9 Trim
 ======

@@ -696,7 +696,7 @@ R27, R28 and R30 of section 1.8 were built on the circuit of section 1.10,
 with no change to the circuit itself: the model, its tests, the trim
 procedure and new benches for the datasheet. None of this changes the
 architecture, so no fresh review was owed. The findings below came up while
-building it.
+building it, the last in a later check.
 
 .. list-table::
    :header-rows: 1
@@ -763,6 +763,12 @@ building it.
        shifters' switching and at the dropout point (2.04 V at ss_cold,
        1.46 V at ff_hot).
      - quiescent_corners, dropout_input and the pins rows at every corner.
+   * - A slow input ramp with no load carries vout up with vin to about the
+       detector's release level.
+     - minor
+     - Documents corrected; every peak lies below the 2.5 V minimum input
+       (failure notes, section 1.33).
+     - none; the slow-ramp rows load 240 ohm.
 
 At ss_cold the operating point taken 60 us after the start-up still sits
 0.9 mV below the regulator's final output (divider bench, 1.1991 V at code

@@ -58,7 +58,8 @@ always selects one tap.
    * - vin ramping, below the start-up detector's release (1.5 to 2.2 V)
      - any
      - any
-     - held near vss by the gate holder
+     - held near vss by the gate holder on a fast ramp; on a slow ramp with
+       no load it follows vin up to about the release level
    * - vin up, vddd absent
      - 0
      - at vss

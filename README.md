@@ -25,10 +25,12 @@ dead time after the pass device has been driven off; the same current,
 three times, discharges vout, so when vout is high the loop itself pulls it
 down. While the input is too low for the second stage, a gate holder beside
 MP holds the pass gate at vin, n1 is held on n1r, the clamp is held off and
-the reference filter is held empty, so neither a fast nor a slow input ramp
-carries the output up or winds the loop up. A capacitor keeps the holder on
-for about 3 us after the start-up detector lets go, and a replica of the
-holder releases the rest with the gate. The load current reaches the pins
+the reference filter is held empty, so a fast input ramp does not carry the
+output up or wind the loop up. A slow input ramp with no load fails this: the
+output follows the input up to about the detector's release level before the
+loop takes over. The slow-ramp rows are measured into 240 ohm. A capacitor
+keeps the holder on for about 3 us after the start-up detector lets go, and a
+replica of the holder releases the rest with the gate. The load current reaches the pins
 over about 0.7 and 1.2 ohm of top metal, and the divider and both
 compensation capacitors take vout at the pin. The error
 amplifier ldo_ea, with both stages, Cc1, Cc2 and C1, is drawn by a KLayout
