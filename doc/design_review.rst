@@ -763,12 +763,12 @@ building it, the last in a later check.
        shifters' switching and at the dropout point (2.04 V at ss_cold,
        1.46 V at ff_hot).
      - quiescent_corners, dropout_input and the pins rows at every corner.
-   * - A slow input ramp with no load carries vout up with vin to about the
-       detector's release level.
+   * - A slow no-load input ramp carries vout up with vin to the
+       detector's release.
      - minor
-     - Documents corrected; every peak lies below the 2.5 V minimum input
-       (failure notes, section 1.33).
-     - none; the slow-ramp rows load 240 ohm.
+     - Documents only; at tt vout regulates by 2.2 V input, under the 2.5 V
+       minimum (failure notes, section 1.33).
+     - no row; slow-ramp rows load 240 ohm.
 
 At ss_cold the operating point taken 60 us after the start-up still sits
 0.9 mV below the regulator's final output (divider bench, 1.1991 V at code

@@ -944,15 +944,21 @@ read the temperature from a 2 ns run from zero (uic), which stopped with
 The README, the datasheet and the trim procedure said that the output stays
 near vss on any input ramp. With the 240 ohm of the slow_ramp deck removed,
 so that only the divider loads vout, a scratch copy of that deck at tt on the
-stage schematics reads a peak of 1.775 V against 1.200 V with the load
-(``signoff sim ... slow_ramp --corner tt --schematic``, scratch run, not
-kept). Before the start-up detector lets go for good it toggles, and each
-time the holder lets go the gate falls while the reference filter is still
-near vss, so MP conducts fully; at no load only the divider's current and
-the loop's own sink discharge the output capacitance, so vout climbs with
-vin until the loop takes over near the detector's release level. The
-slow-ramp bench draws 5 mA, which discharges vout between the pulses, so it
-never showed the case. Every such peak lies below the 2.5 V minimum input,
-and the specification's 1.26 V ceiling binds the 10 us ramp, which holds, so
-the circuit was not changed. The documents now say that a fast ramp leaves
-the output near vss and a slow ramp at no load does not.
+stage schematics reads a peak of 1.775 V (``signoff sim ... slow_ramp
+--corner tt --schematic``, scratch run, not kept), against 1.200 V at every
+corner with the load (slow_ramp_peak, CI run on commit 1fc9c9b, extracted
+ldo_ea). The scratch run saved vout alone; the cause below was read from the
+waveforms of the runs that first found the case, which are not kept and
+were not repeated. Before the start-up detector lets go for good it toggles,
+and each time the holder lets go the gate falls while the reference filter
+is still near vss, so MP conducts fully; at no load only the divider's
+current and the loop's own sink discharge the output capacitance, so vout
+climbs with vin until the loop takes over near the detector's release
+level. The slow-ramp bench draws 5 mA, which discharges vout between the
+pulses, so it never showed the case. In the scratch run vout reads 1.200 V
+through the 2.2 V dwell, so at tt the output regulates below the 2.5 V
+minimum input; the other corners were not run here. The specification's
+1.26 V ceiling binds the 10 us ramp, which holds at every corner (startup
+rows of the CI run on commit 1fc9c9b, extracted ldo_ea), so the circuit was
+not changed. The documents now say that a fast ramp leaves the output near
+vss and a slow ramp at no load does not.
